@@ -1,0 +1,77 @@
+CELLS := level_shifter sampling_network interpolating_amp trim_dac comparator
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+XSCHEMRC := xschem/xschemrc
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/%.spice)
+SCHEMATICS := $(CELLS:%=build/sch/%.sch)
+VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
+
+.PHONY: all netlists schematics rtl vectors typical test pytest signoff skew clean
+
+all: schematics netlists rtl vectors
+
+# The committed schematics are written by xschem/gen; signoff compares them with these.
+schematics: $(SCHEMATICS)
+
+build/sch/%.sch: xschem/gen/%.py xschem/gen/sheet.py | build
+	mkdir -p build/sch
+	$(PYTHON) xschem/gen/$*.py $@
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and runs started together share an undo store on disk
+build/%.spice: xschem/%.sch $(XSCHEMRC) | build
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build -N $*.spice $<
+	test -s $@ && grep -q '^\.subckt $* ' $@
+
+rtl: build/rtl/channel_ctrl.vvp
+
+build/rtl/channel_ctrl.vvp: rtl/channel_ctrl.sv tb/channel_ctrl_cosim.sv | build
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+vectors: $(VECTORS)
+
+build/vectors/%.vec: benches/line_vectors.py | build
+	mkdir -p build/vectors
+	$(PYTHON) benches/line_vectors.py $* $@
+
+build:
+	mkdir -p build
+
+# the main job: the whole channel at the typical corner
+typical: all
+	signoff sim signoff/camstair.toml patterns --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the verdict is each run's last line
+signoff: all
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    signoff run $$config | tee build/$$(basename $$config .toml).verdict || status=1; \
+	    tail -n 1 build/$$(basename $$config .toml).verdict | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+# qck 3 ns early and late against the count and the ramp, patterns at tt
+skew: all
+	mkdir -p build/skew
+	for shift in early:-3 late:3; do \
+	    name=$${shift%%:*}; ns=$${shift#*:}; \
+	    $(PYTHON) benches/line_vectors.py patterns build/skew/patterns_$$name.vec --qck-skew-ns $$ns; \
+	    sed "s|build/vectors/patterns.vec|build/skew/patterns_$$name.vec|" benches/patterns.sp \
+	        > build/skew/patterns_$$name.sp; \
+	    sed "s|^deck = \"benches/patterns.sp\"|deck = \"build/skew/patterns_$$name.sp\"|" \
+	        signoff/camstair.toml > build/skew/skew_$$name.toml; \
+	    signoff sim build/skew/skew_$$name.toml patterns --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

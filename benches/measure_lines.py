@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Figures of the whole-channel benches, from the waveforms a deck wrote with wrdata."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import line_vectors  # noqa: E402
+
+LSB_V = 0.009375
+ZERO_CODE_V = 0.4
+FINAL_GUARD_NS = 5.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def ideal_volts(code):
+    return ZERO_CODE_V + code * LSB_V
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names for {rows.shape[1] if rows.size else 0} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: values that are not numbers")
+    names = [name.lower() for name in header]
+    waves = {name: rows[:, index] for index, name in enumerate(names)}
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    waves["time"] = time
+    return waves
+
+
+def wave(waves, name):
+    try:
+        return waves[name]
+    except KeyError:
+        raise MeasureError(f"no waveform {name}") from None
+
+
+def value_at(waves, name, time_s):
+    time = waves["time"]
+    if not time[0] <= time_s <= time[-1]:
+        raise MeasureError(f"{name} wanted at {time_s * 1e6:.3f} us, outside the run")
+    return float(np.interp(time_s, time, wave(waves, name)))
+
+
+def first_rise(waves, name, threshold):
+    """Time of the first upward crossing of threshold, interpolated."""
+    time, values = waves["time"], wave(waves, name)
+    above = values > threshold
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if above[0]:
+        raise MeasureError(f"{name} starts above {threshold:.3f} V")
+    if crossings.size == 0:
+        return None
+    i = crossings[0]
+    fraction = (threshold - values[i]) / (values[i + 1] - values[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def line_figures(waves, lines, vddd_name="v(vddd)", done_name="v(cal_done)", out_name="v(out)"):
+    """converge_us, line_error_mv and, where a line runs long, settle_error_mv."""
+    figures = {}
+    vddd_end = wave(waves, vddd_name)[-1]
+    done_at = first_rise(waves, done_name, 0.5 * vddd_end)
+    if done_at is None:
+        raise MeasureError("cal_done never rose")
+    figures["converge_us"] = done_at * 1e6
+
+    errors, settles, lags = [], [], []
+    for line in lines:
+        if line.load_ns * 1e-9 < done_at:
+            raise MeasureError(f"line of code {line.code} loaded before cal_done")
+        judged = value_at(waves, out_name, line.judge_ns * 1e-9)
+        errors.append(abs(judged - ideal_volts(line.code)))
+        if line.length_cycles > line_vectors.LINE_CYCLES:
+            final = value_at(waves, out_name, (line.end_ns - FINAL_GUARD_NS) * 1e-9)
+            settles.append(abs(judged - final))
+            lags.append(abs(value_at(waves, out_name, line.last_hold_ns * 1e-9) - ideal_volts(line.code)))
+    if not errors:
+        raise MeasureError("no line to judge")
+    figures["line_error_mv"] = max(errors) * 1e3
+    for index, error in enumerate(errors):
+        figures[f"line{index}_error_mv"] = error * 1e3
+    if settles:
+        figures["settle_error_mv"] = max(settles) * 1e3
+        figures["hold_lag_mv"] = max(lags) * 1e3
+    return figures
+
+
+HELD_NS = 2.0
+GRID_NS = 0.1
+
+
+def level_figures(time, signal, supply):
+    """A logic node's highest level against its supply: held for HELD_NS, and at its peak.
+
+    Coupling through a gate can lift a node above its supply for a fraction of a nanosecond;
+    gate stress follows the level that is held, so that is the judged figure."""
+    powered = supply > 0.9 * supply[-1]
+    if not np.any(powered):
+        raise MeasureError("the supply never came up")
+    start, stop = time[powered][0], time[-1]
+    grid = np.arange(start, stop, GRID_NS * 1e-9)
+    window = int(round(HELD_NS / GRID_NS))
+    if grid.size <= window:
+        raise MeasureError("too short a record for the held level")
+    ratio = np.interp(grid, time, signal) / np.interp(grid, time, supply)
+    held = np.lib.stride_tricks.sliding_window_view(ratio, window).min(axis=1)
+    return {"decision_high_pct": float(held.max()) * 100,
+            "decision_peak_pct": float(np.max(signal[powered] / supply[powered])) * 100}
+
+
+def trim_figures(waves, bits=("v(xch.trim4_q)", "v(xch.trim3_q)", "v(xch.trim2_q)", "v(xch.trim1_q)",
+                              "v(xch.trim0_q)"), half="v(xch.half_q)", vddd_name="v(vddd)"):
+    """The held trim, in half steps, and the decision's level as a share of vddd."""
+    threshold = 0.5 * wave(waves, vddd_name)[-1]
+    code = 0
+    for name in bits:
+        code = 2 * code + int(wave(waves, name)[-1] > threshold)
+    figures = {"trim_half_steps": 2 * code + int(wave(waves, half)[-1] > threshold)}
+    if "v(xch.decision)" in waves:
+        figures.update(level_figures(waves["time"], wave(waves, "v(xch.decision)"), wave(waves, vddd_name)))
+    return figures
+
+
+def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", enable_name="v(xch.xcore.cal_en_h)",
+                 vddd_name="v(vddd)"):
+    """Mean analog supply current between the last hold and the judging instant."""
+    start, stop = line.last_hold_ns * 1e-9, line.judge_ns * 1e-9
+    vddd_end = wave(waves, vddd_name)[-1]
+    if value_at(waves, done_name, start) < 0.5 * vddd_end:
+        raise MeasureError("cal_done is low in the averaging window")
+    time, current = waves["time"], wave(waves, current_name)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points in the averaging window")
+    if np.max(wave(waves, enable_name)[inside]) > 0.1:
+        raise MeasureError("the comparator is enabled in the averaging window")
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    # ngspice gives a source's current flowing into its positive node
+    return {"supply_current_ua": -mean * 1e6}
+
+
+def levels_figures(waves, lines, out_name="v(out)"):
+    """quarter_error_mv: each level 01, 10, 11 against its 00 line plus whole quarter steps.
+    kickback_mv: code 128 held after a climbing ramp against the same code on still buses."""
+    by_code, kick = {}, {}
+    for line in lines:
+        judged = value_at(waves, out_name, line.judge_ns * 1e-9)
+        if line.kind == "quarter":
+            by_code[line.code] = judged
+        else:
+            kick[line.kind] = judged
+    figures = {}
+    errors = []
+    for base in sorted(code for code in by_code if code % 4 == 0):
+        for quarter in (1, 2, 3):
+            if base + quarter not in by_code:
+                raise MeasureError(f"no line for code {base + quarter}")
+            step = by_code[base + quarter] - by_code[base]
+            error = step - quarter * LSB_V
+            figures[f"quarter_{base + quarter}_mv"] = error * 1e3
+            errors.append(abs(error))
+    if not errors:
+        raise MeasureError("no quarter-step lines")
+    figures["quarter_error_mv"] = max(errors) * 1e3
+    if set(kick) != {"rising", "static"}:
+        raise MeasureError("the kickback pair is incomplete")
+    figures["kickback_mv"] = abs(kick["rising"] - kick["static"]) * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("program", choices=["patterns", "idle", "levels"])
+    parser.add_argument("data")
+    args = parser.parse_args(argv)
+
+    try:
+        waves = read_waves(args.data)
+        if args.program == "levels":
+            sched, _ = line_vectors.build_levels()
+        else:
+            sched, _ = line_vectors.build(line_vectors.PROGRAMS[args.program])
+        if args.program == "levels":
+            figures = levels_figures(waves, sched.lines)
+        elif args.program == "patterns":
+            figures = line_figures(waves, sched.lines)
+            figures.update(trim_figures(waves))
+        else:
+            figures = idle_figures(waves, sched.lines[0])
+    except MeasureError as error:
+        print(f"measure_lines: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* camstair patterns: power-up calibration, then H-stripe and H-bar lines
+
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/ramp_bus.spice
+.include $ROOT/benches/channel_bench.spice
+.model channel_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_ctrl.vvp"]
+.model die d_source input_file="$ROOT/build/vectors/patterns.vec"
+
+* XSPICE parts make ngspice tighten trtol to 1 for the whole run; the default of 7 is kept.
+.option xtrtol=7
+
+.control
+save v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q) v(xch.trim2_q)
++ v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn)
+set wr_singlescale
+set wr_vecnames
+tran 5n 56.2u
+wrdata patterns.dat v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q)
++ v(xch.trim2_q) v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn)
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked concrete cases through it by reading and
+arithmetic and reported only faults they could show. A second reading of the plan later added
+three cases (S1 to S3), each checked here against the circuit or logic as built. The table keeps
+each finding with the test or run that covers it. Where that test belongs to a part that is not
+built yet, the row says so and the part stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Codes 0 to 3 held during T1: the count still reads 0 there, so the match fired on the
+       first edge after the load while the buses were falling from 2.8 V.
+     - serious
+     - The load is taken on a rising edge, T1 is six qck periods, and the match is armed from the
+       first rising edge after T1.
+     - patterns, H-stripe code 0 after 255 at every corner (line 2). The ctrl bench case of code 0
+       after 255 with qck running through T1 comes with the ctrl bench.
+   * - R2
+     - The count changed on the edge that registered the match, so a hold could come one step early.
+     - serious
+     - The count moves on falling edges and the match is registered on rising edges.
+     - ``make skew`` runs patterns at tt with qck 3 ns early and 3 ns late (results below). The ctrl
+       bench case with dco skewed by 5 ns comes with the ctrl bench.
+   * - R3
+     - Total gm halved at codes 32 and 224, so a trim set at code 128 did not carry over.
+     - serious
+     - The idle polarity's tail current is steered into the active one, and the N-to-P offset
+       difference is budgeted at 3 sigma with sigma at most 0.9 mV.
+     - loop prints total gm at 0.7, 1.6 and 2.5 V at every corner. trim_mismatch comes with the model.
+   * - R4
+     - The idle bench averaged the current of a search still in progress.
+     - moderate
+     - idle runs through cal_done and one line of code 128, and prints nothing unless cal_done is
+       high and the comparator is off.
+     - idle (its measurement refuses a window with cal_done low or cal_en high).
+   * - R5
+     - Both passes truncated, so the mean was biased low by up to a step.
+     - moderate
+     - Superseded by S2: the search runs with the half-step cell off and holds
+       (c1 + c2 + 1) / 2, the half-step cell holding the half.
+     - ctrl bench cases at fractional offsets come with the ctrl bench.
+   * - R6
+     - The amplifier could not follow the 1.07 V/us ramp.
+     - serious
+     - Slew at least 1.6 V/us with one pair polarity conducting.
+     - patterns settle_error_mv at every corner, with hold_lag_mv printed beside it.
+   * - R7
+     - The output catching up after the hold kicked the held capacitors through the pairs' gates.
+     - serious
+     - Source followers between each capacitor and the pairs, with equal followers on the feedback.
+     - levels kickback_mv (own row kickback, 0.5 mV) and the H-stripe lines of patterns.
+   * - R8
+     - The trim step tracked absolute temperature, so step and range could not both hold.
+     - moderate
+     - Superseded by S3: the trim DAC runs from a temperature-independent current, so its step no
+       longer tracks temperature. A pass that ends at either end of the range is repeated once.
+     - Each cell's step at every corner comes with trim_mismatch and the model.
+   * - R9
+     - rst_n released while vdda still ramped, so the search ran with a dead amplifier.
+     - moderate
+     - rst_n is released 1 us after both supplies are good, and calibration_time counts from the
+       start of the supply ramp.
+     - patterns converge_us at every corner.
+   * - R10
+     - The after-trim budget added to 7.6 mV, not 4.9 mV.
+     - serious
+     - Every search step tracks, holds and strobes 1.0 us after its hold, and the budget is rebuilt
+       at 3 sigma (5.2 mV of 6 mV).
+     - trim_mismatch at 20 seeds and four corners comes with the model.
+   * - R11
+     - Phase margin with the three-pi column needed more output current.
+     - moderate
+     - Output quiescent current near 5 uA, crossover near 1 MHz.
+     - loop prints phase margin, crossover and output quiescent current at every corner, and idle.
+   * - R12
+     - CI time with calibration in every whole-channel bench.
+     - moderate
+     - Settling is taken from patterns, levels runs the analog core, faults aim at short benches.
+     - The per-bench CPU times of the first whole sign-off run, in the README.
+   * - S1
+     - The comparator's 3.3 V decision drove a 1.8 V thin-oxide gate directly.
+     - serious
+     - The comparator ends in a buffer of g5v0d10v5 devices supplied from vddd, and drives its
+       output low while cal_en is low.
+     - patterns decision_peak_pct (own row decision_level, at most 103% of vddd) at every corner.
+   * - S2
+     - With the half-step cell on during the search, a target of 16.2 steps ended at 15.0, so the
+       error ran 0.5 to 1.5 steps, always low.
+     - serious
+     - The search runs with the half-step cell off, and (c1 + c2 + 1) / 2 is held, the half-step
+       cell holding the half, so the residual lies within half a step.
+     - ctrl bench cases at fractional targets come with the ctrl bench.
+   * - S3
+     - A PTAT trim current over a temperature-independent gm made the correction grow with absolute
+       temperature: 5 mV trimmed at -40 C became 6.4 mV at 27 C.
+     - serious
+     - The trim DAC takes its own temperature-independent reference current (port ibias_trim).
+     - The model run that trims at -40 C and judges the same code at 100 C comes with the model.
+
+The one suggestion not taken was a 6-bit trim DAC. The specification names a 5-bit binary DAC, so
+a half-step cell holds the mean instead.

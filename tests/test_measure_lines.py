@@ -1,0 +1,161 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import line_vectors  # noqa: E402
+import measure_lines as ml  # noqa: E402
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+    return str(path)
+
+
+def channel_waves(lines, errors_v, done_s=21.0e-6, vddd=1.8, step_ns=5.0):
+    """Output sits at each line's ideal level plus its error from load to end."""
+    stop_ns = lines[-1].end_ns + 50
+    time_ns = np.arange(0.0, stop_ns, step_ns)
+    out = np.full(time_ns.shape, 1.6)
+    for line, error in zip(lines, errors_v):
+        inside = (time_ns >= line.load_ns) & (time_ns < line.end_ns)
+        out[inside] = ml.ideal_volts(line.code) + error
+    done = np.where(time_ns * 1e-9 >= done_s, vddd, 0.0)
+    return {"time": time_ns * 1e-9, "v(out)": out, "v(cal_done)": done, "v(vddd)": np.full(time_ns.shape, vddd)}
+
+
+def two_lines():
+    sched, _ = line_vectors.build([(0, False), (255, True)])
+    return sched.lines
+
+
+def test_line_error_picks_worst_in_either_order(tmp_path):
+    lines = two_lines()
+    for errors in ([0.002, -0.005], [-0.005, 0.002]):
+        waves = ml.read_waves(write_waves(tmp_path / "w.dat", channel_waves(lines, errors)))
+        figures = ml.line_figures(waves, lines)
+        assert figures["line_error_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_converge_time_is_the_rising_edge(tmp_path):
+    lines = two_lines()
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", channel_waves(lines, [0, 0], done_s=21.0e-6)))
+    assert ml.line_figures(waves, lines)["converge_us"] == pytest.approx(21.0, abs=0.01)
+
+
+def test_cal_done_high_from_the_start_is_refused(tmp_path):
+    lines = two_lines()
+    columns = channel_waves(lines, [0, 0], done_s=0.0)
+    with pytest.raises(ml.MeasureError):
+        ml.line_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)), lines)
+
+
+def test_settle_error_compares_judge_with_final(tmp_path):
+    lines = two_lines()
+    columns = channel_waves(lines, [0, 0])
+    time_ns = columns["time"] * 1e9
+    late = time_ns >= lines[1].judge_ns + 100
+    columns["v(out)"][late & (time_ns < lines[1].end_ns)] += 0.003
+    figures = ml.line_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)), lines)
+    assert figures["settle_error_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_idle_current_sign_and_scale(tmp_path):
+    sched, _ = line_vectors.build(line_vectors.PROGRAMS["idle"])
+    line = sched.lines[0]
+    time_ns = np.arange(0.0, line.end_ns + 50, 5.0)
+    current = np.where(time_ns < line.last_hold_ns, -40e-6, -12e-6)
+    columns = {"time": time_ns * 1e-9, "i(vdda)": current, "v(cal_done)": np.full(time_ns.shape, 1.8),
+               "v(vddd)": np.full(time_ns.shape, 1.8), "v(xch.xcore.cal_en_h)": np.zeros(time_ns.shape)}
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    assert ml.idle_figures(waves, line)["supply_current_ua"] == pytest.approx(12.0, rel=1e-3)
+    columns["v(xch.xcore.cal_en_h)"][:] = 3.3
+    with pytest.raises(ml.MeasureError):
+        ml.idle_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)), line)
+
+
+def level_waves(sched, level_of):
+    time_ns = np.arange(0.0, sched.lines[-1].judge_ns + 100, 5.0)
+    out = np.zeros(time_ns.shape)
+    for line in sched.lines:
+        near = np.abs(time_ns - line.judge_ns) <= 20
+        out[near] = level_of(line)
+    return {"time": time_ns * 1e-9, "v(out)": out}
+
+
+def test_quarter_error_and_kickback(tmp_path):
+    sched, _ = line_vectors.build_levels()
+
+    def level(line):
+        volts = ml.ideal_volts(line.code)
+        if line.kind == "quarter" and line.code == 4 * 32 + 3:
+            volts += 0.0011
+        if line.kind == "quarter" and line.code == 4 * 56 + 1:
+            volts -= 0.0007
+        if line.kind == "static":
+            volts += 0.0004
+        return volts
+
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", level_waves(sched, level)))
+    figures = ml.levels_figures(waves, sched.lines)
+    assert figures["quarter_error_mv"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["quarter_225_mv"] == pytest.approx(-0.7, abs=1e-6)
+    assert figures["kickback_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(ml.MeasureError):
+        ml.read_waves(str(tmp_path / "absent.dat"))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(out)\n0.0 1.2\n1e-9 abc\n")
+    with pytest.raises(ml.MeasureError):
+        ml.read_waves(str(garbled))
+    short = tmp_path / "short.dat"
+    short.write_text("time v(out) v(cal_done)\n0.0 1.2\n1e-9 1.3\n")
+    with pytest.raises(ml.MeasureError):
+        ml.read_waves(str(short))
+    assert ml.main(["patterns", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_missing_waveform_fails(tmp_path):
+    lines = two_lines()
+    columns = channel_waves(lines, [0, 0])
+    del columns["v(cal_done)"]
+    with pytest.raises(ml.MeasureError):
+        ml.line_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)), lines)
+
+
+def test_decision_level_against_vddd(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    vddd = np.minimum(time / 5e-6, 1.0) * 1.8
+    decision = np.where(time > 6e-6, 1.8, 0.0)
+    decision[800] = 1.89
+    decision[900:905] = 1.98
+    columns = {"time": time, "v(vddd)": vddd, "v(xch.decision)": decision}
+    for name in ("v(xch.trim4_q)", "v(xch.trim3_q)", "v(xch.trim2_q)", "v(xch.trim1_q)", "v(xch.trim0_q)",
+                 "v(xch.half_q)"):
+        columns[name] = np.zeros(time.shape)
+    columns["v(xch.trim4_q)"][-1] = 1.8
+    columns["v(xch.half_q)"][-1] = 1.8
+    figures = ml.trim_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)))
+    assert figures["decision_peak_pct"] == pytest.approx(110.0, abs=1e-6)
+    assert figures["decision_high_pct"] == pytest.approx(110.0, abs=0.5)
+    assert figures["trim_half_steps"] == 33
+
+
+def test_a_short_spike_is_not_a_held_level():
+    time = np.linspace(0, 1e-6, 100001)
+    supply = np.full(time.shape, 1.8)
+    signal = np.full(time.shape, 1.8)
+    signal[50000:50050] = 1.98
+    figures = ml.level_figures(time, signal, supply)
+    assert figures["decision_peak_pct"] == pytest.approx(110.0, abs=1e-6)
+    assert figures["decision_high_pct"] == pytest.approx(100.0, abs=0.01)
+    signal[50000:50400] = 1.98
+    assert ml.level_figures(time, signal, supply)["decision_high_pct"] == pytest.approx(110.0, abs=0.01)
