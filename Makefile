@@ -8,9 +8,14 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
 
-.PHONY: all netlists schematics rtl vectors typical test pytest signoff skew clean
+.PHONY: all deps netlists schematics rtl vectors typical test pytest signoff skew blocks clean
 
-all: schematics netlists rtl vectors
+all: deps schematics netlists rtl vectors
+
+# Python packages of the measurement code and tests
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	    $(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
 # The committed schematics are written by xschem/gen; signoff compares them with these.
 schematics: $(SCHEMATICS)
@@ -47,7 +52,7 @@ build:
 typical: all
 	signoff sim signoff/camstair.toml patterns --corner tt
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the verdict is each run's last line
@@ -72,6 +77,18 @@ skew: all
 	        signoff/camstair.toml > build/skew/skew_$$name.toml; \
 	    signoff sim build/skew/skew_$$name.toml patterns --corner tt || exit 1; \
 	done
+
+# every block deck at every corner; a bench's corners run one after another because they
+# share one run folder
+BLOCK_BENCHES := level_shifter sampling_network amp_dc amp_slew amp_kick trim_dac comparator
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+blocks: all
+	mkdir -p build/blocks
+	printf '%s\n' $(BLOCK_BENCHES) | xargs -P 4 -I{} sh -c \
+	    'for corner in $(CORNERS); do signoff sim benches/blocks/blocks.toml {} --corner $$corner; done \
+	    > build/blocks/{}.log 2>&1'
+	grep -h '^[a-z_]* [a-z_]*: ' build/blocks/*.log
 
 clean:
 	rm -rf build

@@ -18,12 +18,14 @@ xdecision decision vss vss vddd vddd decision_r sky130_fd_sc_hd__buf_1
 xcol out far vss column_line
 .ends
 
-* Follower with ideal trim sinks, for total gm: 1 A of ac into trim_p moves the output by 1/gm.
-.subckt follower_gm level out vdda vss
+* Follower with its trim DAC at midscale, for total gm: 1 A of ac into trim_p moves the
+* output by 1/gm.
+.subckt follower_gm level out vdda vddd vss
 bibias vdda ibias i=1u*(temper+273.15)/300.15
+ibias_trim vdda ibias_trim 30n
 xamp level level level out out trim_p trim_n ibias vbn vdda vss interpolating_amp
-itrim_p trim_p vss dc 59n ac 1
-itrim_n trim_n vss 59n
+xtrim vddd vss vss vss vss vss trim_p trim_n ibias_trim vddd vss trim_dac
+iprobe trim_p vss dc 0 ac 1
 xcol out far vss column_line
 .ends
 
@@ -36,9 +38,9 @@ vg3 g3 0 2.5
 xl1 l1 out1 fb1 vdda vddd 0 broken_loop
 xl2 l2 out2 fb2 vdda vddd 0 broken_loop
 xl3 l3 out3 fb3 vdda vddd 0 broken_loop
-xg1 g1 outg1 vdda 0 follower_gm
-xg2 g2 outg2 vdda 0 follower_gm
-xg3 g3 outg3 vdda 0 follower_gm
+xg1 g1 outg1 vdda vddd 0 follower_gm
+xg2 g2 outg2 vdda vddd 0 follower_gm
+xg3 g3 outg3 vdda vddd 0 follower_gm
 
 * output stage probe: a copy of MON (W=14 L=0.5) on the 1.6 V amplifier's gate and output
 egate probe_g 0 xl2.xcore.xamp.gn 0 1

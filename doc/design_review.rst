@@ -26,20 +26,24 @@ Findings
      - serious
      - The load is taken on a rising edge, T1 is six qck periods, and the match is armed from the
        first rising edge after T1.
-     - patterns, H-stripe code 0 after 255 at every corner (line 2). The ctrl bench case of code 0
-       after 255 with qck running through T1 comes with the ctrl bench.
+     - patterns, H-stripe code 0 after 255 at every corner (line 2, 0.33 mV at tt in the first
+       whole sign-off run). The ctrl bench case of code 0 after 255 with qck running through T1
+       comes with the ctrl bench.
    * - R2
      - The count changed on the edge that registered the match, so a hold could come one step early.
      - serious
      - The count moves on falling edges and the match is registered on rising edges.
-     - ``make skew`` runs patterns at tt with qck 3 ns early and 3 ns late (results below). The ctrl
-       bench case with dco skewed by 5 ns comes with the ctrl bench.
+     - ``make skew`` runs patterns at tt with qck 3 ns early and 3 ns late against the count and the
+       ramp (results below). The ctrl bench case with dco skewed by 5 ns comes with the ctrl bench.
    * - R3
      - Total gm halved at codes 32 and 224, so a trim set at code 128 did not carry over.
      - serious
      - The idle polarity's tail current is steered into the active one, and the N-to-P offset
        difference is budgeted at 3 sigma with sigma at most 0.9 mV.
-     - loop prints total gm at 0.7, 1.6 and 2.5 V at every corner. trim_mismatch comes with the model.
+     - loop prints total gm at 0.7, 1.6 and 2.5 V at every corner (11.5, 13.7 and 11.3 uS at tt).
+       The steering holds gm within +-10 to 14% (doc/blocks.md), short of +-10%. The estimated
+       N-to-P offset sigma is about 7 mV, far over 0.9 mV, and stands in signoff/pending.
+       trim_mismatch comes with the model.
    * - R4
      - The idle bench averaged the current of a search still in progress.
      - moderate
@@ -56,12 +60,16 @@ Findings
      - The amplifier could not follow the 1.07 V/us ramp.
      - serious
      - Slew at least 1.6 V/us with one pair polarity conducting.
-     - patterns settle_error_mv at every corner, with hold_lag_mv printed beside it.
+     - patterns settle_error_mv at every corner (0.24 mV at worst), with hold_lag_mv printed beside
+       it (107 mV at tt). The amplifier slews 1.21 V/us at ss_cold, short of 1.6 V/us, and the
+       settling row still holds there (0.11 mV).
    * - R7
      - The output catching up after the hold kicked the held capacitors through the pairs' gates.
      - serious
      - Source followers between each capacitor and the pairs, with equal followers on the feedback.
-     - levels kickback_mv (own row kickback, 0.5 mV) and the H-stripe lines of patterns.
+     - levels kickback_mv (own row kickback, 0.5 mV): met at four corners, 1.28 mV at ss_hot, so
+       the row stands in signoff/pending (doc/notes/kickback-hot.md). The H-stripe lines of
+       patterns hold at every corner.
    * - R8
      - The trim step tracked absolute temperature, so step and range could not both hold.
      - moderate
@@ -73,7 +81,7 @@ Findings
      - moderate
      - rst_n is released 1 us after both supplies are good, and calibration_time counts from the
        start of the supply ramp.
-     - patterns converge_us at every corner.
+     - patterns converge_us at every corner (21.04 us).
    * - R10
      - The after-trim budget added to 7.6 mV, not 4.9 mV.
      - serious
@@ -84,7 +92,8 @@ Findings
      - Phase margin with the three-pi column needed more output current.
      - moderate
      - Output quiescent current near 5 uA, crossover near 1 MHz.
-     - loop prints phase margin, crossover and output quiescent current at every corner, and idle.
+     - loop prints phase margin (51.8 to 62.5 deg), crossover (1.56 to 2.1 MHz) and output
+       quiescent current (2.86 uA at tt) at every corner, and idle gives 14.8 uA at tt.
    * - R12
      - CI time with calibration in every whole-channel bench.
      - moderate
@@ -95,7 +104,8 @@ Findings
      - serious
      - The comparator ends in a buffer of g5v0d10v5 devices supplied from vddd, and drives its
        output low while cal_en is low.
-     - patterns decision_peak_pct (own row decision_level, at most 103% of vddd) at every corner.
+     - patterns decision_high_pct (own row decision_level, at most 103% of vddd, held for 2 ns):
+       100.08% at worst (doc/notes/decision-level.md).
    * - S2
      - With the half-step cell on during the search, a target of 16.2 steps ended at 15.0, so the
        error ran 0.5 to 1.5 steps, always low.
@@ -109,6 +119,30 @@ Findings
      - serious
      - The trim DAC takes its own temperature-independent reference current (port ibias_trim).
      - The model run that trims at -40 C and judges the same code at 100 C comes with the model.
+
+Runs for R2
+-----------
+
+``make skew`` on the schematics of commit 867a888, patterns at tt. A hold one step early would
+show as an error near 37.5 mV on every line with m of 1 or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - qck against count and ramp
+     - line_error_mv
+     - H-bar lines 126 to 129 (mV)
+     - converge_us
+   * - 3 ns early
+     - 2.38
+     - 0.15, 0.22, 0.35, 0.45
+     - 21.03
+   * - 3 ns late
+     - 2.25
+     - 0.49, 0.54, 0.70, 0.80
+     - 21.04
+
+Both pass, and in both the worst line is the first after calibration (code 0), as without skew.
 
 The one suggestion not taken was a 6-bit trim DAC. The specification names a 5-bit binary DAC, so
 a half-step cell holds the mean instead.

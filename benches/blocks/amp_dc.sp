@@ -6,8 +6,8 @@ bib vdda ibias i=1u*(temper+273.15)/300.15
 va in_a vss 1.6
 vb in_b vss 1.6
 vc in_c vss 1.6
-itp trim_p vss 0.425u
-itn trim_n vss 0.425u
+itp trim_p vss 59n
+itn trim_n vss 59n
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
 ccmp out vss 10f
 
@@ -84,8 +84,8 @@ foreach level 0.4 0.7 1.6 2.5 2.8
     op
     let trim = (v(out) - $base)*1e3/54
     echo "trim_{$name}_mv_per_na = $&trim"
-    alter itp dc = 0.425u
-    alter itn dc = 0.425u
+    alter itp dc = 59n
+    alter itn dc = 59n
   end
 end
 echo "weight_error_pct = $weight_error"
@@ -108,8 +108,8 @@ foreach level 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.
   let high = max(trim, $trim_high)
   set trim_low = $&low
   set trim_high = $&high
-  alter itp dc = 0.425u
-  alter itn dc = 0.425u
+  alter itp dc = 59n
+  alter itn dc = 59n
 end
 let gm_spread = ($trim_high - $trim_low)/($trim_high + $trim_low)*100
 echo "gm_spread_pct = $&gm_spread"

@@ -20,8 +20,8 @@ ca in_a vss 100f
 cb in_b vss 100f
 cc in_c vss 100f
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
-itp trim_p vss 0.425u
-itn trim_n vss 0.425u
+itp trim_p vss 59n
+itn trim_n vss 59n
 xcol out far vss column_load
 ccmp out vss 10f
 .model sample sw vt=0.5 vh=0 ron=1k roff=1e14

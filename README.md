@@ -35,10 +35,48 @@ at the code-128 level.
 
 ## Results
 
-The table is filled from sign-off runs of the schematics (no block is drawn yet). Each figure
-names its run.
+Every figure below comes from the schematics (no block is drawn yet), in the first whole
+sign-off run, `signoff run signoff/camstair.toml` on commit 867a888. The worst corner is named.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at | Verdict |
+|---|---|---|---|---|
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.27 mV | tt | met |
+| function: the same at every corner | at most 6 mV | 3.76 mV | ff_hot | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 14.8 uA | tt | met |
+| static_current_stretch | at most 9 uA | 14.8 uA | tt | missed (stretch) |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.24 mV | ff_hot | met |
+| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.37 mV | ff_cold | met |
+| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | ss_hot | met |
+| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 51.8 deg | ff_cold | met |
+| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 1.28 mV | ss_hot | missed, pending |
+| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.08% | ff_cold | met |
+| trimmed_error, pretrim_error, inl, dnl, model_agreement | | | | model not built, pending |
+| ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | not built, pending |
+
+Each corner's figure is in `build/signoff/camstair/spec/values.csv` after a run. At typical the
+trim search ends at code 16 with the half-step cell on, and the line errors are 0.23 to 0.63 mV
+except the first line after calibration (code 0 loaded while the output still rests at 1.6 V),
+which is 2.3 mV. The comparator decision rises 5% above vddd for about half a nanosecond when it
+falls, by coupling from its 3.3 V input, and is printed beside the judged figure as
+decision_peak_pct.
+
+The first whole run took 13 min 45 s on 8 cores (74 CPU-minutes). Each simulation runs on one
+thread; the times below are wall times of each run in that sign-off, with up to nine runs sharing
+the 8 cores.
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| patterns | 734 s | 601 s | 590 s | 730 s | 755 s |
+| idle | 381 s | | | | |
+| levels | 60 s | 64 s | 83 s | 62 s | 68 s |
+| loop | 78 s | 68 s | 128 s | 55 s | 75 s |
+
+The planted fault (the weight-2 selector driven by the LSB) reran quarter_steps at every corner
+in 69 s and was caught.
+
+Block figures from the block decks in benches/blocks (schematic, run while designing each block)
+are in doc/blocks.md. Design targets of the plan that the blocks do not reach yet are listed there
+too.
 
 ## Using it
 
@@ -53,7 +91,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make test` | the tests: pytest for the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make skew` runs patterns at typical with qck 3 ns early and 3 ns late against the count and
-the ramp. `.ci/run` installs what is missing and runs `make test` from a clean build.
+the ramp, and `make blocks` runs every block deck at every corner (doc/blocks.md holds the
+results). `.ci/run` installs what is missing and runs `make test` from a clean build. The
+Python packages (numpy, pytest) are installed by make when they are missing.
 
 ## Layout of the repository
 

@@ -1,0 +1,106 @@
+# Blocks
+
+Each leaf block is an xschem schematic written by its device table in `xschem/gen/`, with the
+reason for each size beside the device. The figures here come from `make blocks` (the decks in
+`benches/blocks/`, each at every corner, on the schematics of commit 867a888) unless a row says
+otherwise. They are design figures, and sign-off judges only the channel benches.
+
+## level_shifter
+
+A 1.8 V inverter on vddd makes the complement of `in`. The cross-coupled pair is unequal on
+purpose: the xa side has a strong load and no pull-down until vddd is up (a series NMOS gated by
+vddd), and a MOS capacitor lifts xa with vdda, so the shifter powers up with `out` low and
+`outb` high and no static path. Two inverter stages and an always-on pass gate give `out` and
+`outb` within about 30 ps of each other, which the sampling network's dummies rely on.
+
+| Figure (20 fF per output) | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| delay, in rising (ns) | 0.65 | 0.89 | 0.70 | 0.62 | 0.48 | at most 3 |
+| delay, in falling (ns) | 1.02 | 1.36 | 1.09 | 0.96 | 0.77 | at most 3 |
+| static current (nA) | 0.05 | 0.26 | 0.03 | 1.81 | 0.03 | leakage only |
+| out during the supply ramp, peak (V) | 0.07 | 0.06 | 0.10 | 0.04 | 0.08 | below 0.3 |
+
+## sampling_network
+
+Each of the three paths is a 2:1 CMOS selector (n 4/0.5, p 8/0.5), a CMOS sampling switch
+(0.84/0.5 both) with half-size dummies on the capacitor side, and a 6.92 x 6.92 um
+cap_mim_m3_1 (100 fF). Path c has the same selector with its gates tied to pass vrn, so all three
+paths inject the same charge.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| pedestal, worst (mV) | 0.23 | 0.29 | 0.23 | 0.46 | 0.56 | at most 1 |
+| pedestal change, 0.4 to 2.8 V (mV) | 0.37 | 0.36 | 0.31 | 0.70 | 0.73 | at most 0.8 |
+| droop over 1 us (mV) | 0.068 | 0.070 | 0.060 | 0.082 | 0.082 | at most 0.3 |
+| pedestal difference between paths (mV) | 0.16 | 0.09 | 0.13 | 0.20 | 0.28 | |
+
+## interpolating_amp
+
+Each held capacitor drives a PMOS follower into the N pairs and an NMOS follower into the P
+pairs, and `fb` drives an equal pair of followers, so the level shifts cancel. The pairs are four
+units per polarity (in_a two, in_b and in_c one each). A steering pair compares `fb` with a
+half-supply divider and moves the tail current between the polarities. The pairs fold into a
+cascode summing stage with a class-AB output, compensated by two 0.45 pF MIM capacitors. The trim
+currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| supply with ibias (uA) | 13.97 | 18.96 | 11.82 | 16.82 | 9.60 | 14.7 at tt |
+| offset at 0.4 / 1.6 / 2.8 V (mV) | -0.04 / -0.11 / -0.54 | -0.06 / -0.27 / -0.75 | -0.02 / -0.09 / -0.22 | -0.11 / -0.19 / -1.62 | -0.04 / -0.05 / -0.43 | |
+| trim sensitivity at 0.7 / 1.6 / 2.5 V (mV/nA) | 0.174 / 0.146 / 0.177 | 0.183 / 0.143 / 0.169 | 0.166 / 0.148 / 0.182 | 0.180 / 0.158 / 0.174 | 0.168 / 0.153 / 0.191 | |
+| total gm spread, 0.4 to 2.8 V (+-%) | 10.1 | 13.9 | 11.2 | 12.3 | 13.3 | 10 |
+| weight error (%) | 0.02 | 0.06 | 0.08 | 0.05 | 0.08 | at most 2 |
+| slew up / down (V/us) | 1.73 / 2.08 | 1.94 / 2.38 | 1.21 / 1.39 | 2.37 / 3.06 | 1.46 / 1.73 | at least 1.6 |
+| settling to 1 mV after a full step, up / down (us) | 1.65 / 1.51 | 1.53 / 1.42 | 2.05 / 2.01 | 1.44 / 1.20 | 1.88 / 1.66 | |
+| kickback with ideal inputs, worst level (mV) | 0.43 | 0.99 | 0.30 | 1.54 | 0.59 | at most 0.5 |
+| output lag at the hold, 1.6 V (mV) | 82 | 102 | 93 | 76 | 70 | |
+
+The loop bench (sign-off, first whole run) gives phase margin 59.1, 62.5, 62.2, 55.6 and 51.8
+degrees at tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover 1.56 to 2.1 MHz, and loop gain above
+83 dB. The offsets above are with the trim DAC's midscale currents and no mismatch.
+
+## trim_dac
+
+A 30 nA reference from `ibias_trim` enters eight diode-connected 0.42/20 units, so each binary
+unit mirrors 3.75 nA. Bit k is 2^k units, the half-step cell two units in series, and each cell
+is steered to `outp` or `outn` by an NMOS pair whose complement comes from an inverter on vddd.
+
+| Figure (outputs at 2.9 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| unit (nA) | 3.756 | 3.760 | 3.741 | 3.769 | 3.753 |
+| code step, differential (nA) | 7.51 | 7.52 | 7.48 | 7.54 | 7.51 |
+| DNL of the code step (LSB) | 0.008 | 0.012 | 0.008 | 0.010 | 0.006 |
+| monotonic over all 64 states | yes | yes | yes | yes | yes |
+| total (nA) | 118.4 | 118.5 | 117.9 | 118.8 | 118.3 |
+
+With the amplifier's 0.143 to 0.191 mV/nA, a code step is 1.07 to 1.44 mV at the input and the
+range is at least 16.9 mV either way.
+
+## comparator
+
+A swap network of transmission gates feeds a preamplifier (40/10 input pair, 4.5 uA tail mirrored
+from `vbn` only while cal_en is high) into a StrongARM latch. A NOR latch on vdda holds the
+decision between strobes, and a NAND with cal_en and an inverter on vddd deliver it at logic
+level.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| every decision right at 0.2 mV overdrive | yes | yes | yes | yes | yes | |
+| delay, strobe to decision (ns) | 2.0 | 2.8 | 2.2 | 2.0 | 1.4 | within 35 |
+| kickback at inp (mV) | 0.14 | 0.12 | 0.17 | 0.12 | 0.18 | about 0.2 |
+| off current (nA) | 0.09 | 0.46 | 0.07 | 1.71 | 0.08 | under 10 |
+
+The comparator deck drives its 3.3 V controls from ideal pulses through 1 kohm rather than from
+the level shifters. Offset sigma from 30 mismatch samples at tt of `comparator_offset.sp` was
+1.18 mV, against 1.5 mV. That run was made while designing and is not part of `make blocks`.
+
+## Targets not reached yet
+
+| Block | Target of the plan | Reached | Effect |
+|---|---|---|---|
+| interpolating_amp | slew at least 1.6 V/us | 1.21 V/us at ss_cold, 1.46 at ff_cold | none seen: settling met at every corner |
+| interpolating_amp | crossover near 1 MHz | 1.56 to 2.1 MHz | phase margin 51.8 deg at ff_cold, close to 50 |
+| interpolating_amp | total gm within +-10% | +-10.1 to 13.9% | trim carries over less well to codes 32 and 224 |
+| interpolating_amp | kickback at most 0.5 mV | 0.99 at ss_hot, 1.54 at ff_hot | own row kickback pending |
+| interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
+| interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
