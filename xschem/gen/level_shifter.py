@@ -22,7 +22,7 @@ sheet = Sheet("level_shifter", PORTS, columns=6)
 
 # input inverter on vddd
 sheet.fet("pfet_01v8", "M1", "inb", "in", "vddd", "vddd", *SIZES["inv_p"], note="complement of in")
-sheet.fet("nfet_01v8", "M2", "inb", "in", "vss", "vss", *SIZES["inv_n"])
+sheet.fet("nfet_01v8", "M2", "inb", "in", "vss", "vss", *SIZES["inv_n"], note="input complement, minimum")
 
 # cross-coupled core
 sheet.new_row()
@@ -33,7 +33,7 @@ sheet.fet(PFET, "M4", "xa", "xb", "ya", "vdda", *SIZES["load_on"],
 sheet.fet(PFET, "M5", "xb", "xa", "vdda", "vdda", *SIZES["load_off"], note="long weak load")
 sheet.fet(NFET, "M6", "xa", "in", "na", "vss", *SIZES["stack"], note="pull-down, gate swing only vddd")
 sheet.fet(NFET, "M7", "na", "vddd", "vss", "vss", *SIZES["stack"], note="no pull-down on xa until vddd is up")
-sheet.fet(NFET, "M8", "xb", "inb", "vss", "vss", *SIZES["pull_down"])
+sheet.fet(NFET, "M8", "xb", "inb", "vss", "vss", *SIZES["pull_down"], note="xb pull-down, beats M5 at ss_cold")
 
 # power-up bias, no static path
 sheet.new_row()
@@ -45,17 +45,17 @@ sheet.fet(NFET, "M10", "xa", "vdda", "xa", "vss", *SIZES["start_cap"],
 # phase splitter, where both outputs follow nx and the pass gate stands in for one inverter delay
 sheet.new_row()
 sheet.fet(PFET, "M11", "nx", "xa", "vdda", "vdda", *SIZES["drive_p"], note="splitter input, small load on xa")
-sheet.fet(NFET, "M12", "nx", "xa", "vss", "vss", *SIZES["drive_n"])
-sheet.fet(PFET, "M13", "ny", "nx", "vdda", "vdda", *SIZES["mid_p"])
-sheet.fet(NFET, "M14", "ny", "nx", "vss", "vss", *SIZES["mid_n"])
+sheet.fet(NFET, "M12", "nx", "xa", "vss", "vss", *SIZES["drive_n"], note="half the pfet, equal edges")
+sheet.fet(PFET, "M13", "ny", "nx", "vdda", "vdda", *SIZES["mid_p"], note="second splitter stage")
+sheet.fet(NFET, "M14", "ny", "nx", "vss", "vss", *SIZES["mid_n"], note="half the pfet, equal edges")
 sheet.fet(PFET, "M15", "out", "ny", "vdda", "vdda", *SIZES["out_p"],
           note="out driver, two inversions after nx keep out low during the ramp")
-sheet.fet(NFET, "M16", "out", "ny", "vss", "vss", *SIZES["out_n"])
+sheet.fet(NFET, "M16", "out", "ny", "vss", "vss", *SIZES["out_n"], note="half the pfet, equal edges")
 sheet.new_row()
 sheet.fet(PFET, "M17", "nz", "nx", "vdda", "vdda", *SIZES["out_p"], note="outb driver")
-sheet.fet(NFET, "M18", "nz", "nx", "vss", "vss", *SIZES["out_n"])
+sheet.fet(NFET, "M18", "nz", "nx", "vss", "vss", *SIZES["out_n"], note="as M16")
 sheet.fet(NFET, "M19", "nz", "vdda", "outb", "vss", *SIZES["tg_n"],
           note="always-on pass gate, sized so out and outb cross within 30 ps")
-sheet.fet(PFET, "M20", "outb", "vss", "nz", "vdda", *SIZES["tg_p"])
+sheet.fet(PFET, "M20", "outb", "vss", "nz", "vdda", *SIZES["tg_p"], note="pfet half of the pass gate, 2x")
 
 sheet.write(sys.argv[1])

@@ -30,37 +30,33 @@ PATHS = [
 
 sheet = Sheet("sampling_network", PORTS, columns=9)
 numbers = itertools.count(1)
-first = True
 
 
-def fet(model, drain, gate, source, body, size, note=None):
-    sheet.fet(model, f"M{next(numbers)}", drain, gate, source, body, *size, note=note if first else None)
+def fet(model, drain, gate, source, body, size, note):
+    sheet.fet(model, f"M{next(numbers)}", drain, gate, source, body, *size, note=note)
 
 
-# reasons are written on path a only
 for row, (path, pick_vrp, pick_vrn) in enumerate(PATHS):
     mid = f"mid_{path}"
     top = f"in_{path}"
-    first = row == 0
     sheet.new_row()
 
     # selector
     fet(NFET, "vrn", pick_vrn, mid, "vss", SELECT_N,
         "selector, static while holding. Its junctions on mid set the charge split, sized for a flat pedestal")
-    fet(PFET, mid, pick_vrp, "vrn", "vdda", SELECT_P)
-    fet(NFET, "vrp", pick_vrp, mid, "vss", SELECT_N)
-    fet(PFET, mid, pick_vrn, "vrp", "vdda", SELECT_P)
+    fet(PFET, mid, pick_vrp, "vrn", "vdda", SELECT_P, "selector pfet, 2x the nfet")
+    fet(NFET, "vrp", pick_vrp, mid, "vss", SELECT_N, "vrp side, as the vrn side")
+    fet(PFET, mid, pick_vrn, "vrp", "vdda", SELECT_P, "vrp side, as the vrn side")
 
     # sampling switch
     fet(NFET, mid, "hold_b", top, "vss", SWITCH_N, "sampling switch, 0.84 um so the dummy can be 0.42 um")
-    fet(PFET, top, "hold", mid, "vdda", SWITCH_P)
+    fet(PFET, top, "hold", mid, "vdda", SWITCH_P, "sampling switch pfet, equal to the nfet")
 
     # dummies on the capacitor side, opposite phase
     fet(NFET, top, "hold", top, "vss", DUMMY_N, "dummy, half the switch, opposite phase")
-    fet(PFET, top, "hold_b", top, "vdda", DUMMY_P)
+    fet(PFET, top, "hold_b", top, "vdda", DUMMY_P, "dummy, half the pfet switch")
 
-    sheet.mim(f"C{row + 1}", top, "vss", *HOLD_CAP,
-              "100 fF at 2 fF/um2 plus 0.15 um edge growth" if first else None)
+    sheet.mim(f"C{row + 1}", top, "vss", *HOLD_CAP, "100 fF at 2 fF/um2 plus 0.15 um edge growth")
 
 # wire estimates
 sheet.new_row()

@@ -27,28 +27,28 @@ def p(name, drain, gate, source, size, note=None):
 # reference diode, 30 nA in
 for k in range(8):
     n(f"MREF{k}", "ibias_trim", "ibias_trim", "vss", (UNIT_W, UNIT_L),
-      "reference, 8 units share 30 nA" if k == 0 else None)
+      "reference unit, an eighth of 30 nA")
 
 # binary cells
 for bit in range(5):
     sheet.new_row()
     for k in range(2 ** bit):
         n(f"MU{bit}_{k}", f"cell{bit}", "ibias_trim", "vss", (UNIT_W, UNIT_L),
-          f"bit {bit} unit, 3.75 nA, longest L the models bin" if k == 0 else None)
+          f"bit {bit} unit, 3.75 nA, longest L the models bin")
     n(f"MSP{bit}", "outp", f"trim{bit}", f"cell{bit}", SWITCH,
-      "switch, also cascodes the sink" if bit == 0 else None)
-    n(f"MSN{bit}", "outn", f"trim{bit}_b", f"cell{bit}", SWITCH)
-    p(f"MIP{bit}", f"trim{bit}_b", f"trim{bit}", "vddd", DRIVER_P, "complement driver" if bit == 0 else None)
-    n(f"MIN{bit}", f"trim{bit}_b", f"trim{bit}", "vss", DRIVER_N)
+      "switch to outp, also cascodes the sink")
+    n(f"MSN{bit}", "outn", f"trim{bit}_b", f"cell{bit}", SWITCH, "switch to outn, same as outp side")
+    p(f"MIP{bit}", f"trim{bit}_b", f"trim{bit}", "vddd", DRIVER_P, "complement driver, 2x for equal edges")
+    n(f"MIN{bit}", f"trim{bit}_b", f"trim{bit}", "vss", DRIVER_N, "complement driver, minimum")
 
 # half cell, two stacked units
 sheet.new_row()
 n("MH0", "half_mid", "ibias_trim", "vss", (UNIT_W, UNIT_L), "half cell, stacked units")
-n("MH1", "cellh", "ibias_trim", "half_mid", (UNIT_W, UNIT_L))
-n("MSPH", "outp", "half", "cellh", SWITCH)
-n("MSNH", "outn", "half_b", "cellh", SWITCH)
-p("MIPH", "half_b", "half", "vddd", DRIVER_P)
-n("MINH", "half_b", "half", "vss", DRIVER_N)
+n("MH1", "cellh", "ibias_trim", "half_mid", (UNIT_W, UNIT_L), "second of the stack, half a unit")
+n("MSPH", "outp", "half", "cellh", SWITCH, "switch to outp, as the binary cells")
+n("MSNH", "outn", "half_b", "cellh", SWITCH, "switch to outn, as the binary cells")
+p("MIPH", "half_b", "half", "vddd", DRIVER_P, "complement driver, 2x for equal edges")
+n("MINH", "half_b", "half", "vss", DRIVER_N, "complement driver, minimum")
 
 # wire estimates
 sheet.new_row()
