@@ -105,20 +105,26 @@ Findings
      - The comparator ends in a buffer of g5v0d10v5 devices supplied from vddd, and drives its
        output low while cal_en is low.
      - patterns decision_high_pct (own row decision_level, at most 103% of vddd, held for 2 ns):
-       100.08% at worst (doc/notes/decision-level.md).
+       100.08% at worst (doc/notes/decision-level.md). The comparator deck gives a high level of
+       exactly vddd at every corner (doc/blocks.md).
    * - S2
      - With the half-step cell on during the search, a target of 16.2 steps ended at 15.0, so the
        error ran 0.5 to 1.5 steps, always low.
      - serious
      - The search runs with the half-step cell off, and (c1 + c2 + 1) / 2 is held, the half-step
        cell holding the half, so the residual lies within half a step.
-     - ctrl bench cases at fractional targets come with the ctrl bench.
+     - channel_ctrl searches with the half-step cell off and holds (c1 + c2 + 1) / 2. At tt the
+       patterns run holds code 16 with the half-step cell on. The ctrl bench cases at fractional
+       targets of both signs come with the ctrl bench and stand in signoff/pending.
    * - S3
      - A PTAT trim current over a temperature-independent gm made the correction grow with absolute
        temperature: 5 mV trimmed at -40 C became 6.4 mV at 27 C.
      - serious
      - The trim DAC takes its own temperature-independent reference current (port ibias_trim).
-     - The model run that trims at -40 C and judges the same code at 100 C comes with the model.
+     - The trim_dac deck gives a 3.741 to 3.769 nA unit from -40 to 100 C, and the amplifier's trim
+       sensitivity at 1.6 V stays within 0.143 to 0.158 mV/nA over the corners (doc/blocks.md), so
+       a code corrects nearly the same offset at every temperature. The model run that trims at
+       -40 C and judges the same code at 100 C comes with the model and stands in signoff/pending.
 
 Runs for R2
 -----------

@@ -33,6 +33,27 @@ at the code-128 level.
     +---------------- trim currents -----------+
 ```
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
+| vddd | supply | 1.8 V +-5% | logic supply |
+| ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin | trim DAC reference |
+| vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
+| qck | input | 1.8 V, 35 ns period | clock |
+| dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |
+| di[7:0], load | input | 1.8 V | code, latched when load is seen on a qck rising edge |
+| rst_n | input | 1.8 V | released 1 us after both supplies are good, starts calibration |
+| out | output | 0.4 to 2.8 V | column output |
+| cal_done | output | 1.8 V | high once the trim code is final, about 15 us after rst_n |
+
+ibias_trim is separate from ibias because the offset being trimmed is a threshold mismatch,
+constant over temperature, and the amplifier's gm is held constant by its PTAT bias. A
+temperature-independent trim current then corrects the same offset after the die warms up from a
+cold power-up calibration.
+
 ## Results
 
 Every figure below comes from the schematics (no block is drawn yet), in the first whole
