@@ -18,17 +18,6 @@ xdecision decision vss vss vddd vddd decision_r sky130_fd_sc_hd__buf_1
 xcol out far vss column_line
 .ends
 
-* Follower with its trim DAC at midscale, for total gm: 1 A of ac into trim_p moves the
-* output by 1/gm.
-.subckt follower_gm level out vdda vddd vss
-bibias vdda ibias i=1u*(temper+273.15)/300.15
-ibias_trim vdda ibias_trim 30n
-xamp level level level out out trim_p trim_n ibias vbn vdda vss interpolating_amp
-xtrim vddd vss vss vss vss vss trim_p trim_n ibias_trim vddd vss trim_dac
-iprobe trim_p vss dc 0 ac 1
-xcol out far vss column_line
-.ends
-
 vl1 l1 0 0.4
 vl2 l2 0 1.6
 vl3 l3 0 2.8
@@ -38,9 +27,14 @@ vg3 g3 0 2.5
 xl1 l1 out1 fb1 vdda vddd 0 broken_loop
 xl2 l2 out2 fb2 vdda vddd 0 broken_loop
 xl3 l3 out3 fb3 vdda vddd 0 broken_loop
-xg1 g1 outg1 vdda vddd 0 follower_gm
-xg2 g2 outg2 vdda vddd 0 follower_gm
-xg3 g3 outg3 vdda vddd 0 follower_gm
+xg1 g1 outg1 fbg1 vdda vddd 0 broken_loop
+xg2 g2 outg2 fbg2 vdda vddd 0 broken_loop
+xg3 g3 outg3 fbg3 vdda vddd 0 broken_loop
+
+* Total gm: with the loop closed, 1 A of ac into trim_p moves the output by 1/gm.
+ig1 xg1.xcore.trim_p 0 dc 0 ac 0
+ig2 xg2.xcore.trim_p 0 dc 0 ac 0
+ig3 xg3.xcore.trim_p 0 dc 0 ac 0
 
 * output stage probe: a copy of MON (W=14 L=0.5) on the 1.6 V amplifier's gate and output
 egate probe_g 0 xl2.xcore.xamp.gn 0 1
@@ -79,9 +73,6 @@ let gain1 = t1db[0]
 let gain2 = t2db[0]
 let gain3 = t3db[0]
 let loop_gain_db = min(min(gain1, gain2), gain3)
-let gm_0v7_us = 1e6/abs(v(outg1)[0])
-let gm_1v6_us = 1e6/abs(v(outg2)[0])
-let gm_2v5_us = 1e6/abs(v(outg3)[0])
 
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "pm_0v4_deg = $&pm_0v4_deg"
@@ -90,6 +81,21 @@ echo "pm_2v8_deg = $&pm_2v8_deg"
 echo "crossover_mhz = $&crossover_mhz"
 echo "loop_gain_db = $&loop_gain_db"
 echo "out_quiescent_ua = $out_quiescent"
+
+* second sweep: loops closed, the trim probes on
+alter @v.xl1.vinject[acmag] = 0
+alter @v.xl2.vinject[acmag] = 0
+alter @v.xl3.vinject[acmag] = 0
+alter @v.xg1.vinject[acmag] = 0
+alter @v.xg2.vinject[acmag] = 0
+alter @v.xg3.vinject[acmag] = 0
+alter @ig1[acmag] = 1
+alter @ig2[acmag] = 1
+alter @ig3[acmag] = 1
+ac dec 10 1 10
+let gm_0v7_us = 1e6/abs(v(outg1)[0])
+let gm_1v6_us = 1e6/abs(v(outg2)[0])
+let gm_2v5_us = 1e6/abs(v(outg3)[0])
 echo "gm_0v7_us = $&gm_0v7_us"
 echo "gm_1v6_us = $&gm_1v6_us"
 echo "gm_2v5_us = $&gm_2v5_us"

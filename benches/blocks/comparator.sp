@@ -7,6 +7,7 @@ vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vbench vbias 0 {vdd}
 vkit vddk 0 {vddd}
+vshift vddls 0 {vdd}
 
 * bias, PTAT 0.5 uA into a copy of the amplifier's diode
 bib vbias vbn i=0.5u*(temper+273.15)/300.15
@@ -19,19 +20,16 @@ vod sig cm pwl(0 0 2.2000u 0 2.2010u 0.01 3.7000u 0.01 3.7010u -0.0002 5.2000u -
 rout sig inp 50k
 cload inp 0 5p
 
-* 3.3 V controls are ideal pulses here until the level shifter exists
-vcal cal_src 0 pulse(0 {vdd} 2u 1n 1n 1 2)
-vcalb cal_b_src 0 pulse({vdd} 0 2u 1n 1n 1 2)
-vswap swap_src 0 pulse(0 {vdd} 8.2000u 1n 1n 1 2)
-vswapb swap_b_src 0 pulse({vdd} 0 8.2000u 1n 1n 1 2)
-vstb strobe_src 0 pulse(0 {vdd} 3.5000u 1n 1n 34n 1.5000u)
-vstbb strobe_b_src 0 pulse({vdd} 0 3.5000u 1n 1n 34n 1.5000u)
-r_cal cal_src cal_en 1k
-r_cal_b cal_b_src cal_en_b 1k
-r_swap swap_src swap 1k
-r_swap_b swap_b_src swap_b 1k
-r_strobe strobe_src strobe 1k
-r_strobe_b strobe_b_src strobe_b 1k
+* controls at logic level, through kit buffers and the level shifters, on supplies of their own
+vcal cal_src 0 pulse(0 {vddd} 2u 1n 1n 1 2)
+vswap swap_src 0 pulse(0 {vddd} 8.2000u 1n 1n 1 2)
+vstb strobe_src 0 pulse(0 {vddd} 3.5000u 1n 1n 34n 1.5000u)
+xbcal cal_src 0 0 vddk vddk cal_l sky130_fd_sc_hd__buf_2
+xbswap swap_src 0 0 vddk vddk swap_l sky130_fd_sc_hd__buf_2
+xbstb strobe_src 0 0 vddk vddk strobe_l sky130_fd_sc_hd__buf_2
+xlcal cal_l cal_en cal_en_b vddk vddls 0 level_shifter
+xlswap swap_l swap swap_b vddk vddls 0 level_shifter
+xlstb strobe_l strobe strobe_b vddk vddls 0 level_shifter
 
 xdut inp inm swap swap_b cal_en cal_en_b strobe strobe_b vbn decision vdda vddd 0 comparator
 
