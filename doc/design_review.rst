@@ -92,8 +92,10 @@ Findings
      - Phase margin with the three-pi column needed more output current.
      - moderate
      - Output quiescent current near 5 uA, crossover near 1 MHz.
-     - loop prints phase margin (51.8 to 62.5 deg), crossover (1.56 to 2.1 MHz) and output
-       quiescent current (2.86 uA at tt) at every corner, and idle gives 14.8 uA at tt.
+     - loop prints phase margin (51.8 to 62.5 deg), crossover (1.85 to 2.04 MHz) and output
+       quiescent current (1.87 to 3.79 uA, 2.86 uA at tt) at every corner (doc/blocks.md), and
+       idle gives 14.8 uA at tt. The quiescent current is below the 5 uA of the fix, and the
+       margin still holds.
    * - R12
      - CI time with calibration in every whole-channel bench.
      - moderate

@@ -1,9 +1,9 @@
 # Blocks
 
 Each leaf block is an xschem schematic written by its device table in `xschem/gen/`, with the
-reason for each size beside the device. The figures here come from `make blocks` (the decks in
-`benches/blocks/`, each at every corner, on the schematics of commit 867a888) unless a row says
-otherwise. They are design figures, and sign-off judges only the channel benches.
+reason for each size beside the device. The figures here come from `make blocks` at commit efdce27 (the decks in `benches/blocks/`, each
+at every corner, on schematics whose netlists are unchanged since commit 867a888) unless a
+paragraph says otherwise. They are design figures, and sign-off judges only the channel benches.
 
 ## level_shifter
 
@@ -55,9 +55,11 @@ currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 | kickback with ideal inputs, worst level (mV) | 0.43 | 0.99 | 0.30 | 1.54 | 0.59 | at most 0.5 |
 | output lag at the hold, 1.6 V (mV) | 82 | 102 | 93 | 76 | 70 | |
 
-The loop bench (sign-off, first whole run) gives phase margin 59.1, 62.5, 62.2, 55.6 and 51.8
-degrees at tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover 1.56 to 2.1 MHz, and loop gain above
-83 dB. The offsets above are with the trim DAC's midscale currents and no mismatch.
+The loop bench (`signoff sim` at each corner, schematic, commit cc8509d) gives phase margin 59.1, 62.5, 62.2, 55.6 and 51.8 degrees at
+tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover at 1.6 V of 2.02, 1.90, 1.85, 2.04 and
+2.04 MHz, loop gain of 80.8 dB (ff_hot) to 96.5 dB, and output quiescent current of 1.87 uA
+(ff_cold) to 3.79 uA (ss_hot), 2.86 uA at tt. The offsets above are with the trim DAC's midscale
+currents and no mismatch.
 
 ## trim_dac
 
@@ -83,24 +85,35 @@ from `vbn` only while cal_en is high) into a StrongARM latch. A NOR latch on vdd
 decision between strobes, and a NAND with cal_en and an inverter on vddd deliver it at logic
 level.
 
+The comparator deck takes its controls through kit buffers and the level shifters (on supplies
+of their own, so the off current is the comparator's alone). Its figures are from the same deck
+at every corner at commit cc8509d (schematic).
+
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
 |---|---|---|---|---|---|---|
 | every decision right at 0.2 mV overdrive | yes | yes | yes | yes | yes | |
-| delay, strobe to decision (ns) | 2.0 | 2.8 | 2.2 | 2.0 | 1.4 | within 35 |
-| kickback at inp (mV) | 0.14 | 0.12 | 0.17 | 0.12 | 0.18 | about 0.2 |
-| off current (nA) | 0.09 | 0.46 | 0.07 | 1.71 | 0.08 | under 10 |
+| delay, strobe to decision (ns) | 2.8 | 3.9 | 3.1 | 2.7 | 2.0 | within 35 |
+| kickback at inp (mV) | 0.14 | 0.12 | 0.17 | 0.12 | 0.17 | about 0.2 |
+| decision high level (V) | 1.80 | 1.71 | 1.71 | 1.89 | 1.89 | vddd |
+| off current (nA) | 0.09 | 0.43 | 0.07 | 1.71 | 0.08 | under 10 |
 
 The comparator deck drives its 3.3 V controls from ideal pulses through 1 kohm rather than from
-the level shifters. Offset sigma from 30 mismatch samples at tt of `comparator_offset.sp` was
-1.18 mV, against 1.5 mV. That run was made while designing and is not part of `make blocks`.
+the level shifters. Offset sigma from 30 mismatch samples at tt of `comparator_offset.sp`
+(`signoff sim ... --samples 30`, schematic, the comparator as committed) was 1.18 mV, against
+1.5 mV. That run was made while designing and is not part of `make blocks`.
+
+The level shifter's two outputs cross within about 30 ps, and that is the only skew between
+strobe and strobe_b that has been simulated. The latch's isolation switches rely on strobe_b
+falling no later than strobe rises.
 
 ## Targets not reached yet
 
 | Block | Target of the plan | Reached | Effect |
 |---|---|---|---|
 | interpolating_amp | slew at least 1.6 V/us | 1.21 V/us at ss_cold, 1.46 at ff_cold | none seen: settling met at every corner |
-| interpolating_amp | crossover near 1 MHz | 1.56 to 2.1 MHz | phase margin 51.8 deg at ff_cold, close to 50 |
+| interpolating_amp | crossover near 1 MHz | 1.85 to 2.04 MHz | phase margin 51.8 deg at ff_cold, close to 50 |
 | interpolating_amp | total gm within +-10% | +-10.1 to 13.9% | trim carries over less well to codes 32 and 224 |
 | interpolating_amp | kickback at most 0.5 mV | 0.99 at ss_hot, 1.54 at ff_hot | own row kickback pending |
 | interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
 | interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
+| interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |

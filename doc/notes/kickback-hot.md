@@ -2,10 +2,11 @@
 
 The levels bench holds code 128 once after a climbing ramp and once on buses that never move.
 The two outputs should agree within 0.5 mV, and they do at four corners (0.05 to 0.22 mV in the
-first whole sign-off run). At ss_hot they differ by 1.28 mV, with the climbing line low.
+first whole sign-off run, commit 867a888, schematic). At ss_hot they differ by 1.28 mV, with the climbing line low.
 
-A probe run of the same lines at ss_hot (in_a, the followers' sources np_a and pn_a) shows the
-cause. While the ramp climbs, each input follower also charges the capacitance on its source (the
+A probe run shows the cause. It was a copy of the levels deck at ss_hot on the schematics of
+commit 867a888 that also saved in_a, in_c and the followers' sources np_a and pn_a, run while
+designing and not kept as a bench. While the ramp climbs, each input follower also charges the capacitance on its source (the
 pair gates it drives and its own junctions) at 1.07 V/us, so it runs at a higher current and a
 larger gate-source voltage than at rest. At the hold np_a sits 4.3 mV and pn_a 8.7 mV away from
 their resting values. Once the capacitor is held they relax, and the change couples back through

@@ -3,12 +3,12 @@
 The first trim DAC had a 27 nA unit, so one code step moved 54 nA between the two summing-stage
 nodes. That unit came from a planning figure of about 45 uS of total input gm. The amplifier as
 built steers 1.75 uA between its pair polarities at gm/ID of 12 to 15 and reads the trim current
-at the folding nodes, which gives 0.145 to 0.188 mV/nA (amp_dc, every corner). A 54 nA step was
-therefore 8 to 10 mV, against the 1.6 mV allowed.
+at the folding nodes, which gives 0.143 to 0.191 mV/nA (amp_dc at every corner in `make blocks`,
+schematic). A 54 nA step was therefore 8 to 10 mV, against the 1.6 mV allowed.
 
 We cut the unit to 3.75 nA. The DAC's reference now takes 30 nA from ibias_trim into eight
-diode-connected units, so each binary unit mirrors an eighth of it. The trim_dac bench gives a
-7.51 nA step at tt (7.52 nA at ss_hot and 7.54 nA at ff_hot), which is 1.1 to 1.4 mV at the
-amplifier's input and a range of at least 17 mV either way. The units now run in weak inversion,
+diode-connected units, so each binary unit mirrors an eighth of it. The trim_dac deck in `make blocks`
+(schematic) gives a 7.48 to 7.54 nA step over the five corners, which is 1.07 to 1.44 mV at the
+amplifier's input and a range of at least 16.9 mV either way. The units now run in weak inversion,
 so their matching is worse (about 11% of a unit). The trim study with mismatch will show whether
 monotonicity holds at every seed.
