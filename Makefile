@@ -5,24 +5,16 @@ XSCHEMRC := xschem/xschemrc
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice)
-SCHEMATICS := $(CELLS:%=build/sch/%.sch)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
 
-.PHONY: all deps netlists schematics rtl vectors typical test pytest signoff skew blocks clean
+.PHONY: all deps netlists rtl vectors typical test pytest signoff skew blocks clean
 
-all: deps schematics netlists rtl vectors
+all: deps netlists rtl vectors
 
 # Python packages of the measurement code and tests
 deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	    $(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
-
-# The committed schematics are written by xschem/gen; signoff compares them with these.
-schematics: $(SCHEMATICS)
-
-build/sch/%.sch: xschem/gen/%.py xschem/gen/sheet.py | build
-	mkdir -p build/sch
-	$(PYTHON) xschem/gen/$*.py $@
 
 netlists: $(NETLISTS)
 

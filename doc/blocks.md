@@ -1,6 +1,6 @@
 # Blocks
 
-Each leaf block is an xschem schematic written by its device table in `xschem/gen/`, with the
+Each leaf block is a hand-edited xschem schematic, with the
 reason for each size beside the device. The figures here come from `make blocks` at commit efdce27 (the decks in `benches/blocks/`, each
 at every corner, on schematics whose netlists are unchanged since commit 867a888) unless a
 paragraph says otherwise. They are design figures, and sign-off judges only the channel benches.
