@@ -26,6 +26,9 @@ LEVEL_SETTLE_CYCLES = 15
 LEVEL_JUMP_CYCLES = 45
 KICK_INDEX = 32
 
+# one code in every eighth of the range, each after a distant one
+SPAN_CODES = (241, 18, 207, 51, 172, 85, 140, 113)
+
 PROGRAMS = {
     "patterns": [(0, False), (255, True), (0, True), (255, True), (126, False), (127, False),
                  (128, False), (129, False)],
@@ -118,12 +121,15 @@ class LevelLine:
 
 
 def build_levels(start_ns=2000.0):
-    """Analog-core lines for the quarter steps at each of LEVEL_STEPS, then the kickback pair.
+    """Analog-core lines for the quarter steps at each of LEVEL_STEPS, the kickback pair, then
+    the span lines.
 
     A quarter-step line tracks Vr(n-2) long enough to settle (longer for the first line at a
     new level, where the output slews from the last one), steps to Vr(n-1) and Vr(n),
     and holds 27 ns after the last bus step; the buses then climb on. The kickback pair holds
-    code 128 once after a full ramp from Vr(0) and once on buses that never move."""
+    code 128 once after a full ramp from Vr(0) and once on buses that never move. Each span
+    line is a whole line as the logic runs it (T1 at Vr(0), one step a period, the hold on
+    edge m+1) for one of SPAN_CODES, so each starts with the output at a distant level."""
     sched = Schedule(0)
     for name in LEVEL_COLUMNS:
         sched.set(0.0, name, 0)
@@ -173,6 +179,22 @@ def build_levels(start_ns=2000.0):
         line = LevelLine(kind, 4 * KICK_INDEX, hold_ns)
         if kind == "rising":
             climb(hold_ns + RAMP_DELAY_NS, KICK_INDEX, line.judge_ns)
+        lines.append(line)
+        t0 = line.judge_ns + 2 * PERIOD_NS
+
+    for code in SPAN_CODES:
+        sched.set(t0, "hold", 0)
+        sched.set(t0, "sel_a", (code >> 1) & 1)
+        sched.set(t0, "sel_b", code & 1)
+        ramp(t0 + RAMP_DELAY_NS, 0)
+        edge = t0 + ARM_EDGES * PERIOD_NS
+        steps = code >> 2
+        for k in range(1, steps + 1):
+            ramp(edge + k * PERIOD_NS + RAMP_DELAY_NS, k)
+        hold_ns = edge + (steps + 1) * PERIOD_NS
+        sched.set(hold_ns, "hold", 1)
+        line = LevelLine("span", code, hold_ns)
+        climb(hold_ns + RAMP_DELAY_NS, steps, line.judge_ns)
         lines.append(line)
         t0 = line.judge_ns + 2 * PERIOD_NS
     sched.lines = lines

@@ -158,12 +158,16 @@ def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", e
 
 def levels_figures(waves, lines, out_name="v(out)"):
     """quarter_error_mv: each level 01, 10, 11 against its 00 line plus whole quarter steps.
-    kickback_mv: code 128 held after a climbing ramp against the same code on still buses."""
-    by_code, kick = {}, {}
+    kickback_mv: code 128 held after a climbing ramp against the same code on still buses.
+    level_error_mv: each span line's error against the climbing code-128 line's error, since
+    calibration at code 128 removes what the two share."""
+    by_code, kick, span = {}, {}, {}
     for line in lines:
         judged = value_at(waves, out_name, line.judge_ns * 1e-9)
         if line.kind == "quarter":
             by_code[line.code] = judged
+        elif line.kind == "span":
+            span[line.code] = judged
         else:
             kick[line.kind] = judged
     figures = {}
@@ -182,6 +186,16 @@ def levels_figures(waves, lines, out_name="v(out)"):
     if set(kick) != {"rising", "static"}:
         raise MeasureError("the kickback pair is incomplete")
     figures["kickback_mv"] = abs(kick["rising"] - kick["static"]) * 1e3
+
+    if not span:
+        raise MeasureError("no span lines")
+    reference = kick["rising"] - ideal_volts(4 * line_vectors.KICK_INDEX)
+    worst = 0.0
+    for code in sorted(span):
+        error = span[code] - ideal_volts(code) - reference
+        figures[f"level_{code}_mv"] = error * 1e3
+        worst = max(worst, abs(error))
+    figures["level_error_mv"] = worst * 1e3
     return figures
 
 
