@@ -3,13 +3,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 XSCHEMRC := xschem/xschemrc
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
+LAYOUTS := build/layout/trim_dac.mag
 
-.PHONY: all deps netlists rtl vectors typical test pytest signoff skew blocks clean
+.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks clean
 
-all: deps netlists rtl vectors
+all: deps netlists layout rtl vectors
 
 # Python packages of the measurement code and tests
 deps:
@@ -24,6 +27,15 @@ build/%.spice: xschem/%.sch $(XSCHEMRC) | build
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build -N $*.spice $<
 	test -s $@ && grep -q '^\.subckt $* ' $@
+
+layout: $(LAYOUTS)
+
+# Magic falls back to its prompt after a Tcl error, so its input is closed and the cell it
+# saves last is checked
+build/layout/%.mag: layout/%.tcl | build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
 
 rtl: build/rtl/channel_ctrl.vvp
 

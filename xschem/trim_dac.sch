@@ -436,15 +436,3 @@ C {lab_pin.sym} 2020 2730 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 2020 2700 0 1 {name=l260 lab=vss}
 T {complement driver, minimum} 1940 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2700 0 0 {name=MINH W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 1 {name=l261 lab=ibias_trim}
-C {lab_pin.sym} 0 3030 0 1 {name=l262 lab=vss}
-T {wire estimate} -60 3050 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=CW1 m=1 value=10f device="wire estimate"}
-C {lab_pin.sym} 400 2970 0 1 {name=l263 lab=outp}
-C {lab_pin.sym} 400 3030 0 1 {name=l264 lab=vss}
-T {wire estimate} 340 3050 0 0 0.2 0.2 {}
-C {capa.sym} 400 3000 0 0 {name=CW2 m=1 value=5f device="wire estimate"}
-C {lab_pin.sym} 800 2970 0 1 {name=l265 lab=outn}
-C {lab_pin.sym} 800 3030 0 1 {name=l266 lab=vss}
-T {wire estimate} 740 3050 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=CW3 m=1 value=5f device="wire estimate"}
