@@ -1,4 +1,4 @@
-"""Generator of doc/CELL-layout.png from build/layout/CELL.gds: python layout/png.py CELL"""
+"""Generator of doc/CELL-layout.png from build/layout/CELL.gds: $PYTHON_EXE layout/png.py CELL"""
 import os
 import struct
 import sys

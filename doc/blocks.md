@@ -78,6 +78,59 @@ is steered to `outp` or `outn` by an NMOS pair whose complement comes from an in
 With the amplifier's 0.143 to 0.191 mV/nA, a code step is 1.07 to 1.44 mV at the input and the
 range is at least 16.9 mV either way.
 
+### Layout
+
+`layout/trim_dac.tcl` draws the block in Magic from the kit's device generators, and
+`make layout` writes it to build/layout/trim_dac.mag. The picture in doc/trim_dac-layout.png is
+written by `layout/png.py trim_dac`. All 43 long units stand in one column at a 0.74 um pitch
+under a single poly sheet, which is the ibias_trim gate. Bit 0 takes the centre row, and every
+other group takes pairs of rows at equal distances d above and below it, so each group's centroid
+is the centre row. The two end rows are dummies, with gate, drain and source all on ibias_trim.
+
+| Group | Units | Distances d from the centre row |
+|---|---|---|
+| bit 4 | 16 | 1, 4, 6, 10, 13, 17, 19, 20 |
+| bit 3 | 8 | 3, 9, 12, 16 |
+| bit 2 | 4 | 5, 15 |
+| bit 1 | 2 | 7 |
+| bit 0 | 1 | 0 |
+| reference | 8 | 2, 8, 14, 18 |
+| half cell | 2 | 11 (MH1 below the centre, MH0 above) |
+| dummy | 2 | 21 |
+
+The sources go to a substrate tap along the left edge. Each group's drains meet on a metal2
+column at the right, and one drain row of each bit carries on to that bit's slice: the switch
+pair (outp on its left contact, the cell node in the middle, outn on the right), a substrate tap
+and the inverter. The six inverters' pfets share one nwell strip, tapped to vddd along its right
+edge. The trim and half ports are labelled on the left gate contact of their switch pair, outp
+and outn on their metal2 buses, ibias_trim on its drain column, and vss and vddd on their taps.
+
+The block measures 33.2 by 33.7 um, 1139 um2 as sign-off counts it (trim_dac.area_um2), against
+a target of 300 um2. The units' gates alone take 361 um2 (43 of 0.42 by 20 um), and the 20 um
+length is what sets the 3.75 nA unit in weak inversion, so the target cannot hold this circuit.
+The drain columns and the switch slices add 11.7 um to the 21.5 um width of the unit column.
+Extraction finds 106 fF of wiring capacitance in all.
+
+`signoff run signoff/trim_dac.toml` on commit 29c2372 passes DRC (KLayout deck and Magic's full
+rules) and LVS (65 devices, 11 ports), and its row, monotonic over the 64 states at every corner,
+on the extracted netlist. Its bench holds outp and outn 0.3 V under the analog supply, where the
+amplifier's folding nodes sit (3.0 V at tt), so the hold follows each corner's vdd.
+
+| Figure (extracted, outputs at vdd - 0.3 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| unit (nA) | 3.756 | 3.758 | 3.740 | 3.768 | 3.753 |
+| code step, differential (nA) | 7.51 | 7.52 | 7.48 | 7.54 | 7.51 |
+| DNL of the code step (LSB) | 0.008 | 0.010 | 0.008 | 0.009 | 0.006 |
+| smallest step between states (nA) | 3.66 | 3.69 | 3.52 | 3.71 | 3.52 |
+| monotonic over all 64 states | yes | yes | yes | yes | yes |
+| total (nA) | 118.3 | 118.4 | 117.9 | 118.7 | 118.3 |
+
+With mismatch the block is not monotonic at every seed. In 30 seeds at tt on the extracted
+netlist, one reversed the step from state 31 to state 32 by 0.24 nA
+(doc/notes/trim-monotonic-mismatch.md). The channel benches now simulate the extracted block,
+through its [[cell]] entry in signoff/camstair.toml, and the schematic no longer carries wire
+estimates.
+
 ## comparator
 
 A swap network of transmission gates feeds a preamplifier (40/10 input pair, 4.5 uA tail mirrored
@@ -117,3 +170,5 @@ falling no later than strobe rises.
 | interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
 | interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
 | interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |
+| trim_dac | area 300 um2 | 1139 um2 | the units' gates alone take 361 um2 |
+| trim_dac | monotonic at every mismatch seed | 29 of 30 seeds at tt (extracted) | a 0.24 nA reversal, 0.04 mV at the amplifier's input; pending |
