@@ -6,10 +6,12 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
+LAYOUTS := sampling_network
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists rtl vectors typical test pytest signoff skew blocks clean
+.PHONY: all deps netlists rtl vectors layout typical test pytest signoff skew blocks clean
 
-all: deps netlists rtl vectors
+all: deps netlists rtl vectors layout
 
 # Python packages of the measurement code and tests
 deps:
@@ -36,6 +38,13 @@ vectors: $(VECTORS)
 build/vectors/%.vec: benches/line_vectors.py | build
 	mkdir -p build/vectors
 	$(PYTHON) benches/line_vectors.py $* $@
+
+# drawn blocks: each script writes its cells as .mag and the whole as .gds in build/layout
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl | build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@ && test -s build/layout/$*.gds
 
 build:
 	mkdir -p build

@@ -185,11 +185,3 @@ C {lab_pin.sym} 3200 630 0 1 {name=l102 lab=vss}
 T {100 fF at 2 fF/um2 plus 0.15 um edge
 growth} 3140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C3 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l103 lab=hold}
-C {lab_pin.sym} 0 930 0 1 {name=l104 lab=vss}
-T {wire estimate} -60 950 0 0 0.2 0.2 {}
-C {capa.sym} 0 900 0 0 {name=C4 m=1 value=4f device="wire estimate"}
-C {lab_pin.sym} 400 870 0 1 {name=l105 lab=hold_b}
-C {lab_pin.sym} 400 930 0 1 {name=l106 lab=vss}
-T {wire estimate} 340 950 0 0 0.2 0.2 {}
-C {capa.sym} 400 900 0 0 {name=C5 m=1 value=4f device="wire estimate"}

@@ -110,6 +110,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 |---|---|
 | `make typical` | builds the netlists, RTL and stimulus, then runs the whole channel at the typical corner (power-up calibration, H-stripe and H-bar lines) and prints its line errors |
 | `make test` | the tests: pytest for the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the laid-out blocks with Magic into build/layout (also part of `make all`) |
 
 `make skew` runs patterns at typical with qck 3 ns early and 3 ns late against the count and
 the ramp, and `make blocks` runs every block deck at every corner (doc/blocks.md holds the
@@ -124,7 +125,8 @@ Python packages (numpy, pytest) are installed by make when they are missing.
 | spice/ | channel.spice: the analog core and the whole channel above the leaves |
 | rtl/, tb/ | channel_ctrl and its co-simulation wrapper |
 | benches/ | ngspice decks, the ramp-bus ladders, the stimulus generator and the measurement code |
-| benches/blocks/ | block-level design decks, not part of sign-off |
-| signoff/ | camstair.toml, the locked limits and the pending list |
+| benches/blocks/ | block-level design decks, and the short deck of each drawn block's own configuration |
+| layout/ | Magic scripts of the drawn blocks, and png.py, which writes their pictures in doc/ |
+| signoff/ | camstair.toml, the locked limits, the pending list and one configuration for each drawn block |
 | tests/ | pytest, planted faults |
 | doc/ | design review and design notes |
