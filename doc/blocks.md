@@ -34,6 +34,26 @@ paths inject the same charge.
 | droop over 1 us (mV) | 0.068 | 0.070 | 0.060 | 0.082 | 0.082 | at most 0.3 |
 | pedestal difference between paths (mV) | 0.16 | 0.09 | 0.13 | 0.20 | 0.28 | |
 
+The block is drawn by layout/sampling_network.tcl (`make layout`, picture in
+doc/sampling_network-layout.png). The three paths are identical columns at the capacitor pitch
+of 8.78 um, with the nfets at the bottom, four gate tracks above them and the pfets in one nwell
+on top. The capacitors lie over the gate tracks and the pfets, and their bottom plates form one
+vss sheet that shields the top plates from the wiring below. A dummy bottom-plate contact left
+of path a gives every capacitor the same neighbours. The cell measures 28.53 x 13.58 um in Magic
+(387 um2), and signoff reports an area_um2 of 400.03. Its own configuration,
+signoff/sampling_network.toml, passes DRC (KLayout and Magic) and LVS, but its row misses at tt
+and at the fast corners on the extracted block (`signoff run signoff/sampling_network.toml` on
+commit 5fc19d3). That bench reads 0.4 and 2.8 V only, so its pedestal is the worst over two
+levels, not three as in the table above.
+
+| Extracted, 0.4 and 2.8 V | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| pedestal change (mV) | 0.71 | 0.18 | 0.32 | 1.16 | 1.50 | at most 0.8 |
+| pedestal, worst (mV) | 1.21 | 0.68 | 0.79 | 1.75 | 2.12 | at most 1 |
+
+doc/notes/sampling-hold-coupling.md and doc/notes/sampling-hold-skew.md give the two causes
+found so far and what is left to try.
+
 ## interpolating_amp
 
 Each held capacitor drives a PMOS follower into the N pairs and an NMOS follower into the P

@@ -20,7 +20,7 @@ rise of hold at its dummy, and the dummy's compensation depends on the two edges
 two selector tracks now lie between them, which leaves 0.82 fF between hold and hold_b.
 
 That helped less than the table promised. The whole sign-off run afterwards (`signoff run
-signoff/sampling_network.toml`, the tree of the commit that added the layout) gave 0.71 mV at tt,
+signoff/sampling_network.toml` on commit 5fc19d3) gave 0.71 mV at tt,
 0.18 at ss_hot, 0.32 at ss_cold, 1.16 at ff_hot and 1.50 at ff_cold, so the row stands in
 signoff/pending. Still to try are the level shifter's edges into the extracted hold wiring
 (about 10 fF on each hold net against the schematic's former 4 fF estimate) and a run of the
