@@ -50,7 +50,8 @@ proc device {name type w nf topc botc} {
 }
 
 device sn_nsel nfet_g5v0d10v5 4 1 1 0
-device sn_nsw nfet_g5v0d10v5 0.84 1 1 0
+# wider than the p switch, because the n dummy is at the least width
+device sn_nsw nfet_g5v0d10v5 0.92 1 1 0
 device sn_ndum nfet_g5v0d10v5 0.42 1 1 0
 # the 8 um pfet as two 4 um fingers, the outer diffusions on mid as in the schematic's junction areas
 device sn_psel pfet_g5v0d10v5 4 2 0 1
@@ -79,7 +80,7 @@ proc path {index sel sel_b} {
     # nfet band: diffusions 1.2 to 5.2 (big) and about 2.0 (small)
     place sn_nsel [X 0.8] 3.355
     place sn_nsel [X 2.3] 3.355
-    place sn_nsw [X 4.6] 2.155
+    place sn_nsw [X 4.6] 2.115
     place sn_ndum [X 6.1] 2.155
 
     # pfet band: diffusions 8.6 to 12.6 (big) and about 9.3 (small)

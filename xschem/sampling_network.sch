@@ -47,14 +47,15 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=mid_a}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=hold_b}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=in_a}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
-T {sampling switch, 0.84 um so the dummy
-can be 0.42 um} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {sampling switch, 0.92 um. The drawn hold
+wiring slows the edges and the 0.42 um
+dummy is the least width (doc/notes)} 1540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 W=0.92 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=mid_a}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=hold}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=in_a}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdda}
-T {sampling switch pfet, equal to the nfet} 1940 50 0 0 0.2 0.2 {}
+T {sampling switch pfet, 0.84 um} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=M6 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=in_a}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=hold}
@@ -103,14 +104,15 @@ C {lab_pin.sym} 1620 270 0 1 {name=l51 lab=mid_b}
 C {lab_pin.sym} 1580 300 0 0 {name=l52 lab=hold_b}
 C {lab_pin.sym} 1620 330 0 1 {name=l53 lab=in_b}
 C {lab_pin.sym} 1620 300 0 1 {name=l54 lab=vss}
-T {sampling switch, 0.84 um so the dummy
-can be 0.42 um} 1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M13 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {sampling switch, 0.92 um. The drawn hold
+wiring slows the edges and the 0.42 um
+dummy is the least width (doc/notes)} 1540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=M13 W=0.92 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l55 lab=mid_b}
 C {lab_pin.sym} 1980 300 0 0 {name=l56 lab=hold}
 C {lab_pin.sym} 2020 330 0 1 {name=l57 lab=in_b}
 C {lab_pin.sym} 2020 300 0 1 {name=l58 lab=vdda}
-T {sampling switch pfet, equal to the nfet} 1940 350 0 0 0.2 0.2 {}
+T {sampling switch pfet, 0.84 um} 1940 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 300 0 0 {name=M14 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=in_b}
 C {lab_pin.sym} 2380 300 0 0 {name=l60 lab=hold}
@@ -159,14 +161,15 @@ C {lab_pin.sym} 1620 570 0 1 {name=l85 lab=mid_c}
 C {lab_pin.sym} 1580 600 0 0 {name=l86 lab=hold_b}
 C {lab_pin.sym} 1620 630 0 1 {name=l87 lab=in_c}
 C {lab_pin.sym} 1620 600 0 1 {name=l88 lab=vss}
-T {sampling switch, 0.84 um so the dummy
-can be 0.42 um} 1540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 600 0 0 {name=M21 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {sampling switch, 0.92 um. The drawn hold
+wiring slows the edges and the 0.42 um
+dummy is the least width (doc/notes)} 1540 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 600 0 0 {name=M21 W=0.92 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l89 lab=mid_c}
 C {lab_pin.sym} 1980 600 0 0 {name=l90 lab=hold}
 C {lab_pin.sym} 2020 630 0 1 {name=l91 lab=in_c}
 C {lab_pin.sym} 2020 600 0 1 {name=l92 lab=vdda}
-T {sampling switch pfet, equal to the nfet} 1940 650 0 0 0.2 0.2 {}
+T {sampling switch pfet, 0.84 um} 1940 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 600 0 0 {name=M22 W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=in_c}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=hold}
