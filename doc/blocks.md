@@ -23,9 +23,10 @@ vddd), and a MOS capacitor lifts xa with vdda, so the shifter powers up with `ou
 ## sampling_network
 
 Each of the three paths is a 2:1 CMOS selector (n 4/0.5, p 8/0.5), a CMOS sampling switch
-(0.84/0.5 both) with half-size dummies on the capacitor side, and a 6.92 x 6.92 um
+(n 0.92/0.5, p 0.84/0.5) with 0.42/0.5 dummies on the capacitor side, and a 6.92 x 6.92 um
 cap_mim_m3_1 (100 fF). Path c has the same selector with its gates tied to pass vrn, so all three
-paths inject the same charge.
+paths inject the same charge. The table below is the schematic with 4 fF of estimated wiring on
+each hold net and the n switch at 0.84 um, and it was not rerun after the switch grew.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
 |---|---|---|---|---|---|---|
@@ -41,18 +42,20 @@ on top. The capacitors lie over the gate tracks and the pfets, and their bottom 
 vss sheet that shields the top plates from the wiring below. A dummy bottom-plate contact left
 of path a gives every capacitor the same neighbours. The cell measures 28.53 x 13.58 um in Magic
 (387 um2), and signoff reports an area_um2 of 400.03. Its own configuration,
-signoff/sampling_network.toml, passes DRC (KLayout and Magic) and LVS, but its row misses at tt
-and at the fast corners on the extracted block (`signoff run signoff/sampling_network.toml` on
-commit 5fc19d3). That bench reads 0.4 and 2.8 V only, so its pedestal is the worst over two
-levels, not three as in the table above.
+signoff/sampling_network.toml, passes DRC (KLayout and Magic), LVS and its row on the extracted
+block at every corner (`signoff run signoff/sampling_network.toml` on commit 0bbde14). That
+bench reads 0.4 and 2.8 V only, so its pedestal is the worst over two levels, not three as in
+the table above.
 
 | Extracted, 0.4 and 2.8 V | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
 |---|---|---|---|---|---|---|
-| pedestal change (mV) | 0.71 | 0.18 | 0.32 | 1.16 | 1.50 | at most 0.8 |
-| pedestal, worst (mV) | 1.21 | 0.68 | 0.79 | 1.75 | 2.12 | at most 1 |
+| pedestal change (mV) | 0.37 | 0.70 | 0.60 | 0.27 | 0.71 | at most 0.8 |
+| pedestal, worst (mV) | 0.56 | 0.73 | 0.69 | 0.37 | 0.42 | at most 1 |
 
-doc/notes/sampling-hold-coupling.md and doc/notes/sampling-hold-skew.md give the two causes
-found so far and what is left to try.
+The drawn hold wiring is what set the n switch's width. Its load and its coupling onto the held
+nodes lift the pedestal at 0.4 V, and the margin is now about 0.1 mV at ss_hot and at ff_cold,
+which pull in opposite directions. doc/notes/sampling-hold-coupling.md and
+doc/notes/sampling-hold-skew.md give the runs.
 
 ## interpolating_amp
 
