@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
-LAYOUTS := build/layout/trim_dac.mag
+LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag
 
 .PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks clean
 
@@ -48,6 +48,7 @@ vectors: $(VECTORS)
 build/vectors/%.vec: benches/line_vectors.py | build
 	mkdir -p build/vectors
 	$(PYTHON) benches/line_vectors.py $* $@
+
 
 build:
 	mkdir -p build
