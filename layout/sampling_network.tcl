@@ -241,6 +241,6 @@ drc check
 drc catchup
 puts "magic drc: [drc list count total]"
 foreach {why boxes} [drc listall why] { foreach b $boxes { puts "  $why: [lmap v $b {expr {$v / 200.0}}]" } }
-save $out/sampling_network
 gds write $out/sampling_network.gds
+save $out/sampling_network
 quit -noprompt
