@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
-VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec
+VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec build/vectors/span.vec
 LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag
 
 .PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks clean

@@ -31,7 +31,7 @@ xcol out col_far 0 column_line
 save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 5n 49.35u
+tran 5n 29.95u
 wrdata levels.dat v(out)
 .endc
 .end

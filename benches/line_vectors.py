@@ -121,15 +121,12 @@ class LevelLine:
 
 
 def build_levels(start_ns=2000.0):
-    """Analog-core lines for the quarter steps at each of LEVEL_STEPS, the kickback pair, then
-    the span lines.
+    """Analog-core lines for the quarter steps at each of LEVEL_STEPS, then the kickback pair.
 
     A quarter-step line tracks Vr(n-2) long enough to settle (longer for the first line at a
     new level, where the output slews from the last one), steps to Vr(n-1) and Vr(n),
     and holds 27 ns after the last bus step; the buses then climb on. The kickback pair holds
-    code 128 once after a full ramp from Vr(0) and once on buses that never move. Each span
-    line is a whole line as the logic runs it (T1 at Vr(0), one step a period, the hold on
-    edge m+1) for one of SPAN_CODES, so each starts with the output at a distant level."""
+    code 128 once after a full ramp from Vr(0) and once on buses that never move."""
     sched = Schedule(0)
     for name in LEVEL_COLUMNS:
         sched.set(0.0, name, 0)
@@ -182,7 +179,27 @@ def build_levels(start_ns=2000.0):
         lines.append(line)
         t0 = line.judge_ns + 2 * PERIOD_NS
 
-    for code in SPAN_CODES:
+    sched.lines = lines
+    return sched, t0
+
+
+def build_span(start_ns=2000.0):
+    """Analog-core whole lines as the logic runs them (T1 at Vr(0), one bus step a period, the
+    hold on edge m+1), first for code 128 and then for each of SPAN_CODES, so that every span
+    line starts with the output at a distant level."""
+    sched = Schedule(0)
+    for name in LEVEL_COLUMNS:
+        sched.set(0.0, name, 0)
+    for bit in range(5):
+        sched.set(0.0, f"trim{bit}", (LEVEL_TRIM >> bit) & 1)
+
+    def ramp(time_ns, index):
+        for bit in range(6):
+            sched.set(time_ns, f"ramp{bit}", (index >> bit) & 1)
+
+    lines = []
+    t0 = start_ns
+    for code in (4 * KICK_INDEX,) + SPAN_CODES:
         sched.set(t0, "hold", 0)
         sched.set(t0, "sel_a", (code >> 1) & 1)
         sched.set(t0, "sel_b", code & 1)
@@ -193,8 +210,12 @@ def build_levels(start_ns=2000.0):
             ramp(edge + k * PERIOD_NS + RAMP_DELAY_NS, k)
         hold_ns = edge + (steps + 1) * PERIOD_NS
         sched.set(hold_ns, "hold", 1)
-        line = LevelLine("span", code, hold_ns)
-        climb(hold_ns + RAMP_DELAY_NS, steps, line.judge_ns)
+        line = LevelLine("reference" if not lines else "span", code, hold_ns)
+        index, when = steps, hold_ns + RAMP_DELAY_NS
+        while when < line.judge_ns and index < 63:
+            index += 1
+            ramp(when, index)
+            when += PERIOD_NS
         lines.append(line)
         t0 = line.judge_ns + 2 * PERIOD_NS
     sched.lines = lines
@@ -213,15 +234,15 @@ def render(sched, columns=COLUMNS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("program", choices=sorted(PROGRAMS) + ["levels"])
+    parser.add_argument("program", choices=sorted(PROGRAMS) + ["levels", "span"])
     parser.add_argument("output")
     parser.add_argument("--qck-skew-ns", type=float, default=0.0)
     parser.add_argument("--stop-ns", type=float)
     parser.add_argument("--times", action="store_true", help="print each line's load, judge and end time")
     args = parser.parse_args(argv)
 
-    if args.program == "levels":
-        sched, end_ns = build_levels()
+    if args.program in ("levels", "span"):
+        sched, end_ns = build_levels() if args.program == "levels" else build_span()
         text = render(sched, LEVEL_COLUMNS)
     else:
         sched, end_ns = build(PROGRAMS[args.program], qck_skew_ns=args.qck_skew_ns, stop_ns=args.stop_ns)

@@ -158,16 +158,12 @@ def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", e
 
 def levels_figures(waves, lines, out_name="v(out)"):
     """quarter_error_mv: each level 01, 10, 11 against its 00 line plus whole quarter steps.
-    kickback_mv: code 128 held after a climbing ramp against the same code on still buses.
-    level_error_mv: each span line's error against the climbing code-128 line's error, since
-    calibration at code 128 removes what the two share."""
-    by_code, kick, span = {}, {}, {}
+    kickback_mv: code 128 held after a climbing ramp against the same code on still buses."""
+    by_code, kick = {}, {}
     for line in lines:
         judged = value_at(waves, out_name, line.judge_ns * 1e-9)
         if line.kind == "quarter":
             by_code[line.code] = judged
-        elif line.kind == "span":
-            span[line.code] = judged
         else:
             kick[line.kind] = judged
     figures = {}
@@ -186,10 +182,25 @@ def levels_figures(waves, lines, out_name="v(out)"):
     if set(kick) != {"rising", "static"}:
         raise MeasureError("the kickback pair is incomplete")
     figures["kickback_mv"] = abs(kick["rising"] - kick["static"]) * 1e3
+    return figures
 
+
+def span_figures(waves, lines, out_name="v(out)"):
+    """level_error_mv: each span line's error against the code-128 line's error, since
+    calibration at code 128 removes what the two share."""
+    span, references = {}, []
+    for line in lines:
+        judged = value_at(waves, out_name, line.judge_ns * 1e-9)
+        if line.kind == "reference":
+            references.append(judged - ideal_volts(line.code))
+        elif line.kind == "span":
+            span[line.code] = judged
+    if len(references) != 1:
+        raise MeasureError("the span lines need exactly one code-128 line")
     if not span:
         raise MeasureError("no span lines")
-    reference = kick["rising"] - ideal_volts(4 * line_vectors.KICK_INDEX)
+    reference = references[0]
+    figures = {}
     worst = 0.0
     for code in sorted(span):
         error = span[code] - ideal_volts(code) - reference
@@ -201,7 +212,7 @@ def levels_figures(waves, lines, out_name="v(out)"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("program", choices=["patterns", "idle", "levels"])
+    parser.add_argument("program", choices=["patterns", "idle", "levels", "span"])
     parser.add_argument("data")
     args = parser.parse_args(argv)
 
@@ -209,10 +220,14 @@ def main(argv=None):
         waves = read_waves(args.data)
         if args.program == "levels":
             sched, _ = line_vectors.build_levels()
+        elif args.program == "span":
+            sched, _ = line_vectors.build_span()
         else:
             sched, _ = line_vectors.build(line_vectors.PROGRAMS[args.program])
         if args.program == "levels":
             figures = levels_figures(waves, sched.lines)
+        elif args.program == "span":
+            figures = span_figures(waves, sched.lines)
         elif args.program == "patterns":
             figures = line_figures(waves, sched.lines)
             figures.update(trim_figures(waves))

@@ -107,14 +107,13 @@ def test_quarter_error_and_kickback(tmp_path):
     assert figures["quarter_error_mv"] == pytest.approx(1.1, abs=1e-6)
     assert figures["quarter_225_mv"] == pytest.approx(-0.7, abs=1e-6)
     assert figures["kickback_mv"] == pytest.approx(0.4, abs=1e-6)
-    assert figures["level_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("low, high", [(0.0021, -0.0013), (0.0013, -0.0021)])
 def test_level_error_against_the_code_128_line(tmp_path, low, high):
-    sched, _ = line_vectors.build_levels()
+    sched, _ = line_vectors.build_span()
 
-    # the climbing code-128 line sits 0.5 mV high, which calibration would remove
+    # the code-128 line sits 0.5 mV high, which calibration would remove
     def level(line):
         volts = ml.ideal_volts(line.code) + 0.0005
         if line.kind == "span" and line.code == 51:
@@ -124,18 +123,19 @@ def test_level_error_against_the_code_128_line(tmp_path, low, high):
         return volts
 
     waves = ml.read_waves(write_waves(tmp_path / "w.dat", level_waves(sched, level)))
-    figures = ml.levels_figures(waves, sched.lines)
+    figures = ml.span_figures(waves, sched.lines)
     assert figures["level_error_mv"] == pytest.approx(2.1, abs=1e-6)
     assert figures["level_51_mv"] == pytest.approx(low * 1e3, abs=1e-6)
     assert figures["level_207_mv"] == pytest.approx(high * 1e3, abs=1e-6)
 
 
-def test_levels_without_span_lines_fail(tmp_path):
-    sched, _ = line_vectors.build_levels()
-    lines = [line for line in sched.lines if line.kind != "span"]
+def test_span_without_its_lines_fails(tmp_path):
+    sched, _ = line_vectors.build_span()
     waves = ml.read_waves(write_waves(tmp_path / "w.dat", level_waves(sched, lambda line: ml.ideal_volts(line.code))))
     with pytest.raises(ml.MeasureError):
-        ml.levels_figures(waves, lines)
+        ml.span_figures(waves, [line for line in sched.lines if line.kind != "span"])
+    with pytest.raises(ml.MeasureError):
+        ml.span_figures(waves, [line for line in sched.lines if line.kind != "reference"])
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
