@@ -123,6 +123,7 @@ Python packages (numpy, pytest) are installed by make when they are missing.
 | xschem/ | the five leaf schematics |
 | spice/ | channel.spice: the analog core and the whole channel above the leaves |
 | rtl/, tb/ | channel_ctrl and its co-simulation wrapper |
+| model/ | the channel's real-number model (offset, trim and comparator so far) and the trim-search testbench |
 | benches/ | ngspice decks, the ramp-bus ladders, the stimulus generator and the measurement code |
 | benches/blocks/ | block-level design decks, not part of sign-off |
 | signoff/ | camstair.toml, the locked limits and the pending list |
