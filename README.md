@@ -74,6 +74,12 @@ sign-off run, `signoff run signoff/camstair.toml` on commit 867a888. The worst c
 | trimmed_error, pretrim_error, inl, dnl, model_agreement | | | | model not built, pending |
 | ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | not built, pending |
 
+The trim study (`signoff sim signoff/camstair.toml trim_mismatch --corner ss_hot --samples 20`,
+commit 18575ee, schematic) misses trimmed_error: 7.63 mV at ss_hot and 8.16 mV at ff_hot, with 2
+and 3 of the 20 samples over 6 mV. The offset changes with the level, and the trim, found at
+1.6 V, leaves that change at codes 32 and 224 (doc/notes/trimmed-error.md). The study takes
+about 29 CPU-seconds a sample.
+
 Each corner's figure is in `build/signoff/camstair/spec/values.csv` after a run. At typical the
 trim search ends at code 16 with the half-step cell on, and the line errors are 0.23 to 0.63 mV
 except the first line after calibration (code 0 loaded while the output still rests at 1.6 V),

@@ -75,8 +75,10 @@ is steered to `outp` or `outn` by an NMOS pair whose complement comes from an in
 | monotonic over all 64 states | yes | yes | yes | yes | yes |
 | total (nA) | 118.4 | 118.5 | 117.9 | 118.8 | 118.3 |
 
-With the amplifier's 0.143 to 0.191 mV/nA, a code step is 1.07 to 1.44 mV at the input and the
-range is at least 16.9 mV either way.
+The amplifier's 0.143 to 0.191 mV/nA are per nA of half the differential change, so a code step
+is about half of the 1.07 to 1.44 mV once given here. The trim_mismatch bench measures it on the
+real DAC: 0.53 mV at 1.6 V and a range of 16.7 mV in all (mean of 20 samples at ss_hot,
+doc/notes/trimmed-error.md).
 
 ## comparator
 

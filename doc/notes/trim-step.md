@@ -8,7 +8,9 @@ schematic). A 54 nA step was therefore 8 to 10 mV, against the 1.6 mV allowed.
 
 We cut the unit to 3.75 nA. The DAC's reference now takes 30 nA from ibias_trim into eight
 diode-connected units, so each binary unit mirrors an eighth of it. The trim_dac deck in `make blocks`
-(schematic) gives a 7.48 to 7.54 nA step over the five corners, which is 1.07 to 1.44 mV at the
-amplifier's input and a range of at least 16.9 mV either way. The units now run in weak inversion,
+(schematic) gives a 7.48 to 7.54 nA step over the five corners. On the amplifier that step is
+about 0.53 mV at 1.6 V and the range 16.7 mV in all (trim_mismatch at ss_hot,
+doc/notes/trimmed-error.md), half of the 1.07 to 1.44 mV first estimated here, because the
+amp_dc figure is per nA of half the differential change. The units now run in weak inversion,
 so their matching is worse (about 11% of a unit). The trim study with mismatch will show whether
 monotonicity holds at every seed.
