@@ -49,12 +49,13 @@ box values 0 0 0 0
 
 # Common-centroid column of 43 rows at a 0.74 um pitch: bit 0 on the centre row 21,
 # every other group in pairs at rows 21 - d and 21 + d (d = 1 to 20, listed below),
-# and a dummy at each end. The half cell's two units take one pair, MH1 below the centre.
+# and a dummy at each end. Two further pairs are dummies, because four reference units set
+# the 7.5 nA unit. The half cell's two units take one pair, MH1 below the centre.
 # All gates are one poly sheet (ibias_trim), so the dummies have drain and source on
 # ibias_trim as well: they carry no current and LVS drops them as shorted devices.
 set pitch 0.74
 set centre 21
-set pairs {b4 ref b3 b4 b2 b4 b1 ref b3 b4 half b3 b4 ref b2 b3 b4 ref b4 b4}
+set pairs {b4 dummy b3 b4 b2 b4 b1 ref b3 b4 half b3 b4 ref b2 b3 b4 dummy b4 b4}
 
 set group(0) dummy
 set group(42) dummy
