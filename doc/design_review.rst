@@ -4,7 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases through it by reading and
 arithmetic and reported only faults they could show. A second reading of the plan later added
-three cases (S1 to S3), each checked here against the circuit or logic as built. The table keeps
+three cases (S1 to S3), each checked here against the circuit or logic as built. A review of the
+first landing, which ran the circuit with mismatch and held-out lines, added R13 to R18. The table keeps
 each finding with the test or run that covers it. Where that test belongs to a part that is not
 built yet, the row says so and the part stands in ``signoff/pending``.
 
@@ -127,6 +128,52 @@ Findings
        sensitivity at 1.6 V stays within 0.143 to 0.158 mV/nA over the corners (doc/blocks.md), so
        a code corrects nearly the same offset at every temperature. The model run that trims at
        -40 C and judges the same code at 100 C comes with the model and stands in signoff/pending.
+   * - R13
+     - N-to-P offset difference: the trim is found at 1.6 V, so the change of offset between
+       levels is left at codes 32 and 224 (about 5 mV sigma of N-to-P difference against 0.9 mV
+       budgeted).
+     - serious
+     - Not fixed yet. Four recorded attempts at the input stage (doc/notes/input-stage-matching.md)
+       traded matching against kickback, and a redesign of the stage is under way.
+     - trim_mismatch, 20 seeds at ss_hot on commit 7f30c0d (schematic): trimmed error 0.45 to
+       7.72 mV, 2 of 20 over 6 mV, the residual at 0.7 V with a sigma of 2.95 mV. trimmed_error
+       stands in signoff/pending.
+   * - R14
+     - Trim sensitivity differs by level (0.146 mV/nA at 1.6 V against 0.174 and 0.177 at 0.7 and
+       2.5 V), so a correction set at code 128 is about 20% large at the ends.
+     - serious
+     - Not fixed yet; part of the input-stage redesign.
+     - trim_mismatch measures each trim cell at 0.7, 1.6 and 2.5 V on the same instances, so the
+       study carries it. amp_match prints the spread.
+   * - R15
+     - Trim range and monotonicity: the offset at code 128 reached 12.2 mV against the range.
+     - moderate
+     - The trim range was half what the block notes said (a code step is about 0.53 mV, not
+       1.07 mV). The DAC now mirrors a 7.5 nA unit from four reference units, which doubles the
+       range to about 17 mV either way with a step of 0.55 to 0.78 mV.
+     - trim_mismatch at ss_hot on commit 7f30c0d: held codes 13 to 41 of 0 to 63, none at an end.
+       One seed of 20 is not monotonic at the midscale carry (seed 17, 0.05 mV short), and the
+       extracted DAC reverses at one seed of 30 (doc/notes/trim-monotonic-mismatch.md); both stand
+       in signoff/pending.
+   * - R16
+     - Lines held in the lower third while the output is still far away end 2 to 4 mV high.
+     - serious
+     - Cause found, fix not made yet: the NMOS followers drive the idle P pairs' gates too weakly
+       and relax onto the held node after the hold (doc/notes/absolute-level-lower-third.md).
+     - span, a new bench with one whole line in every eighth of the range after a distant code,
+       judged by the own row level_span at 2 mV against a code-128 line. 3.78 mV at tt in its first
+       run (commit df5788d, schematic); it stands in signoff/pending.
+   * - R17
+     - Phase margin left for extraction: 51.8 deg at ff_cold on the schematic.
+     - moderate
+     - Not fixed yet; part of the input-stage redesign, which must reach 55 deg on the schematic.
+     - loop at every corner. The amplifier is not drawn yet, so no extracted figure exists.
+   * - R18
+     - CI time on a 2-core machine.
+     - moderate
+     - The span lines have a bench of their own, so the planted quarter-step fault reruns only the
+       shorter levels deck. trim_mismatch takes about 29 CPU-seconds a sample.
+     - The CPU-minutes of each bench in the README, from the CI run of this landing.
 
 Runs for R2
 -----------
