@@ -57,6 +57,20 @@ nodes lift the pedestal at 0.4 V, and the margin is now about 0.1 mV at ss_hot a
 which pull in opposite directions. doc/notes/sampling-hold-coupling.md and
 doc/notes/sampling-hold-skew.md give the runs.
 
+The buses climb on at 1.07 V/us after the hold, and the drawn block's held nodes follow them.
+The climb row reads each held node 1 us after the hold while both buses climb 1.09 V, and it is
+still open. The run below is `signoff run signoff/sampling_network.toml -j 2` on commit 9e6b16e,
+which took 16.4 CPU-minutes (8.3 minutes on two cores). The schematic moves 0.067 mV at tt.
+
+| Extracted, 0.4 and 2.8 V | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
+|---|---|---|---|---|---|---|
+| pedestal change (mV) | 0.37 | 0.70 | 0.60 | 0.27 | 0.71 | at most 0.8 |
+| held movement over 1 us, buses climbing (mV) | 8.19 | 7.27 | 7.29 | 9.21 | 9.24 | at most 0.3 |
+
+Each in_x couples 0.50 fF to mid_x and 0.39 fF to vrn and vrp. The switches' own contacts account
+for 0.165 fF of that, which alone is worth 1.56 mV, so the fix needs a circuit change as well as
+a redraw. doc/notes/sampling-hold-climb.md gives the breakdown and the first trial.
+
 ## interpolating_amp
 
 Each held capacitor drives a PMOS follower into the N pairs and an NMOS follower into the P
