@@ -133,8 +133,10 @@ Findings
        levels is left at codes 32 and 224 (about 5 mV sigma of N-to-P difference against 0.9 mV
        budgeted).
      - serious
-     - Not fixed yet. Four recorded attempts at the input stage (doc/notes/input-stage-matching.md)
-       traded matching against kickback, and a redesign of the stage is under way.
+     - Not fixed yet. The recorded attempts at the input stage (doc/notes/input-stage-matching.md
+       and doc/notes/amp-input-stage.md) traded matching against kickback. The next steps are a
+       steering crossover held at 1.6 V at every corner, so each residual is half the N-to-P
+       difference, and more N-path area behind a stiffer buffer.
      - trim_mismatch, 20 seeds at ss_hot on commit 7f30c0d (schematic): trimmed error 0.45 to
        7.72 mV, 2 of 20 over 6 mV, the residual at 0.7 V with a sigma of 2.95 mV. trimmed_error
        stands in signoff/pending.
