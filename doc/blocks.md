@@ -100,8 +100,9 @@ currents and no mismatch.
 
 ## trim_dac
 
-A 30 nA reference from `ibias_trim` enters eight diode-connected 0.42/20 units, so each binary
-unit mirrors 3.75 nA. Bit k is 2^k units, the half-step cell two units in series, and each cell
+A 30 nA reference from `ibias_trim` enters four diode-connected 0.42/20 units, so each binary
+unit mirrors 7.5 nA (eight units and 3.75 nA before commit 7f30c0d, which is what the first table
+below was run on). Bit k is 2^k units, the half-step cell two units in series, and each cell
 is steered to `outp` or `outn` by an NMOS pair whose complement comes from an inverter on vddd.
 
 | Figure (outputs at 2.9 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -112,10 +113,10 @@ is steered to `outp` or `outn` by an NMOS pair whose complement comes from an in
 | monotonic over all 64 states | yes | yes | yes | yes | yes |
 | total (nA) | 118.4 | 118.5 | 117.9 | 118.8 | 118.3 |
 
-The amplifier's 0.143 to 0.191 mV/nA are per nA of half the differential change, so a code step
-is about half of the 1.07 to 1.44 mV once given here. The trim_mismatch bench measures it on the
-real DAC: 0.53 mV at 1.6 V and a range of 16.7 mV in all (mean of 20 samples at ss_hot,
-doc/notes/trimmed-error.md).
+The amplifier's 0.143 to 0.191 mV/nA are per nA of half the differential change. With the
+3.75 nA unit the trim_mismatch bench measured a code step of 0.53 mV at 1.6 V and a range of
+16.7 mV in all (mean of 20 samples at ss_hot, doc/notes/trimmed-error.md), too little against a
+4 mV sigma of offset, so the unit was doubled (doc/notes/trim-step.md).
 
 ### Layout
 
@@ -124,7 +125,8 @@ doc/notes/trimmed-error.md).
 written by `layout/png.py trim_dac`. All 43 long units stand in one column at a 0.74 um pitch
 under a single poly sheet, which is the ibias_trim gate. Bit 0 takes the centre row, and every
 other group takes pairs of rows at equal distances d above and below it, so each group's centroid
-is the centre row. The two end rows are dummies, with gate, drain and source all on ibias_trim.
+is the centre row. The two end rows and the pairs at d = 2 and 18 are dummies, with gate, drain
+and source all on ibias_trim.
 
 | Group | Units | Distances d from the centre row |
 |---|---|---|
@@ -133,9 +135,9 @@ is the centre row. The two end rows are dummies, with gate, drain and source all
 | bit 2 | 4 | 5, 15 |
 | bit 1 | 2 | 7 |
 | bit 0 | 1 | 0 |
-| reference | 8 | 2, 8, 14, 18 |
+| reference | 4 | 8, 14 |
 | half cell | 2 | 11 (MH1 below the centre, MH0 above) |
-| dummy | 2 | 21 |
+| dummy | 6 | 2, 18, 21 |
 
 The sources go to a substrate tap along the left edge. Each group's drains meet on a metal2
 column at the right, and one drain row of each bit carries on to that bit's slice: the switch
@@ -146,7 +148,7 @@ and outn on their metal2 buses, ibias_trim on its drain column, and vss and vddd
 
 The block measures 33.2 by 33.7 um, 1139 um2 as sign-off counts it (trim_dac.area_um2), against
 a target of 300 um2. The units' gates alone take 361 um2 (43 of 0.42 by 20 um), and the 20 um
-length is what sets the 3.75 nA unit in weak inversion, so the target cannot hold this circuit.
+length is what keeps the 7.5 nA unit in weak inversion, so the target cannot hold this circuit.
 The drain columns and the switch slices add 11.7 um to the 21.5 um width of the unit column.
 Extraction finds 106 fF of wiring capacitance in all.
 

@@ -14,3 +14,13 @@ doc/notes/trimmed-error.md), half of the 1.07 to 1.44 mV first estimated here, b
 amp_dc figure is per nA of half the differential change. The units now run in weak inversion,
 so their matching is worse (about 11% of a unit). The trim study with mismatch will show whether
 monotonicity holds at every seed.
+
+## Range too small
+
+At 0.53 mV a step, the 31 steps covered only about 8.3 mV either way, while the offset at 1.6 V
+has a sigma of about 4 mV. In the first 20-sample trim study at ss_hot several samples held a code
+at or near an end of the range. The reference now has four diode-connected units instead of
+eight, so each binary unit mirrors 7.5 nA. The same study on commit 7f30c0d holds codes 13 to 41 of
+0 to 63, none at an end, with the largest step between adjacent states 0.55 to 0.78 mV, under
+the 1.6 mV allowed. The two freed units of the common-centroid array are drawn as dummies.
+
