@@ -114,9 +114,13 @@ class LevelLine:
     kind: str
     code: int
     hold_ns: float
+    line_end_ns: float = None
 
     @property
     def judge_ns(self):
+        # whole lines are judged where the logic's lines are, 1 us after the last possible hold
+        if self.line_end_ns is not None:
+            return self.line_end_ns
         return self.hold_ns + 1000.0
 
 
@@ -185,8 +189,8 @@ def build_levels(start_ns=2000.0):
 
 def build_span(start_ns=2000.0):
     """Analog-core whole lines as the logic runs them (T1 at Vr(0), one bus step a period, the
-    hold on edge m+1), first for code 128 and then for each of SPAN_CODES, so that every span
-    line starts with the output at a distant level."""
+    hold on edge m+1, judged 1 us after edge 64), first for code 128 and then for each of
+    SPAN_CODES, so that every span line starts with the output at a distant level."""
     sched = Schedule(0)
     for name in LEVEL_COLUMNS:
         sched.set(0.0, name, 0)
@@ -210,7 +214,8 @@ def build_span(start_ns=2000.0):
             ramp(edge + k * PERIOD_NS + RAMP_DELAY_NS, k)
         hold_ns = edge + (steps + 1) * PERIOD_NS
         sched.set(hold_ns, "hold", 1)
-        line = LevelLine("reference" if not lines else "span", code, hold_ns)
+        last_hold_ns = edge + 64 * PERIOD_NS
+        line = LevelLine("reference" if not lines else "span", code, hold_ns, last_hold_ns + 1000.0)
         index, when = steps, hold_ns + RAMP_DELAY_NS
         while when < line.judge_ns and index < 63:
             index += 1

@@ -31,7 +31,7 @@ xcol out col_far 0 column_line
 save v(out)
 set wr_singlescale
 set wr_vecnames
-tran 5n 23.8u
+tran 5n 33.65u
 wrdata span.dat v(out)
 .endc
 .end
