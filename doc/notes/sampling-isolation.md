@@ -60,7 +60,7 @@ vdda). Path a at tt, all with the hold wiring and the redraw couplings.
 | Netlist | pedestal 0.4 / 1.6 / 2.8 V (mV) | climb 0.4 / 1.6 V (mV) | t_x step at opening (mV) |
 |---|---|---|---|
 | present circuit | -0.60 / -1.12 / -0.13 | 1.67 / 1.60 | |
-| T-switch, outer 0.92/0.84 with 0.42 dummies, no capacitor, one 0.42/6 inverter | -1.46 / -2.60 / -0.30 | 0.89 / 0.56 | -80 / -13 |
+| T-switch, outer 0.92/0.84 with 0.42 dummies, no capacitor, one 0.42/10 inverter | -1.46 / -2.60 / -0.30 | 0.89 / 0.56 | -80 / -13 |
 | as above, two-stage delay (3.5 ns) | -3.79 / -2.55 / 0.22 | 0.058 / 0.038 | -250 / -401 |
 | as above, 20 fF on t_x | -2.77 / -1.32 / -0.28 | 0.005 / 0.089 | -57 / -75 |
 | outer 2/4 without dummies, 20 fF | -1.81 / -1.33 / -0.14 | 0.078 / 0.013 | -82 / -99 |
@@ -93,4 +93,4 @@ only removes the 1.56 mV that the switch contacts leave.
 
 The extra area has not been drawn. From device sizes we expect about 20 um2 per path for the
 outer switches and a 20 fF MOS capacitor, and about 50 um2 for the delay lines, which is
-roughly a fifth of the present 400 um2. The schematic has not been changed.
+roughly a quarter of the present 400 um2. The schematic has not been changed.
