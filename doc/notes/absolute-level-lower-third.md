@@ -31,6 +31,6 @@ the P pairs' bodies on vdda instead of their tails, and with P pairs of half the
 
 ## Fix
 
-Not made yet. The input stage is being redesigned for offset matching, and the fix belongs there:
-the idle polarity's follower sources must stay stiff, or the idle pairs' gates must stop moving.
-The row stays in signoff/pending with its figure until then.
+doc/notes/kick-lower-third.md traces the 1.15 V kick mostly to the drain charge of the follower
+sinks rather than to the P-pair gates, and shrinks the sinks to 0.5/4. span then meets level_span
+at tt (1.45 mV). The row stays in signoff/pending until the other corners are run.
