@@ -47,6 +47,14 @@ save out1 fb1 out2 fb2 out3 fb3 outg1 outg2 outg3 i(edrain)
 op
 let quiescent = abs(i(edrain))*1e6
 set out_quiescent = "$&quiescent"
+* The gm copies are closed and driven at trim_p in the same sweep as the broken loops, since
+* every ac analysis repeats the slow operating point.
+alter @v.xg1.vinject[acmag] = 0
+alter @v.xg2.vinject[acmag] = 0
+alter @v.xg3.vinject[acmag] = 0
+alter @ig1[acmag] = 1
+alter @ig2[acmag] = 1
+alter @ig3[acmag] = 1
 ac dec 40 1 100meg
 
 let t1 = -v(out1)/v(fb1)
@@ -82,17 +90,6 @@ echo "crossover_mhz = $&crossover_mhz"
 echo "loop_gain_db = $&loop_gain_db"
 echo "out_quiescent_ua = $out_quiescent"
 
-* second sweep: loops closed, the trim probes on
-alter @v.xl1.vinject[acmag] = 0
-alter @v.xl2.vinject[acmag] = 0
-alter @v.xl3.vinject[acmag] = 0
-alter @v.xg1.vinject[acmag] = 0
-alter @v.xg2.vinject[acmag] = 0
-alter @v.xg3.vinject[acmag] = 0
-alter @ig1[acmag] = 1
-alter @ig2[acmag] = 1
-alter @ig3[acmag] = 1
-ac dec 10 1 10
 let gm_0v7_us = 1e6/abs(v(outg1)[0])
 let gm_1v6_us = 1e6/abs(v(outg2)[0])
 let gm_2v5_us = 1e6/abs(v(outg3)[0])
