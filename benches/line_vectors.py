@@ -124,6 +124,21 @@ class LevelLine:
         return self.hold_ns + 1000.0
 
 
+class CoreSchedule(Schedule):
+    """Stimulus of the analog-core benches: controls low, the trim at LEVEL_TRIM."""
+
+    def __init__(self):
+        super().__init__(0)
+        for name in LEVEL_COLUMNS:
+            self.set(0.0, name, 0)
+        for bit in range(5):
+            self.set(0.0, f"trim{bit}", (LEVEL_TRIM >> bit) & 1)
+
+    def ramp(self, time_ns, index):
+        for bit in range(6):
+            self.set(time_ns, f"ramp{bit}", (index >> bit) & 1)
+
+
 def build_levels(start_ns=2000.0):
     """Analog-core lines for the quarter steps at each of LEVEL_STEPS, then the kickback pair.
 
@@ -131,15 +146,8 @@ def build_levels(start_ns=2000.0):
     new level, where the output slews from the last one), steps to Vr(n-1) and Vr(n),
     and holds 27 ns after the last bus step; the buses then climb on. The kickback pair holds
     code 128 once after a full ramp from Vr(0) and once on buses that never move."""
-    sched = Schedule(0)
-    for name in LEVEL_COLUMNS:
-        sched.set(0.0, name, 0)
-    for bit in range(5):
-        sched.set(0.0, f"trim{bit}", (LEVEL_TRIM >> bit) & 1)
-
-    def ramp(time_ns, index):
-        for bit in range(6):
-            sched.set(time_ns, f"ramp{bit}", (index >> bit) & 1)
+    sched = CoreSchedule()
+    ramp = sched.ramp
 
     def climb(from_ns, index, until_ns):
         while from_ns < until_ns and index < 63:
@@ -191,15 +199,8 @@ def build_span(start_ns=2000.0):
     """Analog-core whole lines as the logic runs them (T1 at Vr(0), one bus step a period, the
     hold on edge m+1, judged 1 us after edge 64), first for code 128 and then for each of
     SPAN_CODES, so that every span line starts with the output at a distant level."""
-    sched = Schedule(0)
-    for name in LEVEL_COLUMNS:
-        sched.set(0.0, name, 0)
-    for bit in range(5):
-        sched.set(0.0, f"trim{bit}", (LEVEL_TRIM >> bit) & 1)
-
-    def ramp(time_ns, index):
-        for bit in range(6):
-            sched.set(time_ns, f"ramp{bit}", (index >> bit) & 1)
+    sched = CoreSchedule()
+    ramp = sched.ramp
 
     lines = []
     t0 = start_ns

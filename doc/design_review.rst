@@ -68,8 +68,9 @@ Findings
      - The output catching up after the hold kicked the held capacitors through the pairs' gates.
      - serious
      - Source followers between each capacitor and the pairs, with equal followers on the feedback.
-     - levels kickback_mv (own row kickback, 0.5 mV): met at four corners, 1.28 mV at ss_hot, so
-       the row stands in signoff/pending (doc/notes/kickback-hot.md). The H-stripe lines of
+     - levels kickback_mv (own row kickback, 0.5 mV): met at four corners, 0.92 mV at ss_hot in the
+       CI run of commit 573aba3 (1.28 mV before the follower sinks were shortened), so the row
+       stands in signoff/pending (doc/notes/kickback-hot.md, doc/notes/kick-lower-third.md). The H-stripe lines of
        patterns hold at every corner.
    * - R8
      - The trim step tracked absolute temperature, so step and range could not both hold.
@@ -137,8 +138,8 @@ Findings
        and doc/notes/amp-input-stage.md) traded matching against kickback. The next steps are a
        steering crossover held at 1.6 V at every corner, so each residual is half the N-to-P
        difference, and more N-path area behind a stiffer buffer.
-     - trim_mismatch, 20 seeds at ss_hot on commit 7f30c0d (schematic): trimmed error 0.45 to
-       7.72 mV, 2 of 20 over 6 mV, the residual at 0.7 V with a sigma of 2.95 mV. trimmed_error
+     - trim_mismatch, 20 seeds at each of ss_hot, ss_cold, ff_hot and ff_cold in the CI run of
+       commit 573aba3: 2, 2, 2 and 3 seeds over 6 mV, 12.80 mV at worst (ff_cold). trimmed_error
        stands in signoff/pending.
    * - R14
      - Trim sensitivity differs by level (0.146 mV/nA at 1.6 V against 0.174 and 0.177 at 0.7 and
@@ -160,11 +161,15 @@ Findings
    * - R16
      - Lines held in the lower third while the output is still far away end 2 to 4 mV high.
      - serious
-     - Cause found, fix not made yet: the NMOS followers drive the idle P pairs' gates too weakly
-       and relax onto the held node after the hold (doc/notes/absolute-level-lower-third.md).
+     - Cause found: the NMOS followers' sinks, near the edge of saturation there, carry about
+       46 fF of drain charge, so the follower source is still 8.5 mV short at the hold and pulls
+       the held node up as it settles (doc/notes/kick-lower-third.md). The sinks are now 0.5/4
+       instead of 2/16 (same current, a sixteenth of the charge). At 0.7 to 0.9 V the falling
+       P-pair tails still drag the nearly-off followers, which is not fixed yet.
      - span, a new bench with one whole line in every eighth of the range after a distant code,
-       judged by the own row level_span at 2 mV against a code-128 line. 3.78 mV at tt in its first
-       run (commit df5788d, schematic); it stands in signoff/pending.
+       judged at the line end by the own row level_span at 2 mV against a code-128 line: 1.53 mV
+       at tt and 3.10 mV at ff_cold in the CI run of commit 573aba3 (3.59 mV at tt before the
+       change). It stands in signoff/pending.
    * - R17
      - Phase margin left for extraction: 51.8 deg at ff_cold on the schematic.
      - moderate
@@ -174,8 +179,11 @@ Findings
      - CI time on a 2-core machine.
      - moderate
      - The span lines have a bench of their own, so the planted quarter-step fault reruns only the
-       shorter levels deck. trim_mismatch takes about 29 CPU-seconds a sample.
-     - The CPU-minutes of each bench in the README, from the CI run of this landing.
+       shorter levels deck, and the loop bench takes its gm copies in the same ac sweep. Not met:
+       the CI run of commit 573aba3 took 261 CPU-minutes, 125 of them in patterns and 59 in
+       trim_mismatch.
+     - The per-bench times in the README, from that CI run. It stands in signoff/pending
+       (ci_cpu_minutes).
 
 Runs for R2
 -----------

@@ -56,54 +56,67 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), in the first whole
-sign-off run, `signoff run signoff/camstair.toml` on commit 867a888. The worst corner is named.
+Every figure below comes from the CI run of commit 573aba3 (`.ci/run` on a clean clone, which runs
+`signoff run` on each configuration in signoff/). The channel benches simulate the drawn trim DAC
+as extracted and the other four blocks as schematics. The worst corner is named.
 
-| Row | Limit | Figure | Worst at | Verdict |
-|---|---|---|---|---|
-| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.27 mV | tt | met |
-| function: the same at every corner | at most 6 mV | 3.76 mV | ff_hot | met |
-| static_current: vdda with both bias currents, tt | at most 18 uA | 14.8 uA | tt | met |
-| static_current_stretch | at most 9 uA | 14.8 uA | tt | missed (stretch) |
-| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.24 mV | ff_hot | met |
-| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.37 mV | ff_cold | met |
-| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | ss_hot | met |
-| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 51.8 deg | ff_cold | met |
-| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 1.28 mV | ss_hot | missed, pending |
-| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.08% | ff_cold | met |
-| trimmed_error, pretrim_error, inl, dnl, model_agreement | | | | model not built, pending |
-| ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | not built, pending |
-
-The trim study (`signoff sim signoff/camstair.toml trim_mismatch --corner ss_hot --samples 20`,
-commit 18575ee, schematic) misses trimmed_error: 7.63 mV at ss_hot and 8.16 mV at ff_hot, with 2
-and 3 of the 20 samples over 6 mV. The offset changes with the level, and the trim, found at
-1.6 V, leaves that change at codes 32 and 224 (doc/notes/trimmed-error.md). The study takes
-about 29 CPU-seconds a sample.
-
-Each corner's figure is in `build/signoff/camstair/spec/values.csv` after a run. At typical the
-trim search ends at code 16 with the half-step cell on, and the line errors are 0.23 to 0.63 mV
-except the first line after calibration (code 0 loaded while the output still rests at 1.6 V),
-which is 2.3 mV. The comparator decision rises 5% above vddd for about half a nanosecond when it
-falls, by coupling from its 3.3 V input, and is printed beside the judged figure as
-decision_peak_pct.
-
-The first whole run took 13 min 45 s on 8 cores (74 CPU-minutes). Each simulation runs on one
-thread; the times below are wall times of each run in that sign-off, with up to nine runs sharing
-the 8 cores.
-
-| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
-| patterns | 734 s | 601 s | 590 s | 730 s | 755 s |
-| idle | 381 s | | | | |
-| levels | 60 s | 64 s | 83 s | 62 s | 68 s |
-| loop | 78 s | 68 s | 128 s | 55 s | 75 s |
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 1.03 mV | tt | schematic | met |
+| function: the same at every corner | at most 6 mV | 3.19 mV | ff_hot | schematic | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 14.93 uA | tt | schematic | met |
+| static_current_stretch | at most 9 uA | 14.93 uA | tt | schematic | missed (stretch) |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.25 mV | ff_hot | schematic, not yet extracted | met, pending |
+| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.22 mV | ff_cold | schematic, not yet extracted | met, pending |
+| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | ss_hot | schematic with logic | met |
+| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 52.0 deg | ff_cold | schematic | met |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 12.80 mV | ff_cold, seed 4 | model on transistor offsets | missed, pending |
+| pretrim_error (stretch, printed) | | 12.16 mV | ss_hot, seed 3 | model on transistor offsets | printed |
+| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 0.92 mV | ss_hot | schematic | missed, pending |
+| level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.10 mV | ff_cold | schematic | missed, pending |
+| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ff_cold | schematic | met |
+| inl, dnl, model_agreement | | | | | not built, pending |
+| ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | | not built, pending |
 
-The planted fault (the weight-2 selector driven by the LSB) reran quarter_steps at every corner
-in 69 s and was caught.
+trimmed_error misses at every corner it names: 2 of 20 seeds over 6 mV at ss_hot (8.38 mV),
+ss_cold (8.79 mV) and ff_hot (9.97 mV), and 3 at ff_cold (12.80 mV). The search holds the error at
+1.6 V within half a step, and what is left at 0.7 and 2.5 V is the change of offset between levels
+(doc/notes/trimmed-error.md, doc/notes/amp-input-stage.md).
+
+The drawn blocks have configurations of their own, run in the same CI run:
+
+| Block | Area (sign-off) | DRC, LVS | Own rows (extracted) | Verdict |
+|---|---|---|---|---|
+| trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
+| sampling_network | 400.03 um2 | clean, match | pedestal_span 0.71 mV at worst (at most 0.8, met); held_climb 9.24 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
+| interpolating_amp | | | not drawn yet | |
+
+The planted layout fault (one unit of bit 3 drawn as a dummy) is caught by LVS of trim_dac, and
+the planted circuit fault (the weight-2 selector driven by the LSB) by quarter_steps. At typical
+the line errors are 0.57 to 1.03 mV, and the trim search holds codes 15 to 46 of the 64 (code,
+half) states over the 80 samples, none at an end.
+
+### Run time
+
+The CI run took 38 min 41 s on 8 cores and 261 CPU-minutes (user and system time of `.ci/run`),
+with up to eight simulations at once. That is over the 200 CPU-minutes a 2-core CI machine can
+afford within its 120 minutes, and stands in signoff/pending. The wall times of each run in that
+sign-off:
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
+|---|---|---|---|---|---|---|
+| patterns | 1450 s | 1375 s | 1355 s | 1509 s | 1800 s | 125 |
+| idle | 687 s | | | | | 11 |
+| loop | 295 s | 270 s | 445 s | 278 s | 327 s | 27 |
+| levels | 116 s | 115 s | 133 s | 122 s | 145 s | 11 |
+| span | 143 s | 139 s | 142 s | 140 s | 138 s | 12 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 44 s each on average | | | | 59 |
+
+The planted fault reran levels at every corner in 83 s of wall time. The two block
+configurations took about 16 CPU-minutes together.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
-are in doc/blocks.md. Design targets of the plan that the blocks do not reach yet are listed there
-too.
+are in doc/blocks.md, with the design targets that the blocks do not reach yet.
 
 ## Using it
 

@@ -92,6 +92,12 @@ currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 | kickback with ideal inputs, worst level (mV) | 0.43 | 0.99 | 0.30 | 1.54 | 0.59 | at most 0.5 |
 | output lag at the hold, 1.6 V (mV) | 82 | 102 | 93 | 76 | 70 | |
 
+Since commit 9cfb9e0 the NMOS followers' sinks are 0.5/4 instead of 2/16, the same current with a
+sixteenth of the drain charge, which cuts the held-node kick in the lower third
+(doc/notes/kick-lower-third.md). The table above was run before that change, and so was the next
+paragraph. The attempts at a new input stage are in doc/notes/input-stage-matching.md,
+doc/notes/amp-input-stage.md and doc/notes/calibration-split.md.
+
 The loop bench (`signoff sim` at each corner, schematic, commit cc8509d) gives phase margin 59.1, 62.5, 62.2, 55.6 and 51.8 degrees at
 tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover at 1.6 V of 2.02, 1.90, 1.85, 2.04 and
 2.04 MHz, loop gain of 80.8 dB (ff_hot) to 96.5 dB, and output quiescent current of 1.87 uA
