@@ -17,11 +17,12 @@ follower sources of that input rise about 10 mV. The NMOS followers dominate. Dr
 from an ideal copy of the held node, with the PMOS followers left on the real node, cuts the rise
 to 0.29 mV (the deck with that edit was a scratch copy, not kept).
 
-In the lower third the steering gives the P pairs only their keep-warm current, so their large
-gates (8 x 3 um units) hang on the NMOS followers' sources with no bootstrap from their tails.
-When the output arrives after the hold the P-pair tails move, drag those gates, and the weak
-followers let their sources move with them. The held node follows through the followers' gate
-capacitance. A still bus never shows it, so calibration cannot remove it.
+Our first reading blamed the idle P pairs' gates, dragged by their tails once the output
+arrives. The charge accounting in doc/notes/kick-lower-third.md shows that most of it is the
+drain charge of the NMOS followers' own sinks, which sit near the edge of saturation at these
+levels, so the followers are still short of their final source voltage at the hold. The held
+node follows through the followers' gate capacitance. A still bus never shows it, so calibration
+cannot remove it.
 
 ## What did not help
 
@@ -31,6 +32,7 @@ the P pairs' bodies on vdda instead of their tails, and with P pairs of half the
 
 ## Fix
 
-doc/notes/kick-lower-third.md traces the 1.15 V kick mostly to the drain charge of the follower
-sinks rather than to the P-pair gates, and shrinks the sinks to 0.5/4. span then meets level_span
-at tt (1.45 mV). The row stays in signoff/pending until the other corners are run.
+The sinks are now 0.5/4 instead of 2/16. In the CI run of commit 573aba3 span gives 1.53 mV at tt,
+2.11 at ss_hot, 1.89 at ss_cold, 2.56 at ff_hot and 3.10 mV at ff_cold (code 51 after 241), so
+level_span stays in signoff/pending. The rest at 0.7 to 0.9 V is the falling P-pair tails
+dragging the nearly-off followers (doc/notes/kick-lower-third.md, What is left).
