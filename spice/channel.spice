@@ -47,15 +47,14 @@ cw_hold_b hold_hb vss 10f
 .subckt channel vdda vddd vss ibias ibias_trim vrn vrp out
 + qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0 dco5 dco4 dco3 dco2 dco1 dco0 cal_done
 
-* pins into the logic
+* Pins into the logic. The die's inputs are digital nodes straight into the RTL, because
+* analog edges on them only made ngspice take several times the steps and moved no analog
+* node. The comparator's decision is analog and crosses at half of vddd.
 xdecision decision vss vss vddd vddd decision_r sky130_fd_sc_hd__buf_1
-ain [qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0 dco5 dco4 dco3 dco2 dco1 dco0 decision_r]
-+ [qck_l rst_n_l load_l di7_l di6_l di5_l di4_l di3_l di2_l di1_l di0_l
-+  dco5_l dco4_l dco3_l dco2_l dco1_l dco0_l decision_l] logic_in
+ain [decision_r] [decision_l] logic_in
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
 
-actrl [qck_l rst_n_l load_l di7_l di6_l di5_l di4_l di3_l di2_l di1_l di0_l
-+  dco5_l dco4_l dco3_l dco2_l dco1_l dco0_l decision_l]
+actrl [qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0 dco5 dco4 dco3 dco2 dco1 dco0 decision_l]
 + [hold_l sel_a_l sel_b_l cal_en_l strobe_l swap_l trim4_l trim3_l trim2_l trim1_l trim0_l
 +  half_l cal_done_l] null channel_ctrl_rtl
 

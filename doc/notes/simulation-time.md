@@ -10,3 +10,31 @@ than the default sparse solver here (more than 3 min on the same slice).
 The whole-channel and levels decks now use a 5 ns step and `.option xtrtol=7`. The levels figures
 at tt moved by less than 0.01 mV with the change (quarter_error_mv 0.2646 to 0.2639 mV,
 kickback_mv 0.178 to 0.160 mV). Patterns then took 10 to 12.6 minutes a corner in the first whole sign-off run (commit 867a888).
+
+## Digital pins and a shorter ladder
+
+The whole-channel benches still took 23 to 30 minutes a corner in the CI run of commit 573aba3,
+about 22 s of CPU for every microsecond simulated. An 8 us slice of the idle deck at tt, run by
+hand in the run folder with sign-off's own .spiceinit, showed where the time went:
+
+| Slice | Time points | Newton iterations | CPU time |
+|---|---|---|---|
+| as in commit 54968f8 | 4705 | 22481 | 172 s |
+| bus ladders of 48 sections of 20 channels in place of 960 single sections | 4699 | 22414 | 123 s |
+| and the die's inputs (qck, rst_n, load, di, dco) as digital nodes into the RTL | 1681 | 5118 | 18 s |
+
+Every edge on the 17 input pins used to pass a 1 ns bridge and a kit buffer, so ngspice cut its
+step at both corners of each ramp, about 57 times a microsecond from qck and dco alone. Those
+pins only ever reached the RTL through a bridge, so no analog node saw them. The mean supply
+current of the slice moved by less than 0.01 uA and the comparator's enable by 0.6 ns. The
+shorter ladder leaves the far end 14 uV slower 27 ns after a 37.5 mV step (0.167 against 0.153
+mV).
+
+patterns at tt then took 168 s in place of about 1450 s, and levels 77 s in place of 116 s.
+
+The same patterns deck at tt before and after (`signoff sim signoff/camstair.toml patterns
+--corner tt`, commit 54968f8 and its successor) gave calibration at 21.04 us in both, and
+settle_error_mv 0.152 and 0.153. The search held 33 half steps before and 34 after, so every line
+moved by about one half step (line_error_mv 1.03 and 1.76 mV, both on the code-0 line). The last
+decision of each pass sits within a fraction of a millivolt of the comparator's trip point, and
+the 0.6 ns earlier logic edges are enough to tip it.
