@@ -1,15 +1,12 @@
 * Ramp buses as the outermost of 960 channels see them
 
-* One section stands for 20 channels: their bus resistance (0.03 ohm each) and load (318 fF
-* each). 48 of them leave the far end 14 uV slower at 27 ns after a step than 960 single
-* sections do, and cut the whole-channel benches' time by about a quarter.
+* one section: bus resistance and one channel's load
 .subckt ramp_section a b vss
-r1 a b 0.6
-c1 b vss 6.36p
+r1 a b 0.03
+c1 b vss 318f
 .ends ramp_section
 
-* 960 channels, the channel at the far end
-.subckt ramp_ladder a b vss
+.subckt ramp_sections_10 a b vss
 x1 a n1 vss ramp_section
 x2 n1 n2 vss ramp_section
 x3 n2 n3 vss ramp_section
@@ -19,45 +16,39 @@ x6 n5 n6 vss ramp_section
 x7 n6 n7 vss ramp_section
 x8 n7 n8 vss ramp_section
 x9 n8 n9 vss ramp_section
-x10 n9 n10 vss ramp_section
-x11 n10 n11 vss ramp_section
-x12 n11 n12 vss ramp_section
-x13 n12 n13 vss ramp_section
-x14 n13 n14 vss ramp_section
-x15 n14 n15 vss ramp_section
-x16 n15 n16 vss ramp_section
-x17 n16 n17 vss ramp_section
-x18 n17 n18 vss ramp_section
-x19 n18 n19 vss ramp_section
-x20 n19 n20 vss ramp_section
-x21 n20 n21 vss ramp_section
-x22 n21 n22 vss ramp_section
-x23 n22 n23 vss ramp_section
-x24 n23 n24 vss ramp_section
-x25 n24 n25 vss ramp_section
-x26 n25 n26 vss ramp_section
-x27 n26 n27 vss ramp_section
-x28 n27 n28 vss ramp_section
-x29 n28 n29 vss ramp_section
-x30 n29 n30 vss ramp_section
-x31 n30 n31 vss ramp_section
-x32 n31 n32 vss ramp_section
-x33 n32 n33 vss ramp_section
-x34 n33 n34 vss ramp_section
-x35 n34 n35 vss ramp_section
-x36 n35 n36 vss ramp_section
-x37 n36 n37 vss ramp_section
-x38 n37 n38 vss ramp_section
-x39 n38 n39 vss ramp_section
-x40 n39 n40 vss ramp_section
-x41 n40 n41 vss ramp_section
-x42 n41 n42 vss ramp_section
-x43 n42 n43 vss ramp_section
-x44 n43 n44 vss ramp_section
-x45 n44 n45 vss ramp_section
-x46 n45 n46 vss ramp_section
-x47 n46 n47 vss ramp_section
-x48 n47 b vss ramp_section
+x10 n9 b vss ramp_section
+.ends ramp_sections_10
+
+.subckt ramp_sections_100 a b vss
+x1 a n1 vss ramp_sections_10
+x2 n1 n2 vss ramp_sections_10
+x3 n2 n3 vss ramp_sections_10
+x4 n3 n4 vss ramp_sections_10
+x5 n4 n5 vss ramp_sections_10
+x6 n5 n6 vss ramp_sections_10
+x7 n6 n7 vss ramp_sections_10
+x8 n7 n8 vss ramp_sections_10
+x9 n8 n9 vss ramp_sections_10
+x10 n9 b vss ramp_sections_10
+.ends ramp_sections_100
+
+* 960 sections, the channel at the far end
+.subckt ramp_ladder a b vss
+x1 a n1 vss ramp_sections_100
+x2 n1 n2 vss ramp_sections_100
+x3 n2 n3 vss ramp_sections_100
+x4 n3 n4 vss ramp_sections_100
+x5 n4 n5 vss ramp_sections_100
+x6 n5 n6 vss ramp_sections_100
+x7 n6 n7 vss ramp_sections_100
+x8 n7 n8 vss ramp_sections_100
+x9 n8 n9 vss ramp_sections_100
+x10 n9 n10 vss ramp_sections_10
+x11 n10 n11 vss ramp_sections_10
+x12 n11 n12 vss ramp_sections_10
+x13 n12 n13 vss ramp_sections_10
+x14 n13 n14 vss ramp_sections_10
+x15 n14 b vss ramp_sections_10
 .ends ramp_ladder
 
 * Ramp generator: a 6-bit index (0/1 V bridge outputs with 2 ns edges) sets Vr(n) and

@@ -11,7 +11,7 @@ The whole-channel and levels decks now use a 5 ns step and `.option xtrtol=7`. T
 at tt moved by less than 0.01 mV with the change (quarter_error_mv 0.2646 to 0.2639 mV,
 kickback_mv 0.178 to 0.160 mV). Patterns then took 10 to 12.6 minutes a corner in the first whole sign-off run (commit 867a888).
 
-## Digital pins and a shorter ladder
+## Digital pins
 
 The whole-channel benches still took 23 to 30 minutes a corner in the CI run of commit 573aba3,
 about 22 s of CPU for every microsecond simulated. An 8 us slice of the idle deck at tt, run by
@@ -25,15 +25,18 @@ hand in the run folder with sign-off's own .spiceinit, showed where the time wen
 
 Every edge on the 17 input pins used to pass a 1 ns bridge and a kit buffer, so ngspice cut its
 step at both corners of each ramp, about 57 times a microsecond from qck and dco alone. Those
-pins only ever reached the RTL through a bridge, so no analog node saw them. The mean supply
-current of the slice moved by less than 0.01 uA and the comparator's enable by 0.6 ns. The
-shorter ladder leaves the far end 14 uV slower 27 ns after a 37.5 mV step (0.167 against 0.153
-mV).
+pins only ever reached the RTL through a bridge, so no analog node saw them, and they are now
+digital nodes from the die's stimulus straight into channel_ctrl. The controls that leave the
+logic still pass kit buffers and the level shifters into the analog blocks. The mean supply
+current of the slice moved by less than 0.01 uA and the comparator's enable by 0.6 ns.
 
-patterns at tt then took 168 s in place of about 1450 s, and levels 77 s in place of 116 s.
+The shorter ladder was not kept, because the bench must see one section of 0.03 ohm and 318 fF
+for each of the 960 channels. It would have left the far end 14 uV slower 27 ns after a 37.5 mV
+step (0.167 against 0.153 mV) and saved about a third of the remaining time.
 
-The same patterns deck at tt before and after (`signoff sim signoff/camstair.toml patterns
---corner tt`, commit 54968f8 and its successor) gave calibration at 21.04 us in both, and
+With the shorter ladder as well, patterns at tt took 168 s in place of about 1450 s, and levels
+77 s in place of 116 s. The same patterns deck at tt before and after (`signoff sim
+signoff/camstair.toml patterns --corner tt`) gave calibration at 21.04 us in both, and
 settle_error_mv 0.152 and 0.153. The search held 33 half steps before and 34 after, so every line
 moved by about one half step (line_error_mv 1.03 and 1.76 mV, both on the code-0 line). The last
 decision of each pass sits within a fraction of a millivolt of the comparator's trip point, and
