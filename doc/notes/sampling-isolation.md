@@ -94,3 +94,98 @@ only removes the 1.56 mV that the switch contacts leave.
 The extra area has not been drawn. From device sizes we expect about 20 um2 per path for the
 outer switches and a 20 fF MOS capacitor, and about 50 um2 for the delay lines, which is
 roughly a quarter of the present 400 um2. The schematic has not been changed.
+
+## Drawn T-switch
+
+The T-switch is now in the schematic and the drawing. Each path has the selector, an outer
+switch from mid_x to t_x, the sampling switch with its dummies from t_x to in_x, and the
+capacitor. Three inverters on vdda make the late controls from hold_b, so the block keeps its
+ports and hold carries no new load.
+
+| Device, each path | Size (um) | Why |
+|---|---|---|
+| outer n switch, gate hold_late_b | 4/0.5 | as wide as the selector, so t_x stays nearly as stiff as mid did while the inner switch turns off |
+| outer p switch, gate hold_late | 8/0.5 | twice the n, drawn as two 4 um fingers with t_x outside |
+| inner switches | 0.92/0.5 n, 0.84/0.5 p | unchanged |
+| n dummy | 0.42/0.58 | t_x behind the outer switch sends more of the n switch's charge to in_x than mid_x did |
+| p dummy | 0.42/0.5 | unchanged |
+
+| Delay stage | n (um) | p (um) | Output |
+|---|---|---|---|
+| 1 | 0.42/0.5 | 0.42/0.5 | early, from hold_b |
+| 2 | 0.42/2 | 0.42/2 | hold_late_b, the delay and a slow edge |
+| 3 | 0.42/0.5 | 0.84/0.5 | hold_late |
+
+On the extracted block hold_late_b falls 1.7 ns and hold_late rises 2.7 ns after hold, within
+0.1 ns at tt, ss_cold and ff_hot (a 200 ns transient of the pedestal deck on
+build/extracted/sampling_network.spice, not kept). That is well inside the 27 ns before the
+buses move.
+
+We dropped the 20 fF capacitor on t_x. With the outer switch at 4/8 um it moved the pedestal at
+0.4 V by about 0.5 mV at tt but hardly changed its spread over the corners, and the dummy length
+recentres the pedestal just as well. On the schematic with the hold wiring and 0.165 fF across
+each switch (the harness of the design runs above, build/trial, not kept) the candidates gave:
+
+| Schematic, pedestal 0.4 / 2.8 V at 1 us (mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| outer 4/8, 20 fF ideal on t_x, n dummy 0.42/0.55, six inverters | 0.07 / -0.15 | -0.13 / 0.00 | -0.02 / -0.08 | 0.16 / -0.27 | 0.57 / -0.21 |
+| as above, n switch 0.80 um and n dummy 0.42/0.5 | 1.32 / 0.93 | 0.88 / 0.87 | 0.99 / 0.79 | 1.73 / 1.18 | 2.10 / 1.16 |
+| outer 4/8, no capacitor, n dummy 0.42/0.55, three inverters | 0.28 / 0.44 | 0.02 / 0.41 | 0.15 / 0.42 | 0.38 / 0.45 | 0.85 / 0.61 |
+
+The last row held_climb on the same schematic was 0.10 mV at tt and 0.08 mV at ss_cold.
+
+### Layout
+
+The outer switch sits between the selectors and the sampling switch in both bands, so t_x lies
+between mid_x and in_x. vrn and vrp now run as m1 buses below the nfet band and above the pfet
+band and meet at the left edge, so no bus wire crosses a path. One m3 sheet (vss) joins the
+bottom plates and reaches over the channel and the top buses. A vss and a vdda line stand
+between each path's in_x and the next path's selectors. The delay inverters form a fourth
+column. The block is 46.36 x 17.53 um (815.9 um2 as signoff reads it), about twice the 400 um2
+target, because the outer pfet takes another 2.3 um in every path.
+
+The extracted couplings from in_a onto nodes that follow the buses are:
+
+| Coupling from in_a | fF |
+|---|---|
+| mid_a | 0.031 |
+| mid_b (next path) | 0.010 |
+| vrn | 0.018 |
+| vrp | 0.010 |
+| t_a | 0.308 |
+
+Path c has no neighbour on its in side and couples 0.043 fF in all. The held node now moves
+about ten times less than on the old drawing, but Magic's side halo (8 um) still finds the
+selectors and the top plate's edge through the shields. Moving the sampling switch group 1.5 um
+further from the outer switch, and the next path 1.5 um further still, took the sum for in_a
+from 0.069 to 0.044 fF only (trial extractions, not kept), at 130 um2 more.
+
+t_x couples 1.72 fF to mid_a against about 14 fF in all, mostly inside the outer pfet's fingers
+and where the mid strap crosses the t_x wiring, so t_x climbs about 130 mV and passes about
+0.4 mV of it to in_x through the 0.31 fF between them.
+
+### Figures
+
+From `signoff run signoff/sampling_network.toml -j 2` on the drawn block (extracted, DRC clean,
+LVS matched). The verdict is SIGNOFF OPEN, with held_climb the one open row.
+
+| Figure (mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| pedestal_span | 0.149 | 0.296 | 0.214 | 0.266 | 0.701 | 0.8 |
+| held_climb | 1.034 | 0.833 | 0.917 | 1.143 | 1.192 | 0.3 |
+| pedestal, worst path and level | 0.578 | 0.554 | 0.537 | 0.559 | 1.217 | 1 (target) |
+
+The climb fell from 7.3 to 9.2 mV on the old drawing to 0.8 to 1.2 mV, and path c, with no
+neighbour, reads 0.79 mV at tt against 1.03 mV on paths a and b. The pedestal misses its 1 mV
+target at ff_cold only, where the fast level shifter edges send less of the n switch's charge to
+in_x and the longer dummy overcorrects at 0.4 V. The droop through t_x read 0.07 mV at ff_hot on
+the schematic (pedestal 5 ns and 1 us after the hold).
+
+The row needs about 0.02 fF from in_x onto every node that moves, against 0.069 fF now, and t_x
+must climb less. What is left to try, in order of promise:
+
+- Open the selector itself after the hold (its gates ANDed with hold_late_b inside the block,
+  with slow edges), so mid_x stops moving and only vrn and vrp remain as aggressors. The outer
+  switch then goes away.
+- Failing that, a 20 fF MOS capacitor on t_x and a drawing that keeps mid_x out from under the
+  capacitor's top plate, with the paths mirrored in pairs so that in_a and in_b face each other.
