@@ -12,7 +12,7 @@ foreach file [glob -nocomplain $out/sn_*.mag $out/sampling_network.*] {
 # nfet band at the bottom, a channel of six gate tracks and a pfet band in one nwell above
 # it. The capacitors lie over the channel and the pfet band, so their bottom plates (vss)
 # shield the top plates from the wiring below. The ramp buses run outside both bands, so
-# that no wire of vrn, vrp or mid passes the held node. Coordinates are in um.
+# that no bus wire crosses a path. Coordinates are in um.
 set pitch 11.08
 set x0 2.8
 set cap_x 5.6
