@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec build/vectors/span.vec
-LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag
+LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag build/layout/interpolating_amp.mag \
+    build/drawn/interpolating_amp.spice
 
 .PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks clean
 
@@ -29,6 +30,11 @@ build/%.spice: xschem/%.sch $(XSCHEMRC) | build
 	test -s $@ && grep -q '^\.subckt $* ' $@
 
 layout: $(LAYOUTS)
+
+# A drawn block's schematic for LVS, without the wire estimates that its layout replaces
+build/drawn/%.spice: build/%.spice
+	mkdir -p build/drawn
+	grep -v '^CW_' $< > $@
 
 # Magic falls back to its prompt after a Tcl error, so its input is closed and the cell it
 # saves last is checked

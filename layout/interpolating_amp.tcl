@@ -1,0 +1,714 @@
+# interpolating_amp layout from the kit's device generators, written to build/layout/
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/interpolating_amp.tcl
+
+set outdir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set outdir $env(LAYOUT_DIR)}
+file mkdir $outdir
+foreach file [glob -nocomplain $outdir/amp_*.mag $outdir/interpolating_amp.*] {file delete $file}
+addpath $outdir
+
+# device sizes, as in the schematic (w and l in um, mult)
+set size(MB0)  {w 2 l 4 mult 1}
+set size(MB1)  {w 2 l 4 mult 1}
+set size(MB2)  {w 2 l 4 mult 1}
+set size(MB3)  {w 2 l 8 mult 1}
+set size(MB4)  {w 2 l 4 mult 1}
+set size(MB5)  {w 2 l 16 mult 1}
+set size(MB6)  {w 0.42 l 16 mult 1}
+set size(MB7)  {w 2 l 8 mult 1}
+set size(MB8)  {w 0.42 l 20 mult 1}
+set size(MV)   {w 0.42 l 20 mult 1}
+set size(MFP)  {w 1.5 l 3 mult 1}
+set size(MSP)  {w 2 l 8 mult 1}
+set size(MFN)  {w 2 l 4 mult 1}
+set size(MSN)  {w 0.5 l 4 mult 1}
+set size(MST)  {w 2 l 4 mult 7}
+set size(MK)   {w 2 l 16 mult 1}
+set size(MSF)  {w 4 l 0.5 mult 1}
+set size(MDN)  {w 2 l 4 mult 1}
+set size(MTN)  {w 2 l 4 mult 1}
+set size(MDP1) {w 2 l 4 mult 2}
+set size(MDP2) {w 2 l 4 mult 1}
+set size(MDQ)  {w 4 l 4 mult 2}
+set size(MTP)  {w 4 l 4 mult 1}
+set size(MNI)  {w 1.5 l 6 mult 1}
+set size(MPI)  {w 8 l 3 mult 1}
+set size(MP)   {w 2 l 4 mult 9}
+set size(MPC)  {w 4 l 1 mult 1}
+set size(MFLP) {w 8 l 1 mult 1}
+set size(MFLN) {w 4 l 1 mult 1}
+set size(MNC)  {w 4 l 1 mult 1}
+set size(MN)   {w 4 l 4 mult 1}
+set size(MQS)  {w 2 l 4 mult 1}
+set size(MQN2) {w 2 l 1 mult 1}
+set size(MQN1) {w 1 l 0.5 mult 1}
+set size(MQK)  {w 2 l 8 mult 1}
+set size(MQP2) {w 4 l 1 mult 1}
+set size(MQP1) {w 3 l 0.5 mult 1}
+set size(MOP)  {w 42 l 0.5 mult 1}
+set size(MON)  {w 14 l 0.5 mult 1}
+set size(CC)   {w 15 l 15}
+set size(CV)   {w 7 l 7}
+
+# output devices as fingers, so that they fit the rows
+set fingers(MOP) 12
+set fingers(MON) 4
+
+# drawing grid and pitches
+proc um {value} {return "[expr {round($value * 200) / 200.0}]um"}
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+# Vias on a leg (metal1 runs north-south) and a track (metal2 runs east-west), with the
+# line-end enclosures along the wire, so that neighbouring tracks keep 0.5 um pitch.
+proc via1 {x y} {
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    paint via1
+    box values [um [expr {$x - 0.18}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.18}]] [um [expr {$y + 0.13}]]
+    paint m2
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.18}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.18}]]
+    paint m1
+}
+proc via2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    paint via2
+    box values [um [expr {$x - 0.19}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.19}]] [um [expr {$y + 0.14}]]
+    paint m2
+    box values [um [expr {$x - 0.18}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.18}]] [um [expr {$y + 0.2}]]
+    paint m3
+}
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+set track_pitch 0.5
+set track_half 0.15
+set leg_half 0.13
+set spine_half 0.18
+set spine_step 0.7
+set margin 0.5
+set device_gap 0.42
+set ring_gap 2.05
+
+# One cell per distinct device drawing. Rows that face down (flip) have their gate
+# contacts at the bottom, so gates leave downwards and diffusions upwards.
+proc cell {type w l nf ring flip} {
+    global outdir cellbox
+    set name [string map {. p} "amp_${type}_${w}_${l}_${nf}_${ring}_${flip}"]
+    if {[info exists cellbox($name)]} {return $name}
+    set kind sky130_fd_pr__${type}fet_g5v0d10v5
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] \
+        [list w $w l $l nf $nf guard $ring topc [expr {!$flip}] botc $flip]]
+    select top cell
+    set cellbox($name) [lmap v [box values] {expr {$v / 200.0}}]
+    save $outdir/$name
+    return $name
+}
+
+# Each row entry: type, size key, schematic units drawn, fingers, diffusion nets from
+# left to right, gate nets, options (dummy, or ring with the body diffusion's index).
+proc device_geometry {entry flip} {
+    global size fingers
+    lassign $entry type key units nf diffs gates option
+    set w [dict get $size($key) w]
+    set l [dict get $size($key) l]
+    set fw [expr {double($w) * $units / $nf}]
+    set ring [string match ring* $option]
+    set name [cell $type $fw $l $nf $ring $flip]
+    set pitch [expr {$l + 0.29}]
+    set offset [expr {$type eq "n" ? 0.155 : 0.18}]
+    set pad [expr {$type eq "n" ? 0.005 : 0.025}]
+    set sign [expr {$flip ? -1 : 1}]
+    # diffusion and gate-pad spans, cell origin at 0
+    set diff [lsort -real [list [expr {$sign * (-$fw / 2 - $offset)}] [expr {$sign * ($fw / 2 - $offset)}]]]
+    set gate [lsort -real [list [expr {$sign * ($fw / 2 + $pad)}] [expr {$sign * ($fw / 2 + $pad + 0.23)}]]]
+    set dx {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend dx [expr {($k - $nf / 2.0) * $pitch}]}
+    set gx {}
+    for {set k 0} {$k < $nf} {incr k} {lappend gx [expr {($k - ($nf - 1) / 2.0) * $pitch}]}
+    return [list $name $diff $gate $dx $gx $l]
+}
+
+# rows, from the bottom up; n rows get substrate taps at both ends, vdda rows an nwell tap
+set rows {}
+proc row {flip well entries} {
+    global rows
+    lappend rows [list $flip $well $entries]
+}
+
+proc follower_n {key index nets} {
+    set out {}
+    foreach net $nets {
+        if {$net eq "dummy"} {
+            lappend out [list n $key 1 1 {vss vss} {vss} dummy]
+        } else {
+            lappend out [list n $key 1 1 [list pn_$net [expr {$key eq "MSN" ? "vss" : "vdda"}]] \
+                [list [expr {$key eq "MSN" ? "vbn" : ($net eq "f" ? "fb" : "in_$net")}]]]
+        }
+    }
+    return $out
+}
+
+# follower sinks and N followers, one column each: dummy f a b f f c a f dummy
+set order {dummy f a b f f c a f dummy}
+row 1 sub [follower_n MSN 0 $order]
+row 0 sub [follower_n MFN 0 $order]
+
+# N input pairs, 2 x 2 common centroid; each unit pair shares its tail
+row 1 sub {
+    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 2 2 {trim_p tn1 trim_n} {np_a np_f}}
+    {n MNI 2 2 {trim_n tn4 trim_p} {np_f np_c}}
+    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MQN2 1 1 {qn vabn} {vabn}}
+    {n MQN1 1 1 {vss qn} {qn}}
+}
+row 0 sub {
+    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 2 2 {trim_p tn3 trim_n} {np_b np_f}}
+    {n MNI 2 2 {trim_n tn2 trim_p} {np_f np_a}}
+    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MB0 1 1 {vbn ibias} {ibias}}
+}
+
+# tail mirrors and bias
+row 1 sub {
+    {n MDN 4 4 {vss sn vss sn vss} {sn sn sn sn}}
+    {n MTN 2 2 {tn1 vss tn2} {sn sn}}
+    {n MTN 2 2 {tn3 vss tn4} {sn sn}}
+    {n MDP2 1 1 {sq vss} {sp}}
+}
+row 0 sub {
+    {n MDP1 2 2 {vss sp vss} {sp sp}}
+    {n MB1 2 2 {vss vbn vss} {vbn vbn}}
+    {n MB3 1 1 {vbp vss} {vbn}}
+    {n MQK 1 1 {vabp vss} {vbn}}
+}
+
+# summing stage bottom, class-AB control and output nfet
+row 1 sub {
+    {n MN 2 2 {gl vss gr} {ll ll}}
+    {n MNC 1 1 {gl ll} {vbnc}}
+    {n MNC 1 1 {gr gn} {vbnc}}
+    {n MFLN 1 1 {ll hl} {vabn}}
+    {n MFLN 1 1 {gn gp} {vabn}}
+    {n MON 1 4 {vss out vss out vss} {gn gn gn gn}}
+}
+row 0 sub {
+    {n MB5 1 1 {vbpc vss} {vbn}}
+    {n MB8 1 1 {vbnc vss} {vbnc}}
+}
+
+# folded-cascode sources and tails in one nwell
+row 1 vdda {
+    {p MP 9 9 {vdda trim_n vdda trim_n vdda trim_n vdda trim_n vdda trim_n} {vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+    {p MB4 1 1 {vbp vdda} {vbp}}
+}
+row 0 vdda {
+    {p MP 9 9 {vdda trim_p vdda trim_p vdda trim_p vdda trim_p vdda trim_p} {vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+    {p MQS 1 1 {vabn vdda} {vbp}}
+}
+row 1 vdda {
+    {p MST 7 7 {vdda st vdda st vdda st vdda st} {vbp vbp vbp vbp vbp vbp vbp}}
+    {p MB7 1 1 {vbnc vdda} {vbp}}
+}
+row 0 vdda {
+    {p MK 2 2 {sn vdda sp} {vbp vbp}}
+    {p MB6 1 1 {vbpc vdda} {vbpc}}
+}
+
+# follower sources, 2 x 4 common centroid with a dummy at each end
+row 1 vdda {
+    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 2 2 {np_f vdda np_a} {vbp vbp}}
+    {p MSP 2 2 {np_b vdda np_f} {vbp vbp}}
+    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+}
+row 0 vdda {
+    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 2 2 {np_f vdda np_c} {vbp vbp}}
+    {p MSP 2 2 {np_a vdda np_f} {vbp vbp}}
+    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+}
+
+row 1 vdda {
+    {p MDQ 2 2 {vdda sq vdda} {sq sq}}
+    {p MTP 2 2 {tp1 vdda tp2} {sq sq}}
+    {p MTP 2 2 {tp3 vdda tp4} {sq sq}}
+    {p MPC 1 1 {trim_n hl} {vbpc}}
+    {p MPC 1 1 {trim_p gp} {vbpc}}
+    {p MQP2 1 1 {qp vabp} {vabp}}
+    {p MQP1 1 1 {vdda qp} {qp}}
+}
+row 0 vdda {
+    {p MOP 1 12 {vdda out vdda out vdda out vdda out vdda out vdda out vdda} {gp gp gp gp gp gp gp gp gp gp gp gp}}
+    {p MFLP 1 1 {hl ll} {vabp}}
+    {p MFLP 1 1 {gp gn} {vabp}}
+    {p MV 1 1 {vdda vm1} {vm1}}
+}
+
+# P followers, each in its own well with its body on its source
+proc follower_p {nets} {
+    set out {}
+    foreach net $nets {
+        if {$net eq "dummy"} {
+            lappend out [list p MFP 1 1 {vdda vdda} {vdda} ring0]
+        } else {
+            lappend out [list p MFP 1 1 [list np_$net vss] [list [expr {$net eq "f" ? "fb" : "in_$net"}]] ring0]
+        }
+    }
+    return $out
+}
+row 1 ring [follower_p {dummy f a b f dummy}]
+row 0 ring [follower_p {dummy f c a f dummy}]
+
+# P input pairs, one well per unit pair on its tail
+row 1 ring {
+    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+    {p MPI 2 2 {gr tp1 gl} {pn_a pn_f} ring1}
+    {p MPI 2 2 {gl tp4 gr} {pn_f pn_c} ring1}
+    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+}
+row 0 ring {
+    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+    {p MPI 2 2 {gr tp3 gl} {pn_b pn_f} ring1}
+    {p MPI 2 2 {gl tp2 gr} {pn_f pn_a} ring1}
+    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+}
+
+# midpoint divider and steering pair, each in its own well
+row 1 ring {
+    {p MV 1 1 {vm1 vmid} {vmid} ring0}
+    {p MV 1 1 {vmid vm3} {vm3} ring0}
+}
+row 0 ring {
+    {p MV 1 1 {vm3 vss} {vss} ring0}
+    {p MSF 2 2 {sn st sp} {fb vmid} ring1}
+}
+
+# MIM capacitors over the rows: size key, bottom-plate net and the channel under the
+# plate's contact edge, top-plate net and the channel that it drops to, left edge
+set caps {
+    {cc1 CC trim_p 15 out 15 34}
+    {cc2 CC gr 7 out 7 34}
+    {cv CV vss 21 vmid 21 36}
+}
+
+# placement in x, rows aligned on the diffusion edge that faces their channel
+set legs {}
+set placed {}
+set row_index 0
+foreach spec $rows {
+    lassign $spec flip well entries
+    set x 0
+    set previous ""
+    set low 1e9
+    set high -1e9
+    set first_edge ""
+    set last_edge ""
+    foreach entry $entries {
+        lassign [device_geometry $entry $flip] name diff gate dx gx l
+        lassign $entry type key units nf diffs gates option
+        lassign $cellbox($name) bx1 by1 bx2 by2
+        set ring [string match ring* $option]
+        set oy [expr {$flip ? -[lindex $diff 1] : -[lindex $diff 0]}]
+        if {$ring} {
+            set left $bx1
+            set right $bx2
+            set gap $ring_gap
+        } else {
+            set left [expr {[lindex $dx 0] - 0.145}]
+            set right [expr {[lindex $dx end] + 0.145}]
+            set gap $device_gap
+        }
+        if {$previous ne ""} {set x [expr {$x + $gap}]}
+        set ox [expr {$x - $left}]
+        set x [expr {$ox + $right}]
+        set previous $name
+        if {$first_edge eq ""} {set first_edge [expr {$ox + [lindex $dx 0] - 0.145}]}
+        set last_edge [expr {$ox + [lindex $dx end] + 0.145}]
+        set low [expr {min($low, $by1 + $oy)}]
+        set high [expr {max($high, $by2 + $oy)}]
+        set dlo [expr {[lindex $diff 0] + $oy}]
+        set dhi [expr {[lindex $diff 1] + $oy}]
+        set dummy [expr {[llength [lsort -unique [concat $diffs $gates]]] == 1}]
+        lappend placed [list $row_index $name $ox $oy $entry $dx $gx $diff $gate $dummy $l]
+
+        # diffusion legs leave on the aligned edge, gate legs on the other side
+        set sd_channel [expr {$flip ? $row_index + 1 : $row_index}]
+        set sd_dir [expr {$flip ? 1 : -1}]
+        set sd_edge [expr {$flip ? $dhi : $dlo}]
+        set seen {}
+        foreach net $diffs xd $dx {
+            if {$dummy && [llength $seen]} {break}
+            lappend seen $net
+            lappend legs [list $net [expr {$ox + $xd}] $sd_edge $sd_dir $sd_channel $row_index]
+        }
+        if {!$dummy} {
+            set g_edge [expr {$flip ? [lindex $gate 0] + $oy : [lindex $gate 1] + $oy}]
+            foreach net $gates xg $gx {
+                lappend legs [list $net [expr {$ox + $xg}] $g_edge [expr {-$sd_dir}] \
+                    [expr {$flip ? $row_index : $row_index + 1}] $row_index]
+            }
+        }
+    }
+
+    # taps: substrate at both ends of an n row, nwell at the left end of a vdda row
+    set taps {}
+    if {$well eq "sub"} {
+        set taps [list [expr {$first_edge - 0.71}] [expr {$last_edge + 0.71}]]
+        set tap_net vss
+    } elseif {$well eq "vdda"} {
+        set taps [list [expr {$first_edge - 0.71}]]
+        set tap_net vdda
+    }
+    set row_taps($row_index) {}
+    foreach tx $taps {
+        set sd_channel [expr {$flip ? $row_index + 1 : $row_index}]
+        set sd_dir [expr {$flip ? 1 : -1}]
+        set span [expr {$flip ? {-0.8 0} : {0 0.8}}]
+        lappend row_taps($row_index) [list $tx $span $tap_net]
+        lappend legs [list $tap_net $tx [expr {$flip ? 0 : 0}] $sd_dir $sd_channel $row_index]
+        set low [expr {min($low, -0.9)}]
+        set high [expr {max($high, 0.9)}]
+    }
+    set row_extent($row_index) [list $low $high]
+    set row_left($row_index) [expr {[llength $taps] ? [lindex $taps 0] - 0.3 : 0}]
+    set row_right($row_index) $x
+    incr row_index
+}
+set row_count $row_index
+
+# cap terminals: the bottom plate's contact edge and the top plate's drop to out
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left
+    set half [expr {[dict get $size($key) w] / 2.0}]
+    set cap_origin($cap_name) [expr {$cap_left + $half + 3.3}]
+    lappend legs [list $bottom_net [expr {$cap_origin($cap_name) + $half + 0.6}] 0 0 $bottom_channel cap]
+    lappend legs [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] 0 0 $top_channel cap]
+}
+
+# tracks: nets reaching a channel only from below sit lowest, those from both sides next
+for {set c 0} {$c <= $row_count} {incr c} {
+    set from_below($c) {}
+    set from_above($c) {}
+    set from_cap($c) {}
+}
+foreach leg $legs {
+    lassign $leg net x edge dir channel
+    if {$dir > 0} {lappend from_below($channel) $net}
+    if {$dir < 0} {lappend from_above($channel) $net}
+    if {$dir == 0} {lappend from_cap($channel) $net}
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set below [lsort -unique $from_below($c)]
+    set above [lsort -unique $from_above($c)]
+    set order {}
+    foreach net $below {if {$net ni $above} {lappend order $net}}
+    foreach net $below {if {$net in $above} {lappend order $net}}
+    foreach net $above {if {$net ni $below} {lappend order $net}}
+    foreach net [lsort -unique $from_cap($c)] {if {$net ni $order} {lappend order $net}}
+    set tracks($c) $order
+}
+
+# rows and channels stacked from the bottom
+proc well_of {row} {
+    global rows
+    if {$row < 0 || $row >= [llength $rows]} {return none}
+    return [lindex $rows $row 1]
+}
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    set count [llength $tracks($c)]
+    set height [expr {2 * ($margin + $track_half) + max(0, $count - 1) * $track_pitch}]
+    set wells [lsort [list [well_of [expr {$c - 1}]] [well_of $c]]]
+    if {$wells eq {ring ring}} {set height [expr {max($height, $ring_gap + 0.1)}]}
+    if {$wells eq {ring vdda}} {set height [expr {max($height, $ring_gap + 0.5)}]}
+    if {$wells eq {sub vdda}} {set height [expr {max($height, 1.3)}]}
+    set channel_base($c) $y
+    set index 0
+    foreach net $tracks($c) {
+        set track_y($c,$net) [expr {$y + $margin + $track_half + $index * $track_pitch}]
+        incr index
+    }
+    set y [expr {$y + $height}]
+    if {$c < $row_count} {
+        lassign $row_extent($c) low high
+        set row_y($c) [expr {$y - $low}]
+        set y [expr {$row_y($c) + $high}]
+    }
+}
+set block_top $y
+
+# capacitors: each is centred on its bottom-plate track
+set blocks {}
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left
+    set side [dict get $size($key) w]
+    load amp_$cap_name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
+    select top cell
+    set cellbox(amp_$cap_name) [lmap v [box values] {expr {$v / 200.0}}]
+    save $outdir/amp_$cap_name
+    set cap_y($cap_name) $track_y($bottom_channel,$bottom_net)
+    lassign $cellbox(amp_$cap_name) bx1 by1 bx2 by2
+    lappend blocks [list [expr {$cap_origin($cap_name) + $bx1}] [expr {$cap_y($cap_name) + $by1}] \
+        [expr {$cap_origin($cap_name) + $bx2}] [expr {$cap_y($cap_name) + $by2}]]
+}
+
+# Metal3 spines join a net's tracks in different channels. Each takes the first free
+# column next to the net's first leg, away from other spines and the capacitor plates.
+set spines {}
+foreach leg $legs {
+    lassign $leg net x edge dir channel
+    if {![info exists net_channels($net)]} {
+        set net_channels($net) {}
+        set net_x($net) $x
+    }
+    lappend net_channels($net) $channel
+    lappend track_xs($channel,$net) $x
+}
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
+    set half [expr {[dict get $size($key) w] / 2.0}]
+    set x [expr {$cap_origin($cap_name) - $half - 2.5}]
+    set y $track_y($top_channel,$top_net)
+    lappend spines [list $top_net $x [expr {$y - 0.3}] [expr {$y + 0.3}]]
+}
+proc spine_free {net x y1 y2} {
+    global spines blocks spine_half
+    foreach spine $spines {
+        lassign $spine other sx sy1 sy2
+        if {$other eq $net} continue
+        if {abs($sx - $x) < 2 * $spine_half + 0.3 && $y1 < $sy2 + 0.3 && $y2 > $sy1 - 0.3} {return 0}
+    }
+    foreach block $blocks {
+        lassign $block bx1 by1 bx2 by2
+        if {$x + $spine_half + 1.2 > $bx1 && $x - $spine_half - 1.2 < $bx2 && $y1 < $by2 + 1.2 && $y2 > $by1 - 1.2} {return 0}
+    }
+    return 1
+}
+foreach net [lsort [array names net_channels]] {
+    set channels [lsort -integer -unique $net_channels($net)]
+    if {[llength $channels] < 2} continue
+    set y1 [expr {$track_y([lindex $channels 0],$net) - 0.2}]
+    set y2 [expr {$track_y([lindex $channels end],$net) + 0.2}]
+    set found ""
+    for {set step 0} {$step < 400} {incr step} {
+        set offset [expr {(($step + 1) / 2) * $spine_step * ($step % 2 ? 1 : -1)}]
+        set x [expr {$net_x($net) + $offset}]
+        if {[spine_free $net $x $y1 $y2]} {set found $x; break}
+    }
+    if {$found eq ""} {error "no column for the $net spine"}
+    lappend spines [list $net $found $y1 $y2]
+    set spine_x($net) $found
+    foreach c $channels {lappend track_xs($c,$net) $found}
+}
+
+# leg clearance in every channel
+set conflicts 0
+set spans {}
+foreach leg $legs {
+    lassign $leg net x edge dir channel row
+    if {$row eq "cap"} continue
+    set ty $track_y($channel,$net)
+    set e [expr {$row_y($row) + $edge}]
+    lappend spans [list $net $x [expr {min($e, $ty) - 0.13}] [expr {max($e, $ty) + 0.13}] $channel]
+}
+foreach a $spans {
+    lassign $a net1 x1 ya1 yb1 c1
+    foreach b $spans {
+        lassign $b net2 x2 ya2 yb2 c2
+        if {$c1 != $c2 || $net1 eq $net2 || $x1 > $x2} continue
+        if {abs($x1 - $x2) < 0.4 && $ya1 < $yb2 + 0.14 && $ya2 < $yb1 + 0.14} {
+            puts "leg conflict in channel $c1: $net1 at $x1 and $net2 at $x2"
+            incr conflicts
+        }
+    }
+}
+if {$conflicts} {error "$conflicts leg conflicts"}
+
+# drawing
+load amp_cells -silent
+box values 0 0 0 0
+proc place {name x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $name child 0 0
+}
+foreach item $placed {
+    lassign $item row name ox oy entry dx gx diff gate dummy l
+    lassign $entry type key units nf diffs gates option
+    set x0 $ox
+    set y0 [expr {$row_y($row) + $oy}]
+    place $name $x0 $y0
+    set flip [lindex $rows $row 0]
+    set dlo [expr {$y0 + [lindex $diff 0]}]
+    set dhi [expr {$y0 + [lindex $diff 1]}]
+
+    # dummies: gate pad joined to the diffusions
+    if {$dummy} {
+        set xa [expr {$x0 + [lindex $dx 0] - 0.115}]
+        set xb [expr {$x0 + [lindex $dx end] + 0.115}]
+        if {$flip} {
+            rect m1 $xa [expr {$y0 + [lindex $gate 0]}] $xb $dhi
+        } else {
+            rect m1 $xa $dlo $xb [expr {$y0 + [lindex $gate 1]}]
+        }
+    }
+
+    # body ties from the source contact to the guard ring
+    if {$option eq "ring0"} {
+        set xd [expr {$x0 + [lindex $dx 0]}]
+        set ym [expr {($dlo + $dhi) / 2}]
+        rect li [expr {$xd - 0.755}] [expr {$ym - 0.085}] [expr {$xd + 0.085}] [expr {$ym + 0.085}]
+    } elseif {$option eq "ring1"} {
+        set xd [expr {$x0 + [lindex $dx 1]}]
+        if {$flip} {
+            rect li [expr {$xd - 0.085}] [expr {$dhi - 0.3}] [expr {$xd + 0.085}] [expr {$dhi + 0.74}]
+        } else {
+            rect li [expr {$xd - 0.085}] [expr {$dlo - 0.74}] [expr {$xd + 0.085}] [expr {$dlo + 0.3}]
+        }
+    }
+}
+
+# taps
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach tap $row_taps($row) {
+        lassign $tap tx span net
+        set ya [expr {$row_y($row) + [lindex $span 0]}]
+        set yb [expr {$row_y($row) + [lindex $span 1]}]
+        box values [um $tx] [um [expr {($ya + $yb) / 2}]] [um $tx] [um [expr {($ya + $yb) / 2}]]
+        if {$net eq "vss"} {
+            sky130::draw_contact 0 [expr {$yb - $ya - 0.24}] 0.12 0.08 0.17 mvpsd mvpsc li vert
+        } else {
+            sky130::draw_contact 0 [expr {$yb - $ya - 0.24}] 0.12 0.08 0.17 mvnsd mvnsc li vert
+        }
+        rect mcon [expr {$tx - 0.085}] [expr {$ya + 0.12}] [expr {$tx + 0.085}] [expr {$yb - 0.12}]
+        rect m1 [expr {$tx - 0.115}] $ya [expr {$tx + 0.115}] $yb
+    }
+}
+
+# Tap strips run along the middle of every channel inside one well, under the tracks,
+# so that no diffusion is more than 15 um from a tap (LU.2, LU.3). Each joins the row
+# tap above it on local interconnect.
+for {set c 0} {$c < $row_count} {incr c} {
+    set well [well_of $c]
+    if {$well ni {sub vdda}} continue
+    if {$c > 0 && [well_of [expr {$c - 1}]] ne $well} continue
+    lassign [lindex $row_taps($c) 0] tx span net
+    set ym [expr {$channel_base($c) + ($row_y($c) + [lindex $row_extent($c) 0] - $channel_base($c)) / 2}]
+    set xa [expr {$tx - 0.2}]
+    set xb $row_right($c)
+    if {$c > 0} {set xb [expr {max($xb, $row_right([expr {$c - 1}]))}]}
+    box values [um [expr {($xa + $xb) / 2}]] [um $ym] [um [expr {($xa + $xb) / 2}]] [um $ym]
+    if {$well eq "sub"} {
+        sky130::draw_contact [expr {$xb - $xa}] 0 0.12 0.08 0.17 mvpsd mvpsc li horz
+    } else {
+        sky130::draw_contact [expr {$xb - $xa}] 0 0.12 0.08 0.17 mvnsd mvnsc li horz
+    }
+    rect li [expr {$tx - 0.085}] $ym [expr {$tx + 0.085}] [expr {$row_y($c) + [lindex $span 0] + 0.4}]
+}
+
+# legs
+foreach leg $legs {
+    lassign $leg net x edge dir channel row
+    set ty $track_y($channel,$net)
+    if {$row eq "cap"} continue
+    set e [expr {$row_y($row) + $edge}]
+    if {$dir > 0} {
+        rect m1 [expr {$x - $leg_half}] [expr {$e - 0.1}] [expr {$x + $leg_half}] [expr {$ty + 0.13}]
+    } else {
+        rect m1 [expr {$x - $leg_half}] [expr {$ty - 0.13}] [expr {$x + $leg_half}] [expr {$e + 0.1}]
+    }
+    via1 $x $ty
+}
+
+# tracks
+foreach key [array names track_xs] {
+    lassign [split $key ,] channel net
+    set xs [lsort -real $track_xs($key)]
+    set ty $track_y($channel,$net)
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - $track_half}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + $track_half}]
+}
+
+# spines
+foreach spine $spines {
+    lassign $spine net x y1 y2
+    if {![info exists spine_x($net)] || $spine_x($net) != $x} continue
+    rect m3 [expr {$x - $spine_half}] $y1 [expr {$x + $spine_half}] $y2
+    foreach c [lsort -integer -unique $net_channels($net)] {via2 $x $track_y($c,$net)}
+}
+
+# capacitors: bottom plate down to its track at the contact edge, top plate over to out
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
+    set half [expr {[dict get $size($key) w] / 2.0}]
+    place amp_$cap_name $cap_origin($cap_name) $cap_y($cap_name)
+    via2 [expr {$cap_origin($cap_name) + $half + 0.6}] $cap_y($cap_name)
+    set x [expr {$cap_origin($cap_name) - $half - 2.5}]
+    set y $track_y($top_channel,$top_net)
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$cap_origin($cap_name) - $half + 0.2}] [expr {$y + 0.2}]
+}
+
+# one nwell over the vdda rows
+set low 1e9
+set high -1e9
+set left 1e9
+set right -1e9
+for {set row 0} {$row < $row_count} {incr row} {
+    if {[well_of $row] ne "vdda"} continue
+    lassign $row_extent($row) a b
+    set low [expr {min($low, $row_y($row) + $a)}]
+    set high [expr {max($high, $row_y($row) + $b)}]
+    set left [expr {min($left, $row_left($row))}]
+    set right [expr {max($right, $row_right($row))}]
+}
+rect nwell [expr {$left - 0.5}] [expr {$low - 0.2}] [expr {$right + 0.5}] [expr {$high + 0.2}]
+
+# ports, in the schematic's order, on the spine where there is one
+set ports {in_a in_b in_c fb out trim_p trim_n ibias vbn vdda vss}
+set number 1
+foreach net $ports {
+    if {[info exists spine_x($net)]} {
+        set x $spine_x($net)
+        set c [lindex [lsort -integer $net_channels($net)] 0]
+        set y $track_y($c,$net)
+        box values [um [expr {$x - $spine_half}]] [um [expr {$y - 0.15}]] [um [expr {$x + $spine_half}]] [um [expr {$y + 0.15}]]
+        label $net c m3
+    } else {
+        set c [lindex $net_channels($net) 0]
+        set x [lindex $track_xs($c,$net) 0]
+        set y $track_y($c,$net)
+        box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+        label $net c m2
+    }
+    port make $number
+    incr number
+}
+
+# one flat cell
+select top cell
+flatten interpolating_amp
+load interpolating_amp
+select top cell
+set width [magic::i2u [box width]]
+set height [magic::i2u [box height]]
+puts [format "interpolating_amp drawn area: %.2f x %.2f um = %.0f um2" $width $height [expr {$width * $height}]]
+drc check
+drc catchup
+puts "magic drc: [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes], first at [lmap v [lindex $boxes 0] {expr {$v / 200.0}}]"
+}
+gds write $outdir/interpolating_amp.gds
+save $outdir/interpolating_amp
+foreach file [glob -nocomplain $outdir/amp_*.mag] {file delete $file}
+quit -noprompt
