@@ -88,7 +88,7 @@ set track_half 0.15
 set leg_half 0.13
 set spine_half 0.18
 set spine_step 0.7
-set margin 0.5
+set margin 0.35
 set device_gap 0.42
 set ring_gap 2.05
 
@@ -187,6 +187,7 @@ row 0 sub {
     {n MB1 2 2 {vss vbn vss} {vbn vbn}}
     {n MB3 1 1 {vbp vss} {vbn}}
     {n MQK 1 1 {vabp vss} {vbn}}
+    {n MB5 1 1 {vbpc vss} {vbn}}
 }
 
 # summing stage bottom, class-AB control and output nfet
@@ -197,9 +198,6 @@ row 1 sub {
     {n MFLN 1 1 {ll hl} {vabn}}
     {n MFLN 1 1 {gn gp} {vabn}}
     {n MON 1 4 {vss out vss out vss} {gn gn gn gn}}
-}
-row 0 sub {
-    {n MB5 1 1 {vbpc vss} {vbn}}
     {n MB8 1 1 {vbnc vss} {vbnc}}
 }
 
@@ -246,8 +244,8 @@ row 1 vdda {
 }
 row 0 vdda {
     {p MOP 1 12 {vdda out vdda out vdda out vdda out vdda out vdda out vdda} {gp gp gp gp gp gp gp gp gp gp gp gp}}
-    {p MFLP 1 1 {hl ll} {vabp}}
-    {p MFLP 1 1 {gp gn} {vabp}}
+    {p MFLP 1 2 {hl ll hl} {vabp vabp}}
+    {p MFLP 1 2 {gp gn gp} {vabp vabp}}
     {p MV 1 1 {vdda vm1} {vm1}}
 }
 
@@ -291,11 +289,12 @@ row 0 ring {
 }
 
 # MIM capacitors over the rows: size key, bottom-plate net and the channel under the
-# plate's contact edge, top-plate net and the channel that it drops to, left edge
+# plate's contact edge, top-plate net and the channel that it drops to, left edge, and
+# the lowest and highest channel that the plates may cover
 set caps {
-    {cc1 CC trim_p 15 out 15 34}
-    {cc2 CC gr 7 out 7 34}
-    {cv CV vss 21 vmid 21 36}
+    {cc1 CC trim_p 14 out 14 34 12 15}
+    {cc2 CC gr 7 out 7 34 5 9}
+    {cv CV vss 20 vmid 20 36 19 21}
 }
 
 # placement in x, rows aligned on the diffusion edge that faces their channel
@@ -373,8 +372,8 @@ foreach spec $rows {
         set span [expr {$flip ? {-0.8 0} : {0 0.8}}]
         lappend row_taps($row_index) [list $tx $span $tap_net]
         lappend legs [list $tap_net $tx [expr {$flip ? 0 : 0}] $sd_dir $sd_channel $row_index]
-        set low [expr {min($low, -0.9)}]
-        set high [expr {max($high, 0.9)}]
+        set low [expr {min($low, $flip ? -0.9 : -0.1)}]
+        set high [expr {max($high, $flip ? 0.1 : 0.9)}]
     }
     set row_extent($row_index) [list $low $high]
     set row_left($row_index) [expr {[llength $taps] ? [lindex $taps 0] - 0.3 : 0}]
@@ -392,7 +391,7 @@ foreach cap $caps {
     lappend legs [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] 0 0 $top_channel cap]
 }
 
-# tracks: nets reaching a channel only from below sit lowest, those from both sides next
+# nets in each channel, by the side they reach it from
 for {set c 0} {$c <= $row_count} {incr c} {
     set from_below($c) {}
     set from_above($c) {}
@@ -403,16 +402,108 @@ foreach leg $legs {
     if {$dir > 0} {lappend from_below($channel) $net}
     if {$dir < 0} {lappend from_above($channel) $net}
     if {$dir == 0} {lappend from_cap($channel) $net}
+    if {![info exists net_channels($net)]} {
+        set net_channels($net) {}
+        set net_x($net) $x
+    }
+    lappend net_channels($net) $channel
+    lappend track_xs($channel,$net) $x
 }
+
+# capacitor cells, and the channels that their plates cover
+set blocks {}
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left low high
+    set side [dict get $size($key) w]
+    load amp_$cap_name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
+    select top cell
+    set cellbox(amp_$cap_name) [lmap v [box values] {expr {$v / 200.0}}]
+    save $outdir/amp_$cap_name
+    lassign $cellbox(amp_$cap_name) bx1 by1 bx2 by2
+    lappend blocks [list [expr {$cap_origin($cap_name) + $bx1}] [expr {$cap_origin($cap_name) + $bx2}] $low $high $cap_name]
+}
+
+# Metal3 spines join a net's tracks in different channels. Each takes the first free
+# column next to the net's first leg, clear of other spines over the same channels and
+# of the capacitor plates.
+set spines {}
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
+    set half [expr {[dict get $size($key) w] / 2.0}]
+    lappend spines [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] $top_channel $top_channel]
+}
+proc spine_free {net x low high} {
+    global spines blocks spine_half
+    foreach spine $spines {
+        lassign $spine other sx slow shigh
+        if {$other eq $net} continue
+        if {abs($sx - $x) < 2 * $spine_half + 0.3 && $low <= $shigh && $slow <= $high} {return 0}
+    }
+    foreach block $blocks {
+        lassign $block bx1 bx2 blow bhigh
+        if {$x + $spine_half + 1.2 > $bx1 && $x - $spine_half - 1.2 < $bx2 && $low <= $bhigh && $blow <= $high} {return 0}
+    }
+    return 1
+}
+foreach net [lsort [array names net_channels]] {
+    set channels [lsort -integer -unique $net_channels($net)]
+    if {[llength $channels] < 2} continue
+    set low [lindex $channels 0]
+    set high [lindex $channels end]
+    set found ""
+    for {set step 0} {$step < 400} {incr step} {
+        set offset [expr {(($step + 1) / 2) * $spine_step * ($step % 2 ? 1 : -1)}]
+        set x [expr {$net_x($net) + $offset}]
+        if {[spine_free $net $x $low $high]} {set found $x; break}
+    }
+    if {$found eq ""} {error "no column for the $net spine"}
+    lappend spines [list $net $found $low $high]
+    set spine_x($net) $found
+    foreach c $channels {lappend track_xs($c,$net) $found}
+}
+
+# Tracks: nets that reach a channel only from below sit lowest, those from both sides
+# next, then those from above. Within each group, nets whose spans do not overlap share
+# a track, filled from the left.
 for {set c 0} {$c <= $row_count} {incr c} {
     set below [lsort -unique $from_below($c)]
     set above [lsort -unique $from_above($c)]
-    set order {}
-    foreach net $below {if {$net ni $above} {lappend order $net}}
-    foreach net $below {if {$net in $above} {lappend order $net}}
-    foreach net $above {if {$net ni $below} {lappend order $net}}
-    foreach net [lsort -unique $from_cap($c)] {if {$net ni $order} {lappend order $net}}
-    set tracks($c) $order
+    set groups [list {} {} {} {}]
+    foreach net [lsort -unique [concat $below $above $from_cap($c)]] {
+        if {$net in $below && $net ni $above} {
+            set group 0
+        } elseif {$net in $below} {
+            set group 1
+        } elseif {$net in $above} {
+            set group 2
+        } else {
+            set group 3
+        }
+        set xs [lsort -real $track_xs($c,$net)]
+        lset groups $group [concat [lindex $groups $group] [list [list [lindex $xs 0] [lindex $xs end] $net]]]
+    }
+    set count 0
+    foreach group $groups {
+        set ends {}
+        foreach span [lsort -real -index 0 $group] {
+            lassign $span x1 x2 net
+            set index -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + 0.9 < $x1} {set index $k; break}
+            }
+            if {$index < 0} {
+                lappend ends $x2
+                set index [expr {[llength $ends] - 1}]
+            } else {
+                lset ends $index $x2
+            }
+            set track_index($c,$net) [expr {$count + $index}]
+        }
+        incr count [llength $ends]
+    }
+    set track_count($c) $count
 }
 
 # rows and channels stacked from the bottom
@@ -423,17 +514,14 @@ proc well_of {row} {
 }
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
-    set count [llength $tracks($c)]
-    set height [expr {2 * ($margin + $track_half) + max(0, $count - 1) * $track_pitch}]
+    set height [expr {2 * ($margin + $track_half) + max(0, $track_count($c) - 1) * $track_pitch}]
     set wells [lsort [list [well_of [expr {$c - 1}]] [well_of $c]]]
     if {$wells eq {ring ring}} {set height [expr {max($height, $ring_gap + 0.1)}]}
     if {$wells eq {ring vdda}} {set height [expr {max($height, $ring_gap + 0.5)}]}
     if {$wells eq {sub vdda}} {set height [expr {max($height, 1.3)}]}
     set channel_base($c) $y
-    set index 0
-    foreach net $tracks($c) {
-        set track_y($c,$net) [expr {$y + $margin + $track_half + $index * $track_pitch}]
-        incr index
+    foreach key [array names track_index $c,*] {
+        set track_y($key) [expr {$y + $margin + $track_half + $track_index($key) * $track_pitch}]
     }
     set y [expr {$y + $height}]
     if {$c < $row_count} {
@@ -444,70 +532,16 @@ for {set c 0} {$c <= $row_count} {incr c} {
 }
 set block_top $y
 
-# capacitors: each is centred on its bottom-plate track
-set blocks {}
+# each capacitor is centred on its bottom-plate track; its plates must lie within the
+# channels that the spines were kept out of
 foreach cap $caps {
-    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left
-    set side [dict get $size($key) w]
-    load amp_$cap_name -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
-    select top cell
-    set cellbox(amp_$cap_name) [lmap v [box values] {expr {$v / 200.0}}]
-    save $outdir/amp_$cap_name
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left low high
     set cap_y($cap_name) $track_y($bottom_channel,$bottom_net)
     lassign $cellbox(amp_$cap_name) bx1 by1 bx2 by2
-    lappend blocks [list [expr {$cap_origin($cap_name) + $bx1}] [expr {$cap_y($cap_name) + $by1}] \
-        [expr {$cap_origin($cap_name) + $bx2}] [expr {$cap_y($cap_name) + $by2}]]
-}
-
-# Metal3 spines join a net's tracks in different channels. Each takes the first free
-# column next to the net's first leg, away from other spines and the capacitor plates.
-set spines {}
-foreach leg $legs {
-    lassign $leg net x edge dir channel
-    if {![info exists net_channels($net)]} {
-        set net_channels($net) {}
-        set net_x($net) $x
+    set top [expr {$high < $row_count ? $row_y($high) + [lindex $row_extent($high) 0] : $block_top}]
+    if {$cap_y($cap_name) + $by1 - 1.2 < $channel_base($low) || $cap_y($cap_name) + $by2 + 1.2 > $top} {
+        error "capacitor $cap_name reaches beyond channels $low to $high"
     }
-    lappend net_channels($net) $channel
-    lappend track_xs($channel,$net) $x
-}
-foreach cap $caps {
-    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
-    set half [expr {[dict get $size($key) w] / 2.0}]
-    set x [expr {$cap_origin($cap_name) - $half - 2.5}]
-    set y $track_y($top_channel,$top_net)
-    lappend spines [list $top_net $x [expr {$y - 0.3}] [expr {$y + 0.3}]]
-}
-proc spine_free {net x y1 y2} {
-    global spines blocks spine_half
-    foreach spine $spines {
-        lassign $spine other sx sy1 sy2
-        if {$other eq $net} continue
-        if {abs($sx - $x) < 2 * $spine_half + 0.3 && $y1 < $sy2 + 0.3 && $y2 > $sy1 - 0.3} {return 0}
-    }
-    foreach block $blocks {
-        lassign $block bx1 by1 bx2 by2
-        if {$x + $spine_half + 1.2 > $bx1 && $x - $spine_half - 1.2 < $bx2 && $y1 < $by2 + 1.2 && $y2 > $by1 - 1.2} {return 0}
-    }
-    return 1
-}
-foreach net [lsort [array names net_channels]] {
-    set channels [lsort -integer -unique $net_channels($net)]
-    if {[llength $channels] < 2} continue
-    set y1 [expr {$track_y([lindex $channels 0],$net) - 0.2}]
-    set y2 [expr {$track_y([lindex $channels end],$net) + 0.2}]
-    set found ""
-    for {set step 0} {$step < 400} {incr step} {
-        set offset [expr {(($step + 1) / 2) * $spine_step * ($step % 2 ? 1 : -1)}]
-        set x [expr {$net_x($net) + $offset}]
-        if {[spine_free $net $x $y1 $y2]} {set found $x; break}
-    }
-    if {$found eq ""} {error "no column for the $net spine"}
-    lappend spines [list $net $found $y1 $y2]
-    set spine_x($net) $found
-    foreach c $channels {lappend track_xs($c,$net) $found}
 }
 
 # leg clearance in every channel
@@ -638,8 +672,10 @@ foreach key [array names track_xs] {
 
 # spines
 foreach spine $spines {
-    lassign $spine net x y1 y2
+    lassign $spine net x low high
     if {![info exists spine_x($net)] || $spine_x($net) != $x} continue
+    set y1 [expr {$track_y($low,$net) - 0.2}]
+    set y2 [expr {$track_y($high,$net) + 0.2}]
     rect m3 [expr {$x - $spine_half}] $y1 [expr {$x + $spine_half}] $y2
     foreach c [lsort -integer -unique $net_channels($net)] {via2 $x $track_y($c,$net)}
 }
