@@ -7,52 +7,65 @@ file mkdir $outdir
 foreach file [glob -nocomplain $outdir/amp_*.mag $outdir/interpolating_amp.*] {file delete $file}
 addpath $outdir
 
-# device sizes, as in the schematic (w and l in um, mult)
-set size(MB0)  {w 2 l 4 mult 1}
-set size(MB1)  {w 2 l 4 mult 1}
-set size(MB2)  {w 2 l 4 mult 1}
-set size(MB3)  {w 2 l 8 mult 1}
-set size(MB4)  {w 2 l 4 mult 1}
-set size(MB5)  {w 2 l 16 mult 1}
-set size(MB6)  {w 0.42 l 16 mult 1}
-set size(MB7)  {w 2 l 8 mult 1}
-set size(MB8)  {w 0.42 l 20 mult 1}
-set size(MV)   {w 0.42 l 20 mult 1}
-set size(MFP)  {w 1.5 l 3 mult 1}
-set size(MSP)  {w 2 l 8 mult 1}
-set size(MFN)  {w 2 l 4 mult 1}
-set size(MSN)  {w 0.5 l 4 mult 1}
-set size(MST)  {w 2 l 4 mult 7}
-set size(MK)   {w 2 l 16 mult 1}
-set size(MSF)  {w 4 l 0.5 mult 1}
-set size(MDN)  {w 2 l 4 mult 1}
-set size(MTN)  {w 2 l 4 mult 1}
-set size(MDP1) {w 2 l 4 mult 2}
-set size(MDP2) {w 2 l 4 mult 1}
-set size(MDQ)  {w 4 l 4 mult 2}
-set size(MTP)  {w 4 l 4 mult 1}
-set size(MNI)  {w 1.5 l 6 mult 1}
-set size(MPI)  {w 8 l 3 mult 1}
-set size(MP)   {w 2 l 4 mult 9}
-set size(MPC)  {w 4 l 1 mult 1}
-set size(MFLP) {w 8 l 1 mult 1}
-set size(MFLN) {w 4 l 1 mult 1}
-set size(MNC)  {w 4 l 1 mult 1}
-set size(MN)   {w 4 l 4 mult 1}
-set size(MQS)  {w 2 l 4 mult 1}
-set size(MQN2) {w 2 l 1 mult 1}
-set size(MQN1) {w 1 l 0.5 mult 1}
-set size(MQK)  {w 2 l 8 mult 1}
-set size(MQP2) {w 4 l 1 mult 1}
-set size(MQP1) {w 3 l 0.5 mult 1}
-set size(MOP)  {w 42 l 0.5 mult 1}
-set size(MON)  {w 14 l 0.5 mult 1}
-set size(CC)   {w 15 l 15}
-set size(CV)   {w 7 l 7}
+# Device sizes as in the schematic (w and l in um, and mult where the row entries take
+# their finger counts from it). Devices drawn together or kept equal share one entry.
+set size(MB0)  {w 2 l 4}
+set size(MB1)  {w 2 l 4}
+set size(MB3)  {w 2 l 8}
+set size(MB4)  {w 2 l 4}
+set size(MB5)  {w 2 l 16}
+set size(MB6)  {w 0.42 l 16}
+set size(MB7)  {w 2 l 8}
+set size(MB8)  {w 0.42 l 20}
+set size(MV)   {w 0.42 l 20}
 
-# output devices as fingers, so that they fit the rows
+# followers and their sources, every input alike
+set size(MFP)  {w 1.5 l 3}
+set size(MSP)  {w 2 l 8}
+set size(MFN)  {w 2 l 4}
+set size(MSN)  {w 0.5 l 4}
+
+# input pairs (MNI with MNF, MPI with MPF), tails and steering
+set size(MNI)  {w 1.5 l 6}
+set size(MPI)  {w 8 l 3}
+set size(MDN)  {w 2 l 4}
+set size(MTN)  {w 2 l 4}
+set size(MDP1) {w 2 l 4 mult 2}
+set size(MDP2) {w 2 l 4}
+set size(MDQ)  {w 4 l 4 mult 2}
+set size(MTP)  {w 4 l 4}
+set size(MST)  {w 2 l 4 mult 7}
+set size(MK)   {w 2 l 16}
+set size(MSF)  {w 4 l 0.5}
+
+# summing stage and class-AB control
+set size(MP1)  {w 2 l 4 mult 9}
+set size(MP2)  {w 2 l 4 mult 9}
+set size(MPC1) {w 4 l 1}
+set size(MPC2) {w 4 l 1}
+set size(MFLP) {w 8 l 1}
+set size(MABP) {w 8 l 1}
+set size(MFLN) {w 4 l 1}
+set size(MABN) {w 4 l 1}
+set size(MNC1) {w 4 l 1}
+set size(MNC2) {w 4 l 1}
+set size(MN)   {w 4 l 4}
+set size(MQS)  {w 2 l 4}
+set size(MQN2) {w 2 l 1}
+set size(MQN1) {w 1 l 0.5}
+set size(MQK)  {w 2 l 8}
+set size(MQP2) {w 4 l 1}
+set size(MQP1) {w 3 l 0.5}
+
+# output devices, drawn as fingers so that they fit the rows
+set size(MOP)  {w 42 l 0.5}
+set size(MON)  {w 14 l 0.5}
 set fingers(MOP) 12
 set fingers(MON) 4
+
+# compensation (CC1, CC2) and midpoint capacitors
+set size(CC)   {w 15 l 15}
+set size(CV)   {w 7 l 7}
 
 # drawing grid and pitches
 proc um {value} {return "[expr {round($value * 200) / 200.0}]um"}
@@ -110,9 +123,10 @@ proc cell {type w l nf ring flip} {
 }
 
 # Each row entry: type, size key, schematic units drawn, fingers, diffusion nets from
-# left to right, gate nets, options (dummy, or ring with the body diffusion's index).
+# left to right, gate nets, and ring0 or ring1 for a guard ring tied to that diffusion.
+# A device with every terminal on one net is a dummy.
 proc device_geometry {entry flip} {
-    global size fingers
+    global size
     lassign $entry type key units nf diffs gates option
     set w [dict get $size($key) w]
     set l [dict get $size($key) l]
@@ -133,6 +147,14 @@ proc device_geometry {entry flip} {
     return [list $name $diff $gate $dx $gx $l]
 }
 
+# finger lists for devices drawn with shared diffusions
+proc mult {key} {return [dict get $::size($key) mult]}
+proc alternate {first second count} {
+    set out {}
+    for {set k 0} {$k <= $count} {incr k} {lappend out [expr {$k % 2 ? $second : $first}]}
+    return $out
+}
+
 # rows, from the bottom up; n rows get substrate taps at both ends, vdda rows an nwell tap
 set rows {}
 proc row {flip well entries} {
@@ -144,7 +166,7 @@ proc follower_n {key index nets} {
     set out {}
     foreach net $nets {
         if {$net eq "dummy"} {
-            lappend out [list n $key 1 1 {vss vss} {vss} dummy]
+            lappend out [list n $key 1 1 {vss vss} {vss}]
         } else {
             lappend out [list n $key 1 1 [list pn_$net [expr {$key eq "MSN" ? "vss" : "vdda"}]] \
                 [list [expr {$key eq "MSN" ? "vbn" : ($net eq "f" ? "fb" : "in_$net")}]]]
@@ -160,18 +182,18 @@ row 0 sub [follower_n MFN 0 $order]
 
 # N input pairs, 2 x 2 common centroid; each unit pair shares its tail
 row 1 sub {
-    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 1 1 {vss vss} {vss}}
     {n MNI 2 2 {trim_p tn1 trim_n} {np_a np_f}}
     {n MNI 2 2 {trim_n tn4 trim_p} {np_f np_c}}
-    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 1 1 {vss vss} {vss}}
     {n MQN2 1 1 {qn vabn} {vabn}}
     {n MQN1 1 1 {vss qn} {qn}}
 }
 row 0 sub {
-    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 1 1 {vss vss} {vss}}
     {n MNI 2 2 {trim_p tn3 trim_n} {np_b np_f}}
     {n MNI 2 2 {trim_n tn2 trim_p} {np_f np_a}}
-    {n MNI 1 1 {vss vss} {vss} dummy}
+    {n MNI 1 1 {vss vss} {vss}}
     {n MB0 1 1 {vbn ibias} {ibias}}
 }
 
@@ -182,38 +204,38 @@ row 1 sub {
     {n MTN 2 2 {tn3 vss tn4} {sn sn}}
     {n MDP2 1 1 {sq vss} {sp}}
 }
-row 0 sub {
-    {n MDP1 2 2 {vss sp vss} {sp sp}}
+row 0 sub [subst {
+    {n MDP1 [mult MDP1] [mult MDP1] {[alternate vss sp [mult MDP1]]} {[lrepeat [mult MDP1] sp]}}
     {n MB1 2 2 {vss vbn vss} {vbn vbn}}
     {n MB3 1 1 {vbp vss} {vbn}}
     {n MQK 1 1 {vabp vss} {vbn}}
     {n MB5 1 1 {vbpc vss} {vbn}}
-}
+}]
 
 # summing stage bottom, class-AB control and output nfet
-row 1 sub {
+row 1 sub [subst {
     {n MN 2 2 {gl vss gr} {ll ll}}
-    {n MNC 1 1 {gl ll} {vbnc}}
-    {n MNC 1 1 {gr gn} {vbnc}}
+    {n MNC1 1 1 {gl ll} {vbnc}}
+    {n MNC2 1 1 {gr gn} {vbnc}}
     {n MFLN 1 1 {ll hl} {vabn}}
-    {n MFLN 1 1 {gn gp} {vabn}}
-    {n MON 1 4 {vss out vss out vss} {gn gn gn gn}}
+    {n MABN 1 1 {gn gp} {vabn}}
+    {n MON 1 $fingers(MON) {[alternate vss out $fingers(MON)]} {[lrepeat $fingers(MON) gn]}}
     {n MB8 1 1 {vbnc vss} {vbnc}}
-}
+}]
 
 # folded-cascode sources and tails in one nwell
-row 1 vdda {
-    {p MP 9 9 {vdda trim_n vdda trim_n vdda trim_n vdda trim_n vdda trim_n} {vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+row 1 vdda [subst {
+    {p MP1 [mult MP1] [mult MP1] {[alternate vdda trim_n [mult MP1]]} {[lrepeat [mult MP1] vbp]}}
     {p MB4 1 1 {vbp vdda} {vbp}}
-}
-row 0 vdda {
-    {p MP 9 9 {vdda trim_p vdda trim_p vdda trim_p vdda trim_p vdda trim_p} {vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+}]
+row 0 vdda [subst {
+    {p MP2 [mult MP2] [mult MP2] {[alternate vdda trim_p [mult MP2]]} {[lrepeat [mult MP2] vbp]}}
     {p MQS 1 1 {vabn vdda} {vbp}}
-}
-row 1 vdda {
-    {p MST 7 7 {vdda st vdda st vdda st vdda st} {vbp vbp vbp vbp vbp vbp vbp}}
+}]
+row 1 vdda [subst {
+    {p MST [mult MST] [mult MST] {[alternate vdda st [mult MST]]} {[lrepeat [mult MST] vbp]}}
     {p MB7 1 1 {vbnc vdda} {vbp}}
-}
+}]
 row 0 vdda {
     {p MK 2 2 {sn vdda sp} {vbp vbp}}
     {p MB6 1 1 {vbpc vdda} {vbpc}}
@@ -221,33 +243,33 @@ row 0 vdda {
 
 # follower sources, 2 x 4 common centroid with a dummy at each end
 row 1 vdda {
-    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 1 1 {vdda vdda} {vdda}}
     {p MSP 2 2 {np_f vdda np_a} {vbp vbp}}
     {p MSP 2 2 {np_b vdda np_f} {vbp vbp}}
-    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 1 1 {vdda vdda} {vdda}}
 }
 row 0 vdda {
-    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 1 1 {vdda vdda} {vdda}}
     {p MSP 2 2 {np_f vdda np_c} {vbp vbp}}
     {p MSP 2 2 {np_a vdda np_f} {vbp vbp}}
-    {p MSP 1 1 {vdda vdda} {vdda} dummy}
+    {p MSP 1 1 {vdda vdda} {vdda}}
 }
 
-row 1 vdda {
-    {p MDQ 2 2 {vdda sq vdda} {sq sq}}
+row 1 vdda [subst {
+    {p MDQ [mult MDQ] [mult MDQ] {[alternate vdda sq [mult MDQ]]} {[lrepeat [mult MDQ] sq]}}
     {p MTP 2 2 {tp1 vdda tp2} {sq sq}}
     {p MTP 2 2 {tp3 vdda tp4} {sq sq}}
-    {p MPC 1 1 {trim_n hl} {vbpc}}
-    {p MPC 1 1 {trim_p gp} {vbpc}}
+    {p MPC1 1 1 {trim_n hl} {vbpc}}
+    {p MPC2 1 1 {trim_p gp} {vbpc}}
     {p MQP2 1 1 {qp vabp} {vabp}}
     {p MQP1 1 1 {vdda qp} {qp}}
-}
-row 0 vdda {
-    {p MOP 1 12 {vdda out vdda out vdda out vdda out vdda out vdda out vdda} {gp gp gp gp gp gp gp gp gp gp gp gp}}
+}]
+row 0 vdda [subst {
+    {p MOP 1 $fingers(MOP) {[alternate vdda out $fingers(MOP)]} {[lrepeat $fingers(MOP) gp]}}
     {p MFLP 1 2 {hl ll hl} {vabp vabp}}
-    {p MFLP 1 2 {gp gn gp} {vabp vabp}}
+    {p MABP 1 2 {gp gn gp} {vabp vabp}}
     {p MV 1 1 {vdda vm1} {vm1}}
-}
+}]
 
 # P followers, each in its own well with its body on its source
 proc follower_p {nets} {
@@ -264,18 +286,19 @@ proc follower_p {nets} {
 row 1 ring [follower_p {dummy f a b f dummy}]
 row 0 ring [follower_p {dummy f c a f dummy}]
 
-# P input pairs, one well per unit pair on its tail
+# P input pairs, one well per unit pair on its tail, each unit as two 4 um fingers
+# around the tail (input, feedback, feedback, input)
 row 1 ring {
-    {p MPI 1 1 {vdda vdda} {vdda} ring0}
-    {p MPI 2 2 {gr tp1 gl} {pn_a pn_f} ring1}
-    {p MPI 2 2 {gl tp4 gr} {pn_f pn_c} ring1}
-    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+    {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
+    {p MPI 2 4 {gr tp1 gl tp1 gr} {pn_a pn_f pn_f pn_a} ring1}
+    {p MPI 2 4 {gl tp4 gr tp4 gl} {pn_f pn_c pn_c pn_f} ring1}
+    {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
 }
 row 0 ring {
-    {p MPI 1 1 {vdda vdda} {vdda} ring0}
-    {p MPI 2 2 {gr tp3 gl} {pn_b pn_f} ring1}
-    {p MPI 2 2 {gl tp2 gr} {pn_f pn_a} ring1}
-    {p MPI 1 1 {vdda vdda} {vdda} ring0}
+    {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
+    {p MPI 2 4 {gr tp3 gl tp3 gr} {pn_b pn_f pn_f pn_b} ring1}
+    {p MPI 2 4 {gl tp2 gr tp2 gl} {pn_f pn_a pn_a pn_f} ring1}
+    {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
 }
 
 # midpoint divider and steering pair, each in its own well
@@ -285,7 +308,7 @@ row 1 ring {
 }
 row 0 ring {
     {p MV 1 1 {vm3 vss} {vss} ring0}
-    {p MSF 2 2 {sn st sp} {fb vmid} ring1}
+    {p MSF 2 4 {sn st sp st sn} {fb vmid vmid fb} ring1}
 }
 
 # MIM capacitors over the rows: size key, bottom-plate net and the channel under the
@@ -294,7 +317,7 @@ row 0 ring {
 set caps {
     {cc1 CC trim_p 14 out 14 34 12 15}
     {cc2 CC gr 7 out 7 34 5 9}
-    {cv CV vss 20 vmid 20 36 19 21}
+    {cv CV vss 19 vmid 19 36 18 21}
 }
 
 # placement in x, rows aligned on the diffusion edge that faces their channel
@@ -371,7 +394,7 @@ foreach spec $rows {
         set sd_dir [expr {$flip ? 1 : -1}]
         set span [expr {$flip ? {-0.8 0} : {0 0.8}}]
         lappend row_taps($row_index) [list $tx $span $tap_net]
-        lappend legs [list $tap_net $tx [expr {$flip ? 0 : 0}] $sd_dir $sd_channel $row_index]
+        lappend legs [list $tap_net $tx 0 $sd_dir $sd_channel $row_index]
         set low [expr {min($low, $flip ? -0.9 : -0.1)}]
         set high [expr {max($high, $flip ? 0.1 : 0.9)}]
     }
@@ -382,7 +405,7 @@ foreach spec $rows {
 }
 set row_count $row_index
 
-# cap terminals: the bottom plate's contact edge and the top plate's drop to out
+# capacitor terminals: the bottom plate's contact edge and the top plate's drop to its track
 foreach cap $caps {
     lassign $cap cap_name key bottom_net bottom_channel top_net top_channel cap_left
     set half [expr {[dict get $size($key) w] / 2.0}]

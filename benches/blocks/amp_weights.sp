@@ -3,50 +3,51 @@ Interpolating amplifier weights at 0.7, 1.6 and 2.5 V
 vdda vdda 0 {vdd}
 vss vss 0 0
 bib vdda ibias i=1u*(temper+273.15)/300.15
-va in_a vss 1.6
-vb in_b vss 1.6
-vc in_c vss 1.6
+va in_a vss 1.6 ac 0
+vb in_b vss 1.6 ac 0
+vc in_c vss 1.6 ac 0
 itp trim_p vss 59n
 itn trim_n vss 59n
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
 ccmp out vss 10f
 
-* each weight is a 10 mV step on one input, so the operating point must be solved to microvolts
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
+* Each weight is the follower's gain from one input at 1 Hz, in place of the 10 mV steps of
+* amp_dc.sp: on the extracted block some stepped operating points fell back to a transient
+* start that settles only to about 10 uV, which is 0.4% of an in_b step. The gains are carried
+* between analyses as their offsets from 0.5 and 0.25 in ppm, because a variable keeps six digits.
 .control
 save out
 set weight_error = 0
 foreach level 0.7 1.6 2.5
-  let up_value = $level + 0.01
-  set up = $&up_value
   alter va dc = $level
   alter vb dc = $level
   alter vc dc = $level
-  op
-  let base_value = v(out)
-  set base = $&base_value
 
-  alter va dc = $up
-  op
-  let delta = v(out) - $base
-  set da = $&delta
-  alter va dc = $level
-  alter vb dc = $up
-  op
-  let delta = v(out) - $base
-  set db = $&delta
-  alter vb dc = $level
-  alter vc dc = $up
-  op
-  let delta = v(out) - $base
-  set dc = $&delta
-  alter vc dc = $level
+  alter va acmag = 1
+  ac lin 1 1 1
+  let gain = (real(v(out)) - 0.5)*1e6
+  set ga = $&gain
+  alter va acmag = 0
+  alter vb acmag = 1
+  ac lin 1 1 1
+  let gain = (real(v(out)) - 0.25)*1e6
+  set gb = $&gain
+  alter vb acmag = 0
+  alter vc acmag = 1
+  ac lin 1 1 1
+  let gain = (real(v(out)) - 0.25)*1e6
+  set gc = $&gain
+  alter vc acmag = 0
 
-  let total = $da + $db + $dc
-  let error_a = abs($da/total/0.5 - 1)*100
-  let error_b = abs($db/total/0.25 - 1)*100
-  let error_c = abs($dc/total/0.25 - 1)*100
+  let gain_a = 0.5 + $ga*1e-6
+  let gain_b = 0.25 + $gb*1e-6
+  let gain_c = 0.25 + $gc*1e-6
+  let total = gain_a + gain_b + gain_c
+  let error_a = abs(gain_a/total/0.5 - 1)*100
+  let error_b = abs(gain_b/total/0.25 - 1)*100
+  let error_c = abs(gain_c/total/0.25 - 1)*100
   let worst = max(max(max(error_a, error_b), error_c), $weight_error)
   set weight_error = $&worst
 end

@@ -104,6 +104,48 @@ tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover at 1.6 V of 2.02, 1.90, 1.85,
 (ff_cold) to 3.79 uA (ss_hot), 2.86 uA at tt. The offsets above are with the trim DAC's midscale
 currents and no mismatch.
 
+### Layout
+
+`layout/interpolating_amp.tcl` draws the amplifier in Magic from the kit's device generators,
+and `make layout` writes it to build/layout/interpolating_amp.mag. The picture in
+doc/interpolating_amp-layout.png is written by `layout/png.py interpolating_amp`. Every device
+keeps its schematic size, set once near the top of the script. Devices with mult above 1 and the
+output devices are drawn as fingers with shared diffusions (MP1 and MP2 as 9 fingers of 2 um,
+MST as 7, MOP as 12 fingers of 3.5 um and MON as 4), which LVS merges back into one device.
+
+The devices stand in 21 rows of one well each: seven n rows at the bottom, eight rows in one
+vdda nwell, and six rows of devices in wells of their own (guard rings tied to the body). Rows
+mostly alternate in orientation, so that one channel takes the diffusions of the rows on either side
+and the next takes their gates. Every terminal reaches its channel on a metal1 leg, each net
+runs along its channel on a metal2 track, and metal3 spines join a net's tracks across channels.
+The three MIM capacitors lie over the rows at the right, and no spine passes under them.
+
+| Group | Rows | Arrangement, left to right (dummies at both ends) |
+|---|---|---|
+| N sinks and N followers | 0, 1 | one column per unit: f a b f f c a f |
+| N pairs | 2, 3 | unit pairs on their own tail: (a f)(f c) over (b f)(f a) |
+| follower sources | 11, 12 | two units to a device: (f a)(b f) over (f c)(a f) |
+| P followers | 15, 16 | one well per unit: f a b f over f c a f |
+| P pairs | 17, 18 | one well per unit pair, each unit as two fingers around the tail: (a f f a)(f c c f) over (b f f b)(f a a f) |
+
+Here a, b, c and f stand for in_a, in_b, in_c and fb. Every group has its centroid at its middle
+for a and f, and for b and c together. The dummies have gate, drain and source on one net (vss in
+the n rows, vdda elsewhere), so LVS drops them. Tap strips run along the middle of every channel
+inside one well (doc/notes/amp-layout-latchup-taps.md). Ports are labelled on the net's metal3
+spine, or on its track where it has none.
+
+The block measures 56.3 by 138.5 um, 7820 um2 as sign-off counts it (interpolating_amp.area_um2),
+against a target of 1800 um2. The gates alone take 1237 um2, and the devices with their contacts
+and spacing about 2500 um2. Guard rings around the 24 wells of their own, the 2 um between
+wells and the routing channels take the rest. Extraction finds 1385 fF of wiring
+capacitance in all.
+
+`signoff run signoff/interpolating_amp.toml` passes DRC (KLayout deck and Magic's full rules)
+and LVS. Its row takes the three weights as the follower's gain from each input at 1 Hz
+(benches/blocks/amp_weights.sp). On the extracted netlist the worst weight error is below 2e-6%
+at every corner, as on the schematic, because without mismatch the unit devices are exactly
+equal (doc/notes/amp-layout-weight-steps.md). The channel benches still simulate the schematic.
+
 ## trim_dac
 
 A 30 nA reference from `ibias_trim` enters four diode-connected 0.42/20 units, so each binary
@@ -217,5 +259,7 @@ falling no later than strobe rises.
 | interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
 | interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
 | interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |
+| interpolating_amp | area 1800 um2 | 7820 um2 | the gates alone take 1237 um2 |
+| interpolating_amp | weight error at most 2% | 1.7 to 5.1% in 5 mismatch samples at tt | not a row yet; the drawn row is judged without mismatch |
 | trim_dac | area 300 um2 | 1139 um2 | the units' gates alone take 361 um2 |
 | trim_dac | monotonic at every mismatch seed | 29 of 30 seeds at tt (extracted) | a 0.24 nA reversal, 0.04 mV at the amplifier's input; pending |
