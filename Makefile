@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/levels.vec build/vectors/span.vec
 LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag
 
-.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks clean
+.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed clean
 
 all: deps netlists layout rtl vectors
 
@@ -85,7 +85,7 @@ skew: all
 
 # every block deck at every corner; a bench's corners run one after another because they
 # share one run folder
-BLOCK_BENCHES := level_shifter sampling_network amp_dc amp_slew amp_kick trim_dac comparator
+BLOCK_BENCHES := level_shifter sampling_network amp_dc amp_slew amp_loop amp_kick trim_dac comparator
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 
 blocks: all
@@ -94,6 +94,23 @@ blocks: all
 	    'for corner in $(CORNERS); do signoff sim benches/blocks/blocks.toml {} --corner $$corner; done \
 	    > build/blocks/{}.log 2>&1'
 	grep -h '^[a-z_]* [a-z_]*: ' build/blocks/*.log
+
+# block decks at the crossings of benches/blocks/crossed.toml, two runs at a time; each line
+# is a bench and its crossings, longest bench first
+CROSSINGS := ss_cold_split ff_hot_split fs_hot_split fs_cold_split sf_hot_split sf_cold_split \
+    ss_hot_rclow ff_cold_rchigh
+CROSSED_BENCHES := sampling_network amp_dc amp_kick level_shifter comparator amp_loop amp_slew trim_dac
+
+# cap high only lowers the pedestal and droop of the locked ff_cold, so the longest deck skips it
+CROSSED_sampling_network := $(filter-out ff_cold_rchigh,$(CROSSINGS))
+
+crossed: all
+	mkdir -p build/crossed
+	@status=0; printf '%s\n' $(foreach bench,$(CROSSED_BENCHES),"$(bench) $(or $(CROSSED_$(bench)),$(CROSSINGS))") | \
+	    xargs -P 2 -L 1 sh -c 'failed=0; for corner in "$$@"; do \
+	        signoff sim benches/blocks/crossed.toml $$0 --corner $$corner || failed=1; done \
+	        > build/crossed/$$0.log 2>&1; exit $$failed' || status=1; \
+	grep -h '^[a-z_]* [a-z_]*: ' build/crossed/*.log; exit $$status
 
 clean:
 	rm -rf build
