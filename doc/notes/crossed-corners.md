@@ -94,9 +94,10 @@ CORNER`, commit 650dacb):
 | ss_hot | 0.90 | 0.86 |
 | ff_hot | 1.61 | 1.45 |
 
-Against its nearest locked corner, a crossing adds little. ss_cold_split reads 0.80 mV of change
-against 0.70 at ss_cold, ss_hot_rclow 1.19 against 0.86 at ss_hot (the smaller MIM), and
-ff_hot_split 1.38 against 1.45 at ff_hot.
+Against its nearest locked corner, a crossing adds a few tenths of a millivolt at most.
+ss_cold_split reads 0.80 mV of change against 0.70 at ss_cold, and a pedestal of 1.05 mV against
+0.80, so there the higher vdd alone takes the pedestal over 1 mV. ss_hot_rclow reads 1.19 against
+0.86 at ss_hot (the smaller MIM), and ff_hot_split 1.38 against 1.45 at ff_hot.
 
 The pedestal is worst in the middle of the range, not at its ends. Path a, code 0, read 150 ns
 after the hold at the locked ff_hot:
@@ -123,9 +124,9 @@ the deck above (path a and code 0, so the change over level is over these seven 
 
 Each width moves the whole curve by its gate's coupling to the held node, by 1 to 4 mV, and
 faster hold edges move it too, but none of them changes the bowl. A linear fit of the three
-widths to these runs, with every pedestal within 1 mV, leaves at least 1.32 mV. The
-node is settled before the hold (within 0.02 mV at 0.4, 1.6 and 2.8 V), so the bowl is charge that the fixed
-half-size dummies do not track over level. We have not isolated it further. No size alone mends
+widths to these runs, with every pedestal within 1 mV, leaves at least 1.32 mV. The node is
+settled before the hold (within 0.02 mV at 0.4, 1.6 and 2.8 V), so the bowl is charge that the
+fixed dummies do not track over level. We have not isolated it further. No size alone mends
 it, so we propose none. The fix belongs to the sampling network's redesign, and it should be
 judged over the whole range at ff_hot.
 
