@@ -175,8 +175,10 @@ proc follower_n {key index nets} {
     return $out
 }
 
-# follower sinks and N followers, one column each: dummy f a b f f c a f dummy
+# follower sinks, two rows with one unit for each follower in both, then the N followers,
+# one column each: dummy f a b f f c a f dummy
 set order {dummy f a b f f c a f dummy}
+row 0 sub [follower_n MSN 0 $order]
 row 1 sub [follower_n MSN 0 $order]
 row 0 sub [follower_n MFN 0 $order]
 
@@ -241,7 +243,8 @@ row 0 vdda {
     {p MB6 1 1 {vbpc vdda} {vbpc}}
 }
 
-# follower sources, 2 x 4 common centroid with a dummy at each end
+# follower sources, two per follower: four rows in mirrored pairs, each row 2 x 2 with a
+# dummy at each end
 row 1 vdda {
     {p MSP 1 1 {vdda vdda} {vdda}}
     {p MSP 2 2 {np_f vdda np_a} {vbp vbp}}
@@ -252,6 +255,18 @@ row 0 vdda {
     {p MSP 1 1 {vdda vdda} {vdda}}
     {p MSP 2 2 {np_f vdda np_c} {vbp vbp}}
     {p MSP 2 2 {np_a vdda np_f} {vbp vbp}}
+    {p MSP 1 1 {vdda vdda} {vdda}}
+}
+row 1 vdda {
+    {p MSP 1 1 {vdda vdda} {vdda}}
+    {p MSP 2 2 {np_f vdda np_c} {vbp vbp}}
+    {p MSP 2 2 {np_a vdda np_f} {vbp vbp}}
+    {p MSP 1 1 {vdda vdda} {vdda}}
+}
+row 0 vdda {
+    {p MSP 1 1 {vdda vdda} {vdda}}
+    {p MSP 2 2 {np_f vdda np_a} {vbp vbp}}
+    {p MSP 2 2 {np_b vdda np_f} {vbp vbp}}
     {p MSP 1 1 {vdda vdda} {vdda}}
 }
 
@@ -315,9 +330,9 @@ row 0 ring {
 # plate's contact edge, top-plate net and the channel that it drops to, left edge, and
 # the lowest and highest channel that the plates may cover
 set caps {
-    {cc1 CC trim_p 14 out 14 34 12 15}
-    {cc2 CC gr 7 out 7 34 5 9}
-    {cv CV vss 19 vmid 19 36 18 21}
+    {cc1 CC trim_p 17 out 17 34 13 18}
+    {cc2 CC gr 8 out 8 34 6 10}
+    {cv CV vss 22 vmid 22 36 21 24}
 }
 
 # placement in x, rows aligned on the diffusion edge that faces their channel

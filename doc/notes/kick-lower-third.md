@@ -141,3 +141,54 @@ would be the next thing to try.
 Only tt was run. The change wants ss_hot and ff_cold on amp_stair, span and loop before the
 level_span row leaves signoff/pending, and the kickback row at ss_hot (1.28 mV, the same follower
 relaxation) should be run again with it.
+
+## Third attempt: follower current
+
+A probe of the levels deck at ss_hot (the row's worst corner, schematic of commit 2e97adb)
+saved the held nodes and the followers' sources. In the line held after a climbing ramp, pn_a
+sits 5.4 mV above its resting level at the hold, and np_a 3.6 mV. The P-pair tails move with
+every bus step while the output lags by about 110 mV, and each step pushes charge into pn_a
+through the pair gates. The NMOS follower can pull its source up hard but only its 0.25 uA sink
+pulls it down, so pn_a rides high. After the hold the output catches up, pn_a relaxes by 6.9 mV
+against 0.6 mV in the still line, and in_a ends 1.19 mV low, in_b and in_c 0.74 mV low. The
+weighted sum is the 0.94 mV of the row.
+
+More follower current recovers the source faster. We doubled the sinks and the PMOS followers'
+sources by mult, which keeps every unit device and the 0.5/4 sink. The feedback followers'
+sources and sinks double too, so the level shift still cancels. Each variant was a copy of the
+netlist under `signoff sim COPY.toml BENCH --corner C -j 1`. The screening runs (first six
+lines) used bus ladders of 48 sections, which move a held level by about 14 uV. The chosen
+variant was then run at every corner on the full ladder.
+
+| Variant (units a follower: inputs, feedback) | kickback ss_hot (mV) | level_span ff_cold (mV) | static tt (uA) |
+|---|---|---|---|
+| as drawn before, N 1 and 1, P 1 and 1 | 0.94 | 3.09 | 14.93 |
+| N 2 and 2, P 2 and 2, feedback followers halved | 0.78 | 1.66 | 15.90 |
+| N 2 and 2 only, feedback followers halved | 0.70 | 2.84 | |
+| P 2 and 2 only, feedback followers halved | 1.03 | 1.88 | |
+| N 3 and 3, feedback followers halved | 0.58 | 2.73 | |
+| N 3 and 3, P 2 and 2, feedback followers halved | 0.66 | 1.61 | |
+| N 4 and 4, P 2 and 2, feedback followers halved | 0.60 | 1.60 | 17.45 |
+| N 2 and 2, P 2 and 2, feedback followers as drawn (kept) | 0.77 | 1.43 | 16.86 |
+
+The NMOS side sets the kick at 1.6 V and the PMOS side the lower-third level, and more PMOS
+current makes the kick worse, because its share had partly cancelled the NMOS share. Halving the
+feedback followers' area would buy current but raise the followers' offset by about a fifth, so
+the kept variant leaves them as drawn.
+
+The kept variant on the full ladder, every corner (`signoff sim` of levels, span and loop on a
+copy of the configuration with this netlist, and trim_mismatch at ff_cold over 20 seeds):
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| kickback_mv | 0.14 | 0.75 | 0.09 | 0.20 | 0.11 |
+| level_error_mv | 0.81 | 1.14 | 1.02 | 1.32 | 1.44 |
+| quarter_error_mv | 0.09 | 0.10 | 0.17 | 0.19 | 0.18 |
+| phase_margin_deg | | | 65.2 | | 55.4 |
+
+level_span is met at every corner and the phase margin at ff_cold rises from 52.0 to 55.4 deg.
+trimmed_error at ff_cold is 12.28 mV in 20 seeds (3 over 6 mV) against 12.80 mV before. The
+kickback row at ss_hot stays missed after three attempts. Current alone would need well over the
+18 uA row, and what is left is the NMOS follower's one-sided drive. A follower that can also sink
+hard (a flipped voltage follower), or a cascode between the followers and the pair gates, is the
+next thing to try.
