@@ -35,11 +35,9 @@ xtrim trim4_d trim3_d trim2_d trim1_d trim0_d half_d trim_p trim_n ibias_trim vd
 xcmp out vrn swap_h swap_hb cal_en_h cal_en_hb strobe_h strobe_hb vbn decision vdda vddd vss
 + comparator
 
-* wire estimates between blocks, and the hold lines' load as drawn in sampling_network
+* wire estimates between blocks
 cw_out out vss 10f
 cw_vrn_cmp vrn vss 5f
-cw_hold hold_h vss 11f
-cw_hold_b hold_hb vss 10f
 .ends channel_core
 
 * Whole channel. channel_ctrl runs as RTL through d_cosim; the deck supplies the model
