@@ -5,7 +5,8 @@ The plan was read before any design work by reviewers who had no part in it, wit
 specification and the plan in hand. They worked concrete cases through it by reading and
 arithmetic and reported only faults they could show. A second reading of the plan later added
 three cases (S1 to S3), each checked here against the circuit or logic as built. A review of the
-first landing, which ran the circuit with mismatch and held-out lines, added R13 to R18. The table keeps
+first landing, which ran the circuit with mismatch and held-out lines, added R13 to R18, and the
+runs at crossed corners and of the drawn core added R19 to R21. The table keeps
 each finding with the test or run that covers it. Where that test belongs to a part that is not
 built yet, the row says so and the part stands in ``signoff/pending``.
 
@@ -165,25 +166,61 @@ Findings
        46 fF of drain charge, so the follower source is still 8.5 mV short at the hold and pulls
        the held node up as it settles (doc/notes/kick-lower-third.md). The sinks are now 0.5/4
        instead of 2/16 (same current, a sixteenth of the charge). At 0.7 to 0.9 V the falling
-       P-pair tails still drag the nearly-off followers, which is not fixed yet.
+       P-pair tails still drag the nearly-off followers. A third attempt doubled every
+       follower's current (sources and sinks by mult, the feedback followers with them), which
+       meets the row at every corner on the schematic sampling network (0.81 to 1.44 mV) for
+       1.9 uA more static current.
      - span, a new bench with one whole line in every eighth of the range after a distant code,
        judged at the line end by the own row level_span at 2 mV against a code-128 line: 1.53 mV
        at tt and 3.10 mV at ff_cold in the CI run of commit 573aba3 (3.59 mV at tt before the
-       change). It stands in signoff/pending.
+       change). With the drawn sampling network the held nodes follow the climbing buses
+       (held_climb), and the row misses at ff_hot; it stands in signoff/pending.
    * - R17
      - Phase margin left for extraction: 51.8 deg at ff_cold on the schematic.
      - moderate
-     - Not fixed yet; part of the input-stage redesign, which must reach 55 deg on the schematic.
-     - loop at every corner. The amplifier is not drawn yet, so no extracted figure exists.
+     - The doubled follower currents of R16 move the follower poles up, and the schematic reaches
+       55.4 deg at ff_cold.
+     - loop at every corner. The drawn amplifier is not yet simulated in the channel (R20), so
+       no extracted figure exists.
    * - R18
      - CI time on a 2-core machine.
      - moderate
      - The span lines have a bench of their own, so the planted quarter-step fault reruns only the
-       shorter levels deck, and the loop bench takes its gm copies in the same ac sweep. Not met:
-       the CI run of commit 573aba3 took 261 CPU-minutes, 125 of them in patterns and 59 in
-       trim_mismatch.
-     - The per-bench times in the README, from that CI run. It stands in signoff/pending
-       (ci_cpu_minutes).
+       shorter levels deck, and the loop bench takes its gm copies in the same ac sweep. The
+       die's inputs now reach channel_ctrl's RTL as digital nodes, so the whole-channel benches
+       no longer step through every qck and dco edge (patterns at tt in about 4 minutes instead
+       of 24, doc/notes/simulation-time.md).
+     - The per-bench times in the README, from the CI run that it names.
+   * - R19
+     - Crossed corners: the locked corners move process, both supplies, temperature and the
+       passives together, so a block could fail at a combination that none of them holds.
+     - moderate
+     - Every block's shortest deck at eight crossings (split supplies, fast and hot at low
+       supply, slow and cold at high supply, the skewed sf and fs processes, passives against
+       transistors), outside CI by ``make crossed``. Nothing stops working. The level shifter,
+       trim DAC and comparator meet every target. The sampling network's pedestal, the
+       amplifier's slew when cold, its loop gain at sf_hot_split and the kickback case miss
+       block targets, three of them at locked corners too; each stands in signoff/pending.
+     - doc/notes/crossed-corners.md, with the commit of the run.
+   * - R20
+     - The drawn amplifier couples its held inputs to nodes that move after the hold: 5.7 fF from
+       in_a to fb, 4.1 fF from in_b to out, 3.8 and 3.4 fF to the summing nodes gn and gp, and
+       8 fF to the inputs' own follower sources. In the channel the held code-128 level moved
+       8.7 mV after a climbing ramp (levels, tt).
+     - serious
+     - Not fixed yet: the held inputs need short shielded routes of their own, away from the
+       channels that carry out, fb, gp and gn. Until then the channel benches keep the
+       amplifier's schematic, and its own configuration passes DRC, LVS and the weights only.
+     - levels with the drawn amplifier in the channel, and the extracted couplings of in_a, in_b
+       and in_c. It stands in signoff/pending (extracted_core).
+   * - R21
+     - The pedestal of the drawn sampling network bows in mid-range, and its row read only 0.4
+       and 2.8 V, so it passed while the pedestal changed by more than 0.8 mV between 0.4 and
+       1.6 V.
+     - moderate
+     - The pedestal_span bench now reads 0.4, 1.2, 1.6, 2.0 and 2.8 V on both codes. The drawn
+       T-switch then misses (1.01 mV at tt); the cause of the bow is not found yet.
+     - signoff/sampling_network.toml, row pedestal_span. It stands in signoff/pending.
 
 Runs for R2
 -----------

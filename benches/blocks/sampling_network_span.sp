@@ -1,4 +1,4 @@
-* sampling_network: pedestal change from 0.4 to 2.8 V, every path and code
+* sampling_network: pedestal change over 0.4 to 2.8 V, every path and code
 .include $ROOT/build/level_shifter.spice
 
 .param level=0.4 code=0
@@ -36,9 +36,9 @@ cload_c in_c 0 8f
 
 .control
 setplot const
-let peds = 0 * vector(12)
+let peds = 0 * vector(30)
 let n = 0
-foreach lev 0.4 2.8
+foreach lev 0.4 1.2 1.6 2.0 2.8
   foreach sel 0 1
     alterparam level = $lev
     alterparam code = $sel
@@ -60,14 +60,24 @@ foreach lev 0.4 2.8
   end
 end
 
-* index = 6 * level + 3 * code + path; the change is read for each code and path
+* index = 6 * level + 3 * code + path; the change is the spread over the five levels for each
+* code and path, since the pedestal bows in mid-range
 setplot const
 print peds
 let pedestal = maximum(abs(peds))
 let span = 0
 let k = 0
 while k lt 6
-  let change = abs(peds[k + 6] - peds[k])
+  let low = peds[k]
+  let high = peds[k]
+  let j = 1
+  while j lt 5
+    let value = peds[k + 6 * j]
+    let low = (value lt low) ? value : low
+    let high = (value gt high) ? value : high
+    let j = j + 1
+  end
+  let change = high - low
   let span = (change gt span) ? change : span
   let k = k + 1
 end
