@@ -22,7 +22,16 @@ vddd), and a MOS capacitor lifts xa with vdda, so the shifter powers up with `ou
 
 ## sampling_network
 
-Each of the three paths is a 2:1 CMOS selector (n 4/0.5, p 8/0.5), a CMOS sampling switch
+Each path is now a T-switch: the selector, an outer switch (n 4/0.5, p 8/0.5) from mid_x to a
+middle node t_x, the sampling switch with its dummies from t_x to in_x, and the capacitor. Three
+inverters inside the block make the outer switch's late controls from hold_b, so it opens about
+2 ns after the sampling switch and t_x stops following the climbing buses. The drawn block
+(815.9 um2) passes DRC and LVS, and its held nodes move 0.83 to 1.19 mV over 1 us of climbing
+buses instead of 7.3 to 9.2 mV (doc/notes/sampling-isolation.md, section Drawn T-switch, with the
+sizes and the runs). The rest of this section describes the earlier design, from which the
+selector, the sampling switch and the capacitor are unchanged.
+
+Each of the three paths was a 2:1 CMOS selector (n 4/0.5, p 8/0.5), a CMOS sampling switch
 (n 0.92/0.5, p 0.84/0.5) with 0.42/0.5 dummies on the capacitor side, and a 6.92 x 6.92 um
 cap_mim_m3_1 (100 fF). Path c has the same selector with its gates tied to pass vrn, so all three
 paths inject the same charge. The table below is the schematic with 4 fF of estimated wiring on
@@ -92,7 +101,10 @@ currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 | kickback with ideal inputs, worst level (mV) | 0.43 | 0.99 | 0.30 | 1.54 | 0.59 | at most 0.5 |
 | output lag at the hold, 1.6 V (mV) | 82 | 102 | 93 | 76 | 70 | |
 
-Since commit 9cfb9e0 the NMOS followers' sinks are 0.5/4 instead of 2/16, the same current with a
+Since commit 6cdc562 every follower has twice the current (its sources or sinks doubled by
+mult, the feedback followers' with them), 1.9 uA more in all, which settles the follower
+sources before the hold (doc/notes/kick-lower-third.md, section Third attempt). The tables in
+this section predate it. Since commit 9cfb9e0 the NMOS followers' sinks are 0.5/4 instead of 2/16, the same current with a
 sixteenth of the drain charge, which cuts the held-node kick in the lower third
 (doc/notes/kick-lower-third.md). The table above was run before that change, and so was the next
 paragraph. The attempts at a new input stage are in doc/notes/input-stage-matching.md,
@@ -134,8 +146,11 @@ the n rows, vdda elsewhere), so LVS drops them. Tap strips run along the middle 
 inside one well (doc/notes/amp-layout-latchup-taps.md). Ports are labelled on the net's metal3
 spine, or on its track where it has none.
 
-The block measures 56.3 by 138.5 um, 7820 um2 as sign-off counts it (interpolating_amp.area_um2),
-against a target of 1800 um2. The gates alone take 1237 um2, and the devices with their contacts
+With the doubled follower currents of commit 6cdc562, the follower sources take four rows of
+2 x 2 units (f a b f, f c a f, f c a f, f a b f) and the sinks two rows of one unit for each
+follower, and the block has 24 rows. It measures 8551 um2 as sign-off counts it
+(interpolating_amp.area_um2), against a target of 1800 um2. Before that change it measured
+56.3 by 138.5 um, 7820 um2. The gates alone take 1237 um2, and the devices with their contacts
 and spacing about 2500 um2. Guard rings around the 24 wells of their own, the 2 um between
 wells and the routing channels take the rest. Extraction finds 1385 fF of wiring
 capacitance in all.
@@ -144,7 +159,9 @@ capacitance in all.
 and LVS. Its row takes the three weights as the follower's gain from each input at 1 Hz
 (benches/blocks/amp_weights.sp). On the extracted netlist the worst weight error is below 2e-6%
 at every corner, as on the schematic, because without mismatch the unit devices are exactly
-equal (doc/notes/amp-layout-weight-steps.md). The channel benches still simulate the schematic.
+equal (doc/notes/amp-layout-weight-steps.md). The channel benches still simulate the schematic,
+because the drawn held inputs couple 4 to 8 fF to out, fb, the summing nodes and their own
+follower sources, which moved the held code-128 level by 8.7 mV in the levels bench at tt.
 
 ## trim_dac
 
@@ -259,7 +276,8 @@ falling no later than strobe rises.
 | interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
 | interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
 | interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |
-| interpolating_amp | area 1800 um2 | 7820 um2 | the gates alone take 1237 um2 |
+| interpolating_amp | area 1800 um2 | 8551 um2 | the gates alone take 1237 um2 |
 | interpolating_amp | weight error at most 2% | 1.7 to 5.1% in 5 mismatch samples at tt | not a row yet; the drawn row is judged without mismatch |
 | trim_dac | area 300 um2 | 1139 um2 | the units' gates alone take 361 um2 |
+| sampling_network | area 400 um2 | 816 um2 | the outer switches of the T-switch |
 | trim_dac | monotonic at every mismatch seed | 29 of 30 seeds at tt (extracted) | a 0.24 nA reversal, 0.04 mV at the amplifier's input; pending |
