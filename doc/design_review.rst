@@ -198,10 +198,11 @@ Findings
      - Every block's shortest deck at eight crossings (split supplies, fast and hot at low
        supply, slow and cold at high supply, the skewed sf and fs processes, passives against
        transistors), outside CI by ``make crossed``. Nothing stops working. The level shifter,
-       trim DAC and comparator meet every target. The sampling network's pedestal, the
-       amplifier's slew when cold, its loop gain at sf_hot_split and the kickback case miss
-       block targets, three of them at locked corners too; each stands in signoff/pending.
-     - doc/notes/crossed-corners.md, with the commit of the run.
+       trim DAC, comparator and the T-switch sampling network meet every target (the earlier
+       sampling network missed its pedestal at six crossings). The amplifier's slew when cold,
+       its loop gain at sf_hot_split, its gm spread and the kick case miss block targets, all but
+       the loop gain at locked corners too; each stands in signoff/pending.
+     - doc/notes/crossed-corners.md, ``make crossed`` on commit 6cdc562.
    * - R20
      - The drawn amplifier couples its held inputs to nodes that move after the hold: 5.7 fF from
        in_a to fb, 4.1 fF from in_b to out, 3.8 and 3.4 fF to the summing nodes gn and gp, and
