@@ -175,12 +175,28 @@ proc follower_n {key index nets} {
     return $out
 }
 
-# follower sinks, two rows with one unit for each follower in both, then the N followers,
-# one column each: dummy f a b f f c a f dummy
+# P followers, each in its own well with its body on its source
+proc follower_p {nets} {
+    set out {}
+    foreach net $nets {
+        if {$net eq "dummy"} {
+            lappend out [list p MFP 1 1 {vdda vdda} {vdda} ring0]
+        } else {
+            lappend out [list p MFP 1 1 [list np_$net vss] [list [expr {$net eq "f" ? "fb" : "in_$net"}]] ring0]
+        }
+    }
+    return $out
+}
+
+# Follower sinks, two rows with one unit for each follower in both, then the N and P
+# followers in two rows whose gates face each other across one channel, a column each:
+# dummy f a b f f c a f dummy. The followers' sources leave on the far sides of their rows,
+# so that the held inputs see only their own columns and the shields between them.
 set order {dummy f a b f f c a f dummy}
 row 0 sub [follower_n MSN 0 $order]
 row 1 sub [follower_n MSN 0 $order]
 row 0 sub [follower_n MFN 0 $order]
+row 1 ring [follower_p $order]
 
 # N input pairs, 2 x 2 common centroid; each unit pair shares its tail
 row 1 sub {
@@ -286,21 +302,6 @@ row 0 vdda [subst {
     {p MV 1 1 {vdda vm1} {vm1}}
 }]
 
-# P followers, each in its own well with its body on its source
-proc follower_p {nets} {
-    set out {}
-    foreach net $nets {
-        if {$net eq "dummy"} {
-            lappend out [list p MFP 1 1 {vdda vdda} {vdda} ring0]
-        } else {
-            lappend out [list p MFP 1 1 [list np_$net vss] [list [expr {$net eq "f" ? "fb" : "in_$net"}]] ring0]
-        }
-    }
-    return $out
-}
-row 1 ring [follower_p {dummy f a b f dummy}]
-row 0 ring [follower_p {dummy f c a f dummy}]
-
 # P input pairs, one well per unit pair on its tail, each unit as two 4 um fingers
 # around the tail (input, feedback, feedback, input)
 row 1 ring {
@@ -330,18 +331,30 @@ row 0 ring {
 # plate's contact edge, top-plate net and the channel that it drops to, left edge, and
 # the lowest and highest channel that the plates may cover
 set caps {
-    {cc1 CC trim_p 17 out 17 34 13 18}
-    {cc2 CC gr 8 out 8 34 6 10}
-    {cv CV vss 22 vmid 22 36 21 24}
+    {cc1 CC trim_p 18 out 18 34 14 19}
+    {cc2 CC gr 9 out 9 34 7 11}
+    {cv CV vss 21 vmid 21 36 20 23}
 }
+
+# The follower rows (2 and 3) are placed on the P followers' pitch, so that each N
+# follower sits under its P twin and one metal1 column joins their gates.
+set column_channel 3
+set column_rows {2 3}
+set column_height 7.2
+set column_offset 0.8
+lassign [device_geometry {p MFP 1 1 {vdda vdda} {vdda} ring0} 1] column_cell
+lassign $cellbox($column_cell) column_x1 - column_x2
+set column_pitch [expr {$column_x2 - $column_x1 + $ring_gap}]
 
 # placement in x, rows aligned on the diffusion edge that faces their channel
 set legs {}
+set columns {}
 set placed {}
 set row_index 0
 foreach spec $rows {
     lassign $spec flip well entries
     set x 0
+    set entry_index 0
     set previous ""
     set low 1e9
     set high -1e9
@@ -364,6 +377,10 @@ foreach spec $rows {
         }
         if {$previous ne ""} {set x [expr {$x + $gap}]}
         set ox [expr {$x - $left}]
+        if {$row_index in $column_rows} {
+            set ox [expr {$column_offset + $entry_index * $column_pitch - $column_x1}]
+        }
+        incr entry_index
         set x [expr {$ox + $right}]
         set previous $name
         if {$first_edge eq ""} {set first_edge [expr {$ox + [lindex $dx 0] - 0.145}]}
@@ -387,9 +404,13 @@ foreach spec $rows {
         }
         if {!$dummy} {
             set g_edge [expr {$flip ? [lindex $gate 0] + $oy : [lindex $gate 1] + $oy}]
+            set g_channel [expr {$flip ? $row_index : $row_index + 1}]
             foreach net $gates xg $gx {
-                lappend legs [list $net [expr {$ox + $xg}] $g_edge [expr {-$sd_dir}] \
-                    [expr {$flip ? $row_index : $row_index + 1}] $row_index]
+                if {$g_channel == $column_channel} {
+                    lappend columns [list $net [expr {$ox + $xg}] $g_edge $row_index]
+                } else {
+                    lappend legs [list $net [expr {$ox + $xg}] $g_edge [expr {-$sd_dir}] $g_channel $row_index]
+                }
             }
         }
     }
@@ -419,6 +440,15 @@ foreach spec $rows {
     incr row_index
 }
 set row_count $row_index
+
+# Each feedback column rises on metal3 over the P followers to a track in the channel
+# above, so that no feedback track runs in the channel of the held inputs.
+set risers {}
+foreach column [lsort -unique -index 1 -real [lsearch -all -inline -index 0 $columns fb]] {
+    set x [lindex $column 1]
+    lappend risers $x
+    lappend legs [list fb $x 0 0 [expr {$column_channel + 1}] cap]
+}
 
 # capacitor terminals: the bottom plate's contact edge and the top plate's drop to its track
 foreach cap $caps {
@@ -472,6 +502,14 @@ foreach cap $caps {
     set half [expr {[dict get $size($key) w] / 2.0}]
     lappend spines [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] $top_channel $top_channel]
 }
+foreach x $risers {lappend spines [list fb $x $column_channel [expr {$column_channel + 1}]]}
+
+# no spine crosses the input lines
+set input_x [lindex [lsort -real [lmap column $columns {
+    expr {[string match in_* [lindex $column 0]] ? [lindex $column 1] : 1e9}
+}]] 0]
+lappend blocks [list [expr {$input_x - 4.5}] 1e4 $column_channel $column_channel inputs]
+
 proc spine_free {net x low high} {
     global spines blocks spine_half
     foreach spine $spines {
@@ -557,6 +595,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     if {$wells eq {ring ring}} {set height [expr {max($height, $ring_gap + 0.1)}]}
     if {$wells eq {ring vdda}} {set height [expr {max($height, $ring_gap + 0.5)}]}
     if {$wells eq {sub vdda}} {set height [expr {max($height, 1.3)}]}
+    if {$c == $column_channel} {set height $column_height}
     set channel_base($c) $y
     foreach key [array names track_index $c,*] {
         set track_y($key) [expr {$y + $margin + $track_half + $track_index($key) * $track_pitch}]
@@ -718,6 +757,71 @@ foreach spine $spines {
     foreach c [lsort -integer -unique $net_channels($net)] {via2 $x $track_y($c,$net)}
 }
 
+# Follower gate channel. From the bottom: a vss line, then the in_a, in_b and in_c lines
+# on metal3 with vss lines between them, all over a vss metal2 plane that hides the metal1
+# columns below, and the feedback vias at the top under the risers.
+set y0 $channel_base($column_channel)
+set x_end -1e9
+for {set row 0} {$row < $row_count} {incr row} {set x_end [expr {max($x_end, $row_right($row) + 2.5)}]}
+set line_y(in_a) [expr {$y0 + 1.6}]
+set line_y(in_b) [expr {$y0 + 3.2}]
+set line_y(in_c) [expr {$y0 + 4.8}]
+set riser_y [expr {$y0 + 6.4}]
+set shield_x [expr {$input_x - 0.6}]
+
+foreach x [lsort -real -unique [lmap column $columns {lindex $column 1}]] {
+    set ends {}
+    foreach column $columns {
+        lassign $column net cx edge row
+        if {$cx == $x} {lappend ends [expr {$row_y($row) + $edge}]}
+    }
+    rect m1 [expr {$x - $leg_half}] [expr {[tcl::mathfunc::min {*}$ends] - 0.1}] \
+        [expr {$x + $leg_half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.1}]
+}
+
+rect m2 [expr {$input_x - 1.0}] [expr {$y0 + 0.45}] $x_end [expr {$y0 + 5.9}]
+set input_vias {}
+foreach column [lsort -unique -index 1 -real $columns] {
+    lassign $column net x
+    if {[string match in_* $net]} {
+        lappend input_vias [list $net $x]
+        set y $line_y($net)
+        box values [um [expr {$x - 0.55}]] [um [expr {$y - 0.5}]] [um [expr {$x + 0.55}]] [um [expr {$y + 0.5}]]
+        erase m2
+    }
+}
+foreach via $input_vias {
+    lassign $via net x
+    set y $line_y($net)
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via1 $x $y
+    via2 $x $y
+    if {![info exists line_x($net)] || $x < $line_x($net)} {set line_x($net) $x}
+}
+foreach net {in_a in_b in_c} {
+    rect m3 [expr {$line_x($net) - 0.2}] [expr {$line_y($net) - 0.2}] $x_end [expr {$line_y($net) + 0.2}]
+}
+foreach offset {0.8 2.4 4.0 5.6} {
+    set y [expr {$y0 + $offset}]
+    rect m3 $shield_x [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+    via2 [expr {$shield_x + 0.3}] $y
+    via2 [expr {$x_end - 0.4}] $y
+}
+
+# the plane is tied to the N followers' right substrate tap
+lassign [lindex $row_taps(2) end] tap_x tap_span
+rect m1 [expr {$tap_x - 0.115}] [expr {$row_y(2) + [lindex $tap_span 1] - 0.1}] [expr {$tap_x + 0.115}] [expr {$y0 + 5.8}]
+foreach offset {0.8 3.2 5.5} {via1 $tap_x [expr {$y0 + $offset}]}
+
+foreach x $risers {
+    set y [expr {$track_y([expr {$column_channel + 1}],fb)}]
+    rect m2 [expr {$x - 0.2}] [expr {$riser_y - 0.2}] [expr {$x + 0.2}] [expr {$riser_y + 0.2}]
+    via1 $x $riser_y
+    via2 $x $riser_y
+    rect m3 [expr {$x - $spine_half}] [expr {$riser_y - 0.2}] [expr {$x + $spine_half}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
 # capacitors: bottom plate down to its track at the contact edge, top plate over to out
 foreach cap $caps {
     lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
@@ -751,7 +855,10 @@ rect nwell [expr {$left - 0.5}] [expr {$low - 0.2}] [expr {$right + 0.5}] [expr 
 set ports {in_a in_b in_c fb out trim_p trim_n ibias vbn vdda vss}
 set number 1
 foreach net $ports {
-    if {[info exists spine_x($net)]} {
+    if {[info exists line_y($net)]} {
+        box values [um [expr {$x_end - 0.45}]] [um [expr {$line_y($net) - 0.15}]] [um [expr {$x_end - 0.15}]] [um [expr {$line_y($net) + 0.15}]]
+        label $net c m3
+    } elseif {[info exists spine_x($net)]} {
         set x $spine_x($net)
         set c [lindex [lsort -integer $net_channels($net)] 0]
         set y $track_y($c,$net)
