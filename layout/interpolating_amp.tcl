@@ -779,7 +779,17 @@ foreach x [lsort -real -unique [lmap column $columns {lindex $column 1}]] {
         [expr {$x + $leg_half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.1}]
 }
 
-rect m2 [expr {$input_x - 1.0}] [expr {$y0 + 0.45}] $x_end [expr {$y0 + 5.9}]
+# vss metal1 between every two follower columns, from the N rows' diffusion to the top of
+# the P rings, tied to the plane
+set plane_x [expr {$column_offset - $column_x1 + $column_pitch / 2 - 0.5}]
+rect m2 $plane_x [expr {$y0 + 0.45}] $x_end [expr {$y0 + 5.9}]
+set fence_low [expr {$row_y(2) + [lindex $row_extent(2) 0] + 0.2}]
+set fence_high [expr {$row_y(3) + [lindex $row_extent(3) 1] - 0.2}]
+for {set k 0} {$k < [llength $order] - 1} {incr k} {
+    set x [expr {$column_offset - $column_x1 + ($k + 0.5) * $column_pitch}]
+    rect m1 [expr {$x - 0.15}] $fence_low [expr {$x + 0.15}] $fence_high
+    foreach offset {0.8 3.2 5.5} {via1 $x [expr {$y0 + $offset}]}
+}
 set input_vias {}
 foreach column [lsort -unique -index 1 -real $columns] {
     lassign $column net x
