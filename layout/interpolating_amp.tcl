@@ -757,9 +757,8 @@ foreach spine $spines {
     foreach c [lsort -integer -unique $net_channels($net)] {via2 $x $track_y($c,$net)}
 }
 
-# Follower gate channel. From the bottom: a vss line, then the in_a, in_b and in_c lines
-# on metal3 with vss lines between them, all over a vss metal2 plane that hides the metal1
-# columns below, and the feedback vias at the top under the risers.
+# Follower gate channel. From the bottom: a vss line, then the in_a, in_b and in_c lines on
+# metal3 with vss lines between them, and the feedback vias at the top under the risers.
 set y0 $channel_base($column_channel)
 set x_end -1e9
 for {set row 0} {$row < $row_count} {incr row} {set x_end [expr {max($x_end, $row_right($row) + 2.5)}]}
@@ -767,7 +766,7 @@ set line_y(in_a) [expr {$y0 + 1.6}]
 set line_y(in_b) [expr {$y0 + 3.2}]
 set line_y(in_c) [expr {$y0 + 4.8}]
 set riser_y [expr {$y0 + 6.4}]
-set shield_x [expr {$input_x - 0.6}]
+set shield_x [expr {$input_x - 1.2}]
 
 foreach x [lsort -real -unique [lmap column $columns {lindex $column 1}]] {
     set ends {}
@@ -779,12 +778,13 @@ foreach x [lsort -real -unique [lmap column $columns {lindex $column 1}]] {
         [expr {$x + $leg_half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.1}]
 }
 
-# vss metal1 between every two follower columns, from the N rows' diffusion to the top of
-# the P rings, tied to the plane
+# A vss metal2 plane covers both follower rows and the channel, with holes at the input and
+# feedback vias, and vss metal1 fences stand between every two columns. The held inputs then
+# face only vss, apart from their own followers.
 set plane_x [expr {$column_offset - $column_x1 + $column_pitch / 2 - 0.5}]
-rect m2 $plane_x [expr {$y0 + 0.45}] $x_end [expr {$y0 + 5.9}]
 set fence_low [expr {$row_y(2) + [lindex $row_extent(2) 0] + 0.2}]
 set fence_high [expr {$row_y(3) + [lindex $row_extent(3) 1] - 0.2}]
+rect m2 $plane_x $fence_low $x_end $fence_high
 for {set k 0} {$k < [llength $order] - 1} {incr k} {
     set x [expr {$column_offset - $column_x1 + ($k + 0.5) * $column_pitch}]
     rect m1 [expr {$x - 0.15}] $fence_low [expr {$x + 0.15}] $fence_high
@@ -800,6 +800,10 @@ foreach column [lsort -unique -index 1 -real $columns] {
         erase m2
     }
 }
+foreach x $risers {
+    box values [um [expr {$x - 0.55}]] [um [expr {$riser_y - 0.5}]] [um [expr {$x + 0.55}]] [um [expr {$riser_y + 0.5}]]
+    erase m2
+}
 foreach via $input_vias {
     lassign $via net x
     set y $line_y($net)
@@ -811,6 +815,7 @@ foreach via $input_vias {
 foreach net {in_a in_b in_c} {
     rect m3 [expr {$line_x($net) - 0.2}] [expr {$line_y($net) - 0.2}] $x_end [expr {$line_y($net) + 0.2}]
 }
+rect m3 [expr {$shield_x - 0.2}] [expr {$y0 + 0.6}] [expr {$shield_x + 0.2}] [expr {$y0 + 5.8}]
 foreach offset {0.8 2.4 4.0 5.6} {
     set y [expr {$y0 + $offset}]
     rect m3 $shield_x [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
@@ -818,7 +823,7 @@ foreach offset {0.8 2.4 4.0 5.6} {
     via2 [expr {$x_end - 0.4}] $y
 }
 
-# the plane is tied to the N followers' right substrate tap
+# plane tied to the N followers' right substrate tap
 lassign [lindex $row_taps(2) end] tap_x tap_span
 rect m1 [expr {$tap_x - 0.115}] [expr {$row_y(2) + [lindex $tap_span 1] - 0.1}] [expr {$tap_x + 0.115}] [expr {$y0 + 5.8}]
 foreach offset {0.8 3.2 5.5} {via1 $tap_x [expr {$y0 + $offset}]}
