@@ -113,8 +113,8 @@ keeps its schematic size, set once near the top of the script. Devices with mult
 output devices are drawn as fingers with shared diffusions (MP1 and MP2 as 9 fingers of 2 um,
 MST as 7, MOP as 12 fingers of 3.5 um and MON as 4), which LVS merges back into one device.
 
-The devices stand in 21 rows of one well each: seven n rows at the bottom, eight rows in one
-vdda nwell, and six rows of devices in wells of their own (guard rings tied to the body). Rows
+The devices stand in 23 rows of one well each: eight n rows at the bottom, ten rows in one
+vdda nwell, and five rows of devices in wells of their own (guard rings tied to the body). Rows
 mostly alternate in orientation, so that one channel takes the diffusions of the rows on either side
 and the next takes their gates. Every terminal reaches its channel on a metal1 leg, each net
 runs along its channel on a metal2 track, and metal3 spines join a net's tracks across channels.
@@ -122,29 +122,37 @@ The three MIM capacitors lie over the rows at the right, and no spine passes und
 
 | Group | Rows | Arrangement, left to right (dummies at both ends) |
 |---|---|---|
-| N sinks and N followers | 0, 1 | one column per unit: f a b f f c a f |
-| N pairs | 2, 3 | unit pairs on their own tail: (a f)(f c) over (b f)(f a) |
-| follower sources | 11, 12 | two units to a device: (f a)(b f) over (f c)(a f) |
-| P followers | 15, 16 | one well per unit: f a b f over f c a f |
-| P pairs | 17, 18 | one well per unit pair, each unit as two fingers around the tail: (a f f a)(f c c f) over (b f f b)(f a a f) |
+| N sinks | 0, 1 | one column per unit: f a b f f c a f |
+| N and P followers | 2, 3 | one column per unit at the P wells' pitch, N under P: f a b f f c a f |
+| N pairs | 4, 5 | unit pairs on their own tail: (a f)(f c) over (b f)(f a) |
+| follower sources | 13 to 16 | two units to a device, in mirrored pairs of rows: (f a)(b f) over (f c)(a f) |
+| P pairs | 19, 20 | one well per unit pair, each unit as two fingers around the tail: (a f f a)(f c c f) over (b f f b)(f a a f) |
 
 Here a, b, c and f stand for in_a, in_b, in_c and fb. Every group has its centroid at its middle
 for a and f, and for b and c together. The dummies have gate, drain and source on one net (vss in
 the n rows, vdda elsewhere), so LVS drops them. Tap strips run along the middle of every channel
-inside one well (doc/notes/amp-layout-latchup-taps.md). Ports are labelled on the net's metal3
-spine, or on its track where it has none.
+inside one well (doc/notes/amp-layout-latchup-taps.md).
 
-The block measures 56.3 by 138.5 um, 7820 um2 as sign-off counts it (interpolating_amp.area_um2),
-against a target of 1800 um2. The gates alone take 1237 um2, and the devices with their contacts
-and spacing about 2500 um2. Guard rings around the 24 wells of their own, the 2 um between
-wells and the routing channels take the rest. Extraction finds 1385 fF of wiring
-capacitance in all.
+The held inputs stay in the channel between the two follower rows. A metal1 column joins the
+gates of each N follower and its P twin, and each input runs on its own metal3 line to its port
+at the right edge, between vss lines and over a vss metal2 plane that covers both rows, with vss
+metal1 fences between the columns (doc/notes/amp-layout-held-inputs.md). The other ports are
+labelled on the net's metal3 spine, or on its track where it has none.
+
+The block measures 79.1 by 151.3 um, 11971 um2 as sign-off counts it (interpolating_amp.area_um2),
+against a target of 1800 um2. The row of ten P follower wells sets the width. The gates alone
+take 1237 um2, and the devices with their contacts and spacing about 2500 um2. Guard rings
+around the wells of their own, the 2 um between wells and the routing channels take the rest.
 
 `signoff run signoff/interpolating_amp.toml` passes DRC (KLayout deck and Magic's full rules)
 and LVS. Its row takes the three weights as the follower's gain from each input at 1 Hz
 (benches/blocks/amp_weights.sp). On the extracted netlist the worst weight error is below 2e-6%
 at every corner, as on the schematic, because without mismatch the unit devices are exactly
-equal (doc/notes/amp-layout-weight-steps.md). The channel benches still simulate the schematic.
+equal (doc/notes/amp-layout-weight-steps.md). A second row, hold_move, lets the follower settle
+from an output 110 mV low onto inputs that float on 100 fF (benches/blocks/amp_hold_kick.sp),
+and takes the weighted move of the inputs after 1 us, at most 0.5 mV. The extracted block reads
+0.001 to 0.021 mV over the corners, against 0.0015 to 0.0085 mV on the schematic. The channel
+benches still simulate the schematic.
 
 ## trim_dac
 
