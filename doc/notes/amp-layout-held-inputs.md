@@ -77,6 +77,24 @@ Note that the .ic start is harsher than a real hold. The operating point is solv
 first nanoseconds. The first drawing reads about four times its 8.7 mV channel figure here, so
 the bench serves to find coupling, not to predict the held level.
 
+## In the channel
+
+The levels bench of signoff/camstair.toml was run at tt with this drawing extracted in place of
+the amplifier's schematic (the sampling network and trim DAC drawn, as the configuration has
+them). The held code-128 line after a climbing ramp then reads 2.15 mV against the same code on
+still buses, against 0.88 mV with the schematic amplifier and 8.7 mV with the first drawing. The
+weighted held inputs climb 2.89 mV in the 1 us after the hold, against 1.80 mV on the schematic.
+
+Two more runs of the same bench show where the rest comes from. Removing the couplings that
+remain on the held inputs themselves changes it little, and removing every coupling between the
+follower sources (np_x, pn_x) and other moving nets takes the figure only to 1.85 mV. Those
+couplings are still 9 to 49 fF for each source, for example pn_a to pn_f (14.3 fF), gr (8.5 fF)
+and trim_p (6.0 fF), because the sources run on long spines from the follower rows to the input
+pairs and the follower source rows. The followers pass what their sources pick up to the held
+inputs after the hold, which the block bench cannot see because it starts from a settled
+operating point. The rest follows the extracted amplifier's slower settling and has not been
+traced yet.
+
 ## Area
 
 The row of ten P follower wells sets the width at 79.1 um, and the block measures 79.1 by
