@@ -82,8 +82,9 @@ the bench serves to find coupling, not to predict the held level.
 The levels bench of signoff/camstair.toml was run at tt with this drawing extracted in place of
 the amplifier's schematic (the sampling network and trim DAC drawn, as the configuration has
 them). The held code-128 line after a climbing ramp then reads 2.15 mV against the same code on
-still buses, against 0.88 mV with the schematic amplifier and 8.7 mV with the first drawing. The
-weighted held inputs climb 2.89 mV in the 1 us after the hold, against 1.80 mV on the schematic.
+still buses, against 0.88 mV with the schematic amplifier and 8.72 mV with the first drawing.
+The weighted held inputs climb 2.89 mV in the 1 us after the hold, against 1.80 mV with the
+schematic amplifier and 9.40 mV with the first drawing.
 
 Two more runs of the same bench show where the rest comes from. Removing the couplings that
 remain on the held inputs themselves changes it little, and removing every coupling between the
