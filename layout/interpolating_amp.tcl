@@ -337,7 +337,8 @@ set caps {
 }
 
 # The follower rows (2 and 3) are placed on the P followers' pitch, so that each N
-# follower sits under its P twin and one metal1 column joins their gates.
+# follower sits under its P twin and one metal1 column joins their gates. The 0.8 um offset
+# keeps the P followers' source legs clear of the N pairs' gate legs in the channel above.
 set column_channel 3
 set column_rows {2 3}
 set column_height 7.2
