@@ -50,10 +50,10 @@ set size(MABN) {w 4 l 1}
 set size(MNC1) {w 4 l 1}
 set size(MNC2) {w 4 l 1}
 set size(MN)   {w 4 l 4}
-set size(MQS)  {w 2 l 4}
+set size(MQS)  {w 2 l 4.5}
 set size(MQN2) {w 2 l 1}
 set size(MQN1) {w 1 l 0.5}
-set size(MQK)  {w 2 l 8}
+set size(MQK)  {w 2 l 9}
 set size(MQP2) {w 4 l 1}
 set size(MQP1) {w 3 l 0.5}
 
