@@ -179,9 +179,11 @@ Findings
      - Phase margin left for extraction: 51.8 deg at ff_cold on the schematic.
      - moderate
      - The doubled follower currents of R16 move the follower poles up, and the schematic reaches
-       55.4 deg at ff_cold.
-     - loop at every corner. The drawn amplifier is not yet simulated in the channel (R20), so
-       no extracted figure exists.
+       55.4 deg at ff_cold. On the extracted core the drawn output stage first raised the
+       quiescent current over the static row, and the feed cut that restores it leaves 50.5 deg
+       at ff_cold (doc/notes/amp-drawn-quiescent.md).
+     - loop at every corner, extracted core. The replicas' drawing stands in signoff/pending
+       (amp_replica_drawing).
    * - R18
      - CI time on a 2-core machine.
      - moderate
@@ -209,11 +211,14 @@ Findings
        8 fF to the inputs' own follower sources. In the channel the held code-128 level moved
        8.7 mV after a climbing ramp (levels, tt).
      - serious
-     - Not fixed yet: the held inputs need short shielded routes of their own, away from the
-       channels that carry out, fb, gp and gn. Until then the channel benches keep the
-       amplifier's schematic, and its own configuration passes DRC, LVS and the weights only.
-     - levels with the drawn amplifier in the channel, and the extracted couplings of in_a, in_b
-       and in_c. It stands in signoff/pending (extracted_core).
+     - The followers now stand in two rows at the bottom of the block, and each held input runs
+       on its own metal3 line between vss lines over a vss plane. Each input's coupling to
+       moving nets fell from 10 to 16 fF to under 0.06 fF, and the channel benches simulate the
+       drawn amplifier. The follower sources still couple 9 to 49 fF each to moving nets, which
+       keeps the kick at about 2 mV.
+     - hold_move, a row of signoff/interpolating_amp.toml (0.02 mV at worst, extracted), and
+       levels on the extracted core (doc/notes/amp-layout-held-inputs.md). The follower routes
+       stand in signoff/pending (amp_follower_routing).
    * - R21
      - The pedestal of the drawn sampling network bows in mid-range, and its row read only 0.4
        and 2.8 V, so it passed while the pedestal changed by more than 0.8 mV between 0.4 and
