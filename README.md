@@ -132,8 +132,10 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make layout` | draws the laid-out blocks with Magic into build/layout (also part of `make all`) |
 
 `make skew` runs patterns at typical with qck 3 ns early and 3 ns late against the count and
-the ramp, and `make blocks` runs every block deck at every corner (doc/blocks.md holds the
-results). `.ci/run` installs what is missing and runs `make test` from a clean build. The
+the ramp, `make blocks` runs every block deck at every corner (doc/blocks.md holds the
+results), and `make crossed` runs each block's shortest deck at eight crossed corners that the
+locked corners leave out, such as split supplies and the skewed sf and fs processes
+(doc/notes/crossed-corners.md holds the results). `.ci/run` installs what is missing and runs `make test` from a clean build. The
 Python packages (numpy, pytest) are installed by make when they are missing.
 
 ## Layout of the repository
