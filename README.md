@@ -56,64 +56,76 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit 573aba3 (`.ci/run` on a clean clone, which runs
-`signoff run` on each configuration in signoff/). The channel benches simulate the drawn trim DAC
-as extracted and the other four blocks as schematics. The worst corner is named.
+Every figure below comes from the CI run of commit 7b0fad1 (`.ci/run` on a clean clone, which
+runs `signoff run` on each configuration in signoff/). The channel benches simulate the three
+drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted with their wiring
+capacitance, and the level shifters, the comparator and the kit's logic cells as schematics. The
+worst corner is named.
 
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
-| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 1.03 mV | tt | schematic | met |
-| function: the same at every corner | at most 6 mV | 3.19 mV | ff_hot | schematic | met |
-| static_current: vdda with both bias currents, tt | at most 18 uA | 14.93 uA | tt | schematic | met |
-| static_current_stretch | at most 9 uA | 14.93 uA | tt | schematic | missed (stretch) |
-| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.25 mV | ff_hot | schematic, not yet extracted | met, pending |
-| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.22 mV | ff_cold | schematic, not yet extracted | met, pending |
-| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | ss_hot | schematic with logic | met |
-| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 52.0 deg | ff_cold | schematic | met |
-| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 12.80 mV | ff_cold, seed 4 | model on transistor offsets | missed, pending |
-| pretrim_error (stretch, printed) | | 12.16 mV | ss_hot, seed 3 | model on transistor offsets | printed |
-| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 0.92 mV | ss_hot | schematic | missed, pending |
-| level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.10 mV | ff_cold | schematic | missed, pending |
-| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ff_cold | schematic | met |
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.08 mV | tt | extracted core | met |
+| function: the same at every corner | at most 6 mV | 2.42 mV | ff_hot | extracted core | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 17.42 uA | tt | extracted core | met |
+| static_current_stretch | at most 9 uA | 17.42 uA | tt | extracted core | missed (stretch) |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.55 mV | ff_hot | extracted core | met |
+| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.26 mV | ff_hot | extracted core | met |
+| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic | met |
+| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core | met |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 14.28 mV | ff_cold, seed 19 | model on extracted offsets | missed, pending |
+| pretrim_error (stretch, printed) | | 13.97 mV | ss_cold | model on extracted offsets | printed |
+| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.24 mV | ff_hot | extracted core | missed, pending |
+| level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
+| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
 | inl, dnl, model_agreement | | | | | not built, pending |
 | ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | | not built, pending |
 
-trimmed_error misses at every corner it names: 2 of 20 seeds over 6 mV at ss_hot (8.38 mV),
-ss_cold (8.79 mV) and ff_hot (9.97 mV), and 3 at ff_cold (12.80 mV). The search holds the error at
-1.6 V within half a step, and what is left at 0.7 and 2.5 V is the change of offset between levels
-(doc/notes/trimmed-error.md, doc/notes/amp-input-stage.md).
+trimmed_error misses at every corner it names: 3 of 20 seeds over 6 mV at ss_hot (8.25 mV), 4 at
+ss_cold (7.71 mV), 7 at ff_hot (12.21 mV) and 12 at ff_cold (14.28 mV). The search holds the error
+at 1.6 V within half a step, and what is left at 0.7 and 2.5 V is the change of offset between
+levels (doc/notes/trimmed-error.md, doc/notes/amp-input-stage.md). The drawn amplifier adds to it
+(3 of 20 seeds at ff_cold on the schematic amplifier). kickback and level_span are met or nearly
+so on schematics (0.75 mV at ss_hot and 0.81 to 1.44 mV); the drawn sampling network's held nodes
+follow the climbing buses by about 1 mV, and the drawn amplifier's follower sources add about
+1.3 mV more (signoff/pending says what each needs).
 
 The drawn blocks have configurations of their own, run in the same CI run:
 
 | Block | Area (sign-off) | DRC, LVS | Own rows (extracted) | Verdict |
 |---|---|---|---|---|
 | trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
-| sampling_network | 400.03 um2 | clean, match | pedestal_span 0.71 mV at worst (at most 0.8, met); held_climb 9.24 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
-| interpolating_amp | | | not drawn yet | |
+| sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
+| interpolating_amp | 11931 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
 The planted layout fault (one unit of bit 3 drawn as a dummy) is caught by LVS of trim_dac, and
-the planted circuit fault (the weight-2 selector driven by the LSB) by quarter_steps. At typical
-the line errors are 0.57 to 1.03 mV, and the trim search holds codes 15 to 46 of the 64 (code,
-half) states over the 80 samples, none at an end.
+the planted circuit fault (the weight-2 selector driven by the LSB) by quarter_steps on the
+extracted core.
+
+Each block's shortest deck also ran once outside CI at eight crossed corners (`make crossed` on
+commit 6cdc562, doc/notes/crossed-corners.md). Nothing stopped working. The amplifier misses its
+slew when cold, its loop gain at slow PMOS with a low analog supply, its gm spread and the kick
+case there, and each stands in signoff/pending.
 
 ### Run time
 
-The CI run took 38 min 41 s on 8 cores and 261 CPU-minutes (user and system time of `.ci/run`),
-with up to eight simulations at once. That is over the 200 CPU-minutes a 2-core CI machine can
-afford within its 120 minutes, and stands in signoff/pending. The wall times of each run in that
-sign-off:
+The CI run took 29 min 16 s on 8 cores and 193 CPU-minutes (user and system time of
+`.ci/run`), with up to eight simulations at once, under the 200 CPU-minutes that a 2-core CI
+machine can afford within 120 minutes. The wall times of each run in that sign-off (one ngspice
+thread each, so CPU time is close to wall time):
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 1450 s | 1375 s | 1355 s | 1509 s | 1800 s | 125 |
-| idle | 687 s | | | | | 11 |
-| loop | 295 s | 270 s | 445 s | 278 s | 327 s | 27 |
-| levels | 116 s | 115 s | 133 s | 122 s | 145 s | 11 |
-| span | 143 s | 139 s | 142 s | 140 s | 138 s | 12 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 44 s each on average | | | | 59 |
+| patterns | 357 s | 361 s | 368 s | 351 s | 386 s | 30 |
+| idle | 178 s | | | | | 3 |
+| loop | 169 s | 159 s | 194 s | 156 s | 211 s | 15 |
+| levels | 162 s | 171 s | 198 s | 179 s | 190 s | 15 |
+| span | 181 s | 184 s | 185 s | 154 s | 160 s | 14 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 59 s each on average | | | | 79 |
 
-The planted fault reran levels at every corner in 83 s of wall time. The two block
-configurations took about 16 CPU-minutes together.
+The planted fault reran levels at every corner in 158 s of wall time (about 13 CPU-minutes). The
+whole-channel benches feed the die's inputs to channel_ctrl's RTL as digital nodes, which took
+patterns from about 24 minutes a corner to 6 (doc/notes/simulation-time.md). trim_mismatch is now
+the longest bench.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.
