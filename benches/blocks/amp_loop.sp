@@ -14,7 +14,14 @@ c3 far vss 5p
 .subckt broken_amp level out fb vdda vss
 bib vdda ibias i=1u*(temper+273.15)/300.15
 vinject out fb dc 0 ac 1
-xamp level level level fb out trim_p trim_n ibias vbn vdda vss interpolating_amp
+* inputs held on their capacitors, charged through the closed switches (about 10 kohm)
+rsa level in_a 10k
+rsb level in_b 10k
+rsc level in_c 10k
+ca in_a vss 100f
+cb in_b vss 100f
+cc in_c vss 100f
+xamp in_a in_b in_c fb out trim_p trim_n ibias vbn vdda vss interpolating_amp
 itp trim_p vss 59n
 itn trim_n vss 59n
 xcol out far vss column_load

@@ -3,13 +3,29 @@ Interpolating amplifier weights at 0.7, 1.6 and 2.5 V
 vdda vdda 0 {vdd}
 vss vss 0 0
 bib vdda ibias i=1u*(temper+273.15)/300.15
-va in_a vss 1.6 ac 0
-vb in_b vss 1.6 ac 0
-vc in_c vss 1.6 ac 0
+* each input through a closed selector and sampling switch (about 10 kohm) onto its capacitor
+va src_a vss 1.6 ac 0
+vb src_b vss 1.6 ac 0
+vc src_c vss 1.6 ac 0
+rsa src_a in_a 10k
+rsb src_b in_b 10k
+rsc src_c in_c 10k
+ca in_a vss 100f
+cb in_b vss 100f
+cc in_c vss 100f
 itp trim_p vss 59n
 itn trim_n vss 59n
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
 ccmp out vss 10f
+
+* column line, 7 kohm and 30 pF
+c0 out vss 5p
+rl1 out l1 2.333k
+cl1 l1 vss 10p
+rl2 l1 l2 2.333k
+cl2 l2 vss 10p
+rl3 l2 far 2.334k
+cl3 far vss 5p
 
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 

@@ -27,7 +27,8 @@ middle node t_x, the sampling switch with its dummies from t_x to in_x, and the 
 inverters inside the block make the outer switch's late controls from hold_b, so it opens about
 2 ns after the sampling switch and t_x stops following the climbing buses. The drawn block
 (815.9 um2) passes DRC and LVS, and its held nodes move 0.83 to 1.19 mV over 1 us of climbing
-buses instead of 7.3 to 9.2 mV (doc/notes/sampling-isolation.md, section Drawn T-switch, with the
+buses instead of 7.3 to 9.2 mV (extracted, `signoff run signoff/sampling_network.toml` on commit
+c02bd09 and again in the CI run of commit 7b0fad1) (doc/notes/sampling-isolation.md, section Drawn T-switch, with the
 sizes and the runs). The rest of this section describes the earlier design, from which the
 selector, the sampling switch and the capacitor are unchanged.
 
@@ -102,7 +103,7 @@ currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 | output lag at the hold, 1.6 V (mV) | 82 | 102 | 93 | 76 | 70 | |
 
 Since commit 6cdc562 every follower has twice the current (its sources or sinks doubled by
-mult, the feedback followers' with them), 1.9 uA more in all, which settles the follower
+mult, the feedback followers' with them), 1.9 uA more in all at tt (idle on the schematics, a netlist copy on commit 2e97adb), which settles the follower
 sources before the hold (doc/notes/kick-lower-third.md, section Third attempt). The tables in
 this section predate it. Since commit 9cfb9e0 the NMOS followers' sinks are 0.5/4 instead of 2/16, the same current with a
 sixteenth of the drain charge, which cuts the held-node kick in the lower third
@@ -163,7 +164,9 @@ at every corner, as on the schematic, because without mismatch the unit devices 
 equal (doc/notes/amp-layout-weight-steps.md). A second row, hold_move, lets the follower settle
 from an output 110 mV low onto inputs that float on 100 fF (benches/blocks/amp_hold_kick.sp),
 and takes the weighted move of the inputs after 1 us, at most 0.5 mV. The extracted block reads
-0.001 to 0.021 mV over the corners, against 0.0015 to 0.0085 mV on the schematic. The channel
+0.001 to 0.021 mV over the corners, against 0.0015 to 0.0085 mV on the schematic
+(`signoff run signoff/interpolating_amp.toml` on commit 8b117d0, and 0.02 mV at worst in the CI
+run of commit 7b0fad1). The channel
 benches simulate the extracted block.
 
 ## trim_dac

@@ -3,15 +3,19 @@
 The class-AB control sets the output stage's quiescent current from a stack feed through
 replicas of the output devices at 1/14 of their width (MQN1 1/0.5 against MON 14/0.5, MQP1
 3/0.5 against MOP 42/0.5). The drawing splits MON into 4 fingers and MOP into 12 fingers of
-3.5 um, while the replicas stay single narrow devices, so the extracted pair no longer has the
-schematic's width ratio in the models' bins and stress terms. With the whole channel on the
-extracted blocks (`signoff sim signoff/camstair.toml idle loop`, commit of the merged amplifier
-layout with the 0.25 uA feed), the output quiescent current at tt rose from about 2.9 to 3.71 uA
+3.5 um, while the replicas stay single narrow devices. We think the extracted pairs no longer
+match in the models' width bins and stress terms (the extracted devices carry their drawn sa, sb
+and finger widths), but we have not separated the two. With the whole channel on the
+extracted blocks (`signoff sim signoff/camstair.toml idle loop` on commit d7e2649, 0.25 uA
+feed), the output quiescent current at tt rose from about 2.9 to 3.71 uA
 and the static current from 16.86 to 18.18 uA, over the 18 uA row.
 
 We lowered the feed by lengthening its two mirrors (MQS and MQK), which trades the static row
 against the phase margin, since the output stage's gm falls with its current. Each line is the
-idle bench at tt and the loop bench at every corner, extracted core:
+idle bench at tt and the loop bench at the corners shown, on the extracted core: commit d7e2649
+for 0.25 uA, commit 55e4327 for 0.22 uA, and a working copy of d7e2649 with the two mirrors at
+2/5 and 2/10 (not kept) for 0.2 uA. The CI run of commit 7b0fad1 gave the same figures for
+0.22 uA.
 
 | Feed (MQS, MQK) | static tt (uA) | quiescent tt (uA) | phase margin ff_cold (deg) | ff_hot | tt | ss_hot | ss_cold |
 |---|---|---|---|---|---|---|---|

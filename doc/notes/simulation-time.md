@@ -34,9 +34,10 @@ The shorter ladder was not kept, because the bench must see one section of 0.03 
 for each of the 960 channels. It would have left the far end 14 uV slower 27 ns after a 37.5 mV
 step (0.167 against 0.153 mV) and saved about a third of the remaining time.
 
-With the shorter ladder as well, patterns at tt took 168 s in place of about 1450 s, and levels
-77 s in place of 116 s. The same patterns deck at tt before and after (`signoff sim
-signoff/camstair.toml patterns --corner tt`) gave calibration at 21.04 us in both, and
+With the shorter ladder as well (commit 2e97adb, schematics with the drawn trim DAC extracted),
+patterns at tt took 168 s in place of about 1450 s, and levels 77 s in place of 116 s. The same
+patterns deck at tt on commit 54968f8 and on commit 2e97adb (`signoff sim signoff/camstair.toml
+patterns --corner tt`) gave calibration at 21.04 us in both, and
 settle_error_mv 0.152 and 0.153. The search held 33 half steps before and 34 after, so every line
 moved by about one half step (line_error_mv 1.03 and 1.76 mV, both on the code-0 line). The last
 decision of each pass sits within a fraction of a millivolt of the comparator's trip point, and
