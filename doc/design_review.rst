@@ -192,7 +192,7 @@ Findings
        die's inputs now reach channel_ctrl's RTL as digital nodes, so the whole-channel benches
        no longer step through every qck and dco edge (patterns at tt in about 4 minutes instead
        of 24, doc/notes/simulation-time.md).
-     - The CI run of commit 7b0fad1 took 193 CPU-minutes (29 minutes on 8 cores), 79 of them
+     - The CI run of commit 7a526d5 took 168 CPU-minutes (25 minutes on 8 cores), 63 of them
        in trim_mismatch; the per-bench times are in the README.
    * - R19
      - Crossed corners: the locked corners move process, both supplies, temperature and the

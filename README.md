@@ -56,7 +56,7 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7b0fad1 (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit 7a526d5 (`.ci/run` on a clean clone, which
 runs `signoff run` on each configuration in signoff/). The channel benches simulate the three
 drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted with their wiring
 capacitance, and the level shifters, the comparator and the kit's logic cells as schematics. The
@@ -108,24 +108,25 @@ case there, and each stands in signoff/pending.
 
 ### Run time
 
-The CI run took 29 min 16 s on 8 cores and 193 CPU-minutes (user and system time of
+The CI run took 24 min 42 s on 8 cores and 168 CPU-minutes (user and system time of
 `.ci/run`), with up to eight simulations at once, under the 200 CPU-minutes that a 2-core CI
 machine can afford within 120 minutes. The wall times of each run in that sign-off (one ngspice
 thread each, so CPU time is close to wall time):
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 357 s | 361 s | 368 s | 351 s | 386 s | 30 |
-| idle | 178 s | | | | | 3 |
-| loop | 169 s | 159 s | 194 s | 156 s | 211 s | 15 |
-| levels | 162 s | 171 s | 198 s | 179 s | 190 s | 15 |
-| span | 181 s | 184 s | 185 s | 154 s | 160 s | 14 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 59 s each on average | | | | 79 |
+| patterns | 256 s | 238 s | 238 s | 240 s | 244 s | 20 |
+| idle | 125 s | | | | | 2 |
+| loop | 153 s | 140 s | 167 s | 134 s | 176 s | 13 |
+| levels | 108 s | 110 s | 135 s | 125 s | 130 s | 10 |
+| span | 145 s | 147 s | 145 s | 109 s | 109 s | 11 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 47 s each on average | | | | 63 |
 
-The planted fault reran levels at every corner in 158 s of wall time (about 13 CPU-minutes). The
+The planted fault reran levels at every corner in 131 s of wall time (about 10 CPU-minutes). The
 whole-channel benches feed the die's inputs to channel_ctrl's RTL as digital nodes, which took
-patterns from about 24 minutes a corner to 6 (doc/notes/simulation-time.md). trim_mismatch is now
-the longest bench.
+patterns from about 24 minutes a corner to 4 (doc/notes/simulation-time.md). trim_mismatch is now
+the longest bench. The CI run of commit 7b0fad1 gave the same figures in 193 CPU-minutes, with
+more of the machine taken by other work.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.
