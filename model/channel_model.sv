@@ -1,12 +1,20 @@
-// Real-number model of one camstair channel. It holds so far the amplifier's offset and trim
-// and the comparator, with figures measured on the transistors of the same corner and sample
-// and read at time 0 from the file named by +channel_parameters=PATH. The amplifier's input
-// is the bus level, as in calibration with selector 00.
+// Real-number model of one camstair channel: the held levels with their pedestal, the 2:1:1
+// interpolation, the amplifier's offset and trim, its settling after the hold, and the
+// comparator. Figures measured on the transistors of the same corner and sample are read at
+// time 0: offsets and trim from +channel_parameters=PATH, and the line terms (pedestal, weights,
+// settling) from +line_parameters=PATH. Without the second file the line terms are ideal, which
+// the trim study uses, and the model says so.
 
 `timescale 1ns / 1ps
 
-module channel_model (
+module channel_model #(
+    parameter real STEP_NS = 1.0
+) (
     input  real        vrn,
+    input  real        vrp,
+    input  logic       hold,
+    input  logic       sel_a,
+    input  logic       sel_b,
     input  logic [4:0] trim,
     input  logic       half,
     input  logic       cal_en,
@@ -17,19 +25,30 @@ module channel_model (
 );
 
     localparam int CELLS = 6;  // trim0 to trim4, then half
+    localparam int PATHS = 3;  // in_a (weight 2), in_b, in_c
     localparam real LOW_V = 0.7;
     localparam real MID_V = 1.6;
     localparam real HIGH_V = 2.5;
+    localparam int PEDESTAL_POINTS = 5;
 
-    // measured figures, mV, at LOW_V, MID_V and HIGH_V
+    // offset and trim, mV, at LOW_V, MID_V and HIGH_V
     real offset_mv [0:2];
     real cell_mv [0:3*CELLS-1];
     real comparator_offset_mv [0:1];
+
+    // line terms
+    real pedestal_v [0:PEDESTAL_POINTS-1] = '{0.4, 1.2, 1.6, 2.0, 2.8};
+    real pedestal_mv [0:PATHS*PEDESTAL_POINTS-1];
+    real weight [0:3*PATHS-1];
+    real tau_ns = 0.0;
+    real slew_v_per_ns = 0.0;
+    logic ideal_line = 1'b1;
     logic loaded = 1'b0;
 
+    real bus [0:PATHS-1];
+    real held [0:PATHS-1];
     real level;
-    real offset;
-    real correction;
+    real target;
     real seen_mv;
     logic latched = 1'b0;
 
@@ -45,7 +64,28 @@ module channel_model (
         return at_level(volts, cell_mv[3*number], cell_mv[3*number + 1], cell_mv[3*number + 2]);
     endfunction
 
-    // parameters
+    function automatic real weight_at(input int path, input real volts);
+        if (ideal_line)
+            return path == 0 ? 0.5 : 0.25;
+        return at_level(volts, weight[3*path], weight[3*path + 1], weight[3*path + 2]);
+    endfunction
+
+    // piecewise linear through the pedestal points, held flat beyond the ends
+    function automatic real pedestal_at(input int path, input real volts);
+        int point;
+        if (ideal_line)
+            return 0.0;
+        if (volts <= pedestal_v[0])
+            return pedestal_mv[PEDESTAL_POINTS*path];
+        for (point = 1; point < PEDESTAL_POINTS; point++)
+            if (volts <= pedestal_v[point])
+                return pedestal_mv[PEDESTAL_POINTS*path + point - 1]
+                    + (pedestal_mv[PEDESTAL_POINTS*path + point] - pedestal_mv[PEDESTAL_POINTS*path + point - 1])
+                    * (volts - pedestal_v[point - 1]) / (pedestal_v[point] - pedestal_v[point - 1]);
+        return pedestal_mv[PEDESTAL_POINTS*path + PEDESTAL_POINTS - 1];
+    endfunction
+
+    // parameter files
     task automatic expect_value(input int fd, input string name, output real value);
         string found;
         int count;
@@ -54,19 +94,37 @@ module channel_model (
             $fatal(1, "channel_model: expected %s in the parameter file, read '%s' (%0d fields)", name, found, count);
     endtask
 
+    task automatic expect_end(input int fd, input string path);
+        if (!$feof(fd) && $fgetc(fd) != -1)
+            $fatal(1, "channel_model: %s goes on past the last parameter", path);
+        $fclose(fd);
+    endtask
+
+    function automatic int open_file(input string path);
+        int fd;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "channel_model: cannot open %s", path);
+        return fd;
+    endfunction
+
     initial begin
         string path;
         string levels [0:2];
         string cells [0:CELLS-1];
+        string paths [0:PATHS-1];
+        string pedestal_names [0:PEDESTAL_POINTS-1];
+        real slew_v_per_us;
         int fd;
 
         levels = '{"0v7", "1v6", "2v5"};
         cells = '{"trim0", "trim1", "trim2", "trim3", "trim4", "half"};
+        paths = '{"a", "b", "c"};
+        pedestal_names = '{"0v4", "1v2", "1v6", "2v0", "2v8"};
+
         if (!$value$plusargs("channel_parameters=%s", path))
             $fatal(1, "channel_model: no +channel_parameters=PATH");
-        fd = $fopen(path, "r");
-        if (fd == 0)
-            $fatal(1, "channel_model: cannot open %s", path);
+        fd = open_file(path);
         for (int point = 0; point < 3; point++)
             expect_value(fd, {"offset_", levels[point], "_mv"}, offset_mv[point]);
         for (int number = 0; number < CELLS; number++)
@@ -74,23 +132,77 @@ module channel_model (
                 expect_value(fd, {cells[number], "_", levels[point], "_mv"}, cell_mv[3*number + point]);
         expect_value(fd, "comparator_offset_swap_low_mv", comparator_offset_mv[0]);
         expect_value(fd, "comparator_offset_swap_high_mv", comparator_offset_mv[1]);
-        if (!$feof(fd) && $fgetc(fd) != -1)
-            $fatal(1, "channel_model: %s goes on past the last parameter", path);
-        $fclose(fd);
+        expect_end(fd, path);
+
+        if ($value$plusargs("line_parameters=%s", path)) begin
+            fd = open_file(path);
+            for (int path_index = 0; path_index < PATHS; path_index++)
+                for (int point = 0; point < PEDESTAL_POINTS; point++)
+                    expect_value(fd, {"pedestal_", paths[path_index], "_", pedestal_names[point], "_mv"},
+                                 pedestal_mv[PEDESTAL_POINTS*path_index + point]);
+            for (int path_index = 0; path_index < PATHS; path_index++)
+                for (int point = 0; point < 3; point++)
+                    expect_value(fd, {"weight_", paths[path_index], "_", levels[point]}, weight[3*path_index + point]);
+            expect_value(fd, "settle_tau_ns", tau_ns);
+            expect_value(fd, "slew_v_per_us", slew_v_per_us);
+            expect_end(fd, path);
+            if (tau_ns <= 0.0 || slew_v_per_us <= 0.0)
+                $fatal(1, "channel_model: settling needs a positive time constant and slew rate");
+            slew_v_per_ns = 1e-3 * slew_v_per_us;
+            ideal_line = 1'b0;
+        end else
+            $display("channel_model: no +line_parameters, so pedestal, weights and settling are ideal");
         loaded = 1'b1;
     end
 
-    // amplifier
-    always @(vrn or trim or half or loaded) begin
-        level = vrn;  // sampled level, selector 00
-        offset = at_level(level, offset_mv[0], offset_mv[1], offset_mv[2]);  // input pairs and followers
-        correction = 0.0;  // enabled trim cells
+    // sampling network: each capacitor tracks its bus, and takes its pedestal at the hold
+    always @(vrn or vrp or sel_a or sel_b or hold or loaded) begin
+        bus[0] = sel_a ? vrp : vrn;
+        bus[1] = sel_b ? vrp : vrn;
+        bus[2] = vrn;
+        if (!hold)
+            for (int path = 0; path < PATHS; path++)
+                held[path] = bus[path];
+    end
+
+    always @(posedge hold)
+        for (int path = 0; path < PATHS; path++)
+            held[path] = bus[path] + 1e-3 * pedestal_at(path, bus[path]);
+
+    // amplifier: 2:1:1 weights, then the offset and the enabled trim cells at that level
+    always @(held[0] or held[1] or held[2] or trim or half or loaded) begin
+        level = 0.0;
+        for (int path = 0; path < PATHS; path++)
+            level += weight_at(path, held[2]) * held[path];
+        target = level + 1e-3 * offset_at(level);
+    end
+
+    function automatic real offset_at(input real volts);
+        real correction;
+        correction = 0.0;
         for (int number = 0; number < 5; number++)
             if (trim[number])
-                correction += cell_at(number, level);
+                correction += cell_at(number, volts);
         if (half)
-            correction += cell_at(5, level);
-        out = level + 1e-3 * (offset + correction);
+            correction += cell_at(5, volts);
+        return at_level(volts, offset_mv[0], offset_mv[1], offset_mv[2]) + correction;
+    endfunction
+
+    // output: a first-order step toward the target, no faster than the slew rate
+    initial out = 0.0;
+    always begin : settle
+        real step;
+        #(STEP_NS);
+        if (ideal_line)
+            out = target;
+        else begin
+            step = (target - out) * (1.0 - $exp(-STEP_NS / tau_ns));
+            if (step > slew_v_per_ns * STEP_NS)
+                step = slew_v_per_ns * STEP_NS;
+            else if (step < -slew_v_per_ns * STEP_NS)
+                step = -slew_v_per_ns * STEP_NS;
+            out = out + step;
+        end
     end
 
     // comparator: the preamplifier sees inp - inm, inverted with swap high, plus its own offset

@@ -14,6 +14,7 @@ module trim_search_tb;
     logic hold, sel_a, sel_b, cal_en, strobe, swap, half, cal_done;
     logic [4:0] trim;
     real vrn = BUS_V;
+    real vrp;
     real out;
     real levels [0:2];
     int first_code = -1;
@@ -26,8 +27,10 @@ module trim_search_tb;
         .trim(trim), .half(half), .cal_done(cal_done)
     );
 
+    assign vrp = vrn + 0.0375;
+
     channel_model model (
-        .vrn(vrn), .trim(trim), .half(half), .cal_en(cal_en), .swap(swap), .strobe(strobe),
+        .vrn(vrn), .vrp(vrp), .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .trim(trim), .half(half), .cal_en(cal_en), .swap(swap), .strobe(strobe),
         .out(out), .decision(decision)
     );
 
@@ -43,11 +46,11 @@ module trim_search_tb;
     task automatic print_errors(input string name);
         for (int point = 0; point < 3; point++) begin
             vrn = levels[point];
-            #1;
+            #5;
             $display("tb: %s_%0d_uv = %.6f", name, point, 1e6 * (out - vrn));
         end
         vrn = BUS_V;
-        #1;
+        #5;
     endtask
 
     initial begin
