@@ -195,16 +195,16 @@ def build_levels(start_ns=2000.0):
     return sched, t0
 
 
-def build_span(start_ns=2000.0):
+def build_span(start_ns=2000.0, codes=(4 * KICK_INDEX,) + SPAN_CODES):
     """Analog-core whole lines as the logic runs them (T1 at Vr(0), one bus step a period, the
-    hold on edge m+1, judged 1 us after edge 64), first for code 128 and then for each of
-    SPAN_CODES, so that every span line starts with the output at a distant level."""
+    hold on edge m+1, judged 1 us after edge 64). The first line is the reference, and the span
+    codes follow it, so that every span line starts with the output at a distant level."""
     sched = CoreSchedule()
     ramp = sched.ramp
 
     lines = []
     t0 = start_ns
-    for code in (4 * KICK_INDEX,) + SPAN_CODES:
+    for code in codes:
         sched.set(t0, "hold", 0)
         sched.set(t0, "sel_a", (code >> 1) & 1)
         sched.set(t0, "sel_b", code & 1)
