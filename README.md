@@ -157,7 +157,7 @@ Python packages (numpy, pytest) are installed by make when they are missing.
 |---|---|
 | xschem/ | the five leaf schematics |
 | spice/ | channel.spice: the analog core and the whole channel above the leaves |
-| rtl/, tb/ | channel_ctrl and its co-simulation wrapper |
+| rtl/, tb/ | channel_ctrl, its co-simulation wrapper, its self-checking testbench and its reset test |
 | model/ | the channel's real-number model (offset, trim and comparator so far) and the trim-search testbench |
 | benches/ | ngspice decks, the ramp-bus ladders, the stimulus generator and the measurement code |
 | benches/blocks/ | block-level design decks, and the short deck of each drawn block's own configuration |
