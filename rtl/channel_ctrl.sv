@@ -117,8 +117,11 @@ module channel_ctrl #(
 
                 // The comparator's output latch holds the decision after the strobe falls,
                 // so it is read one full period after the strobe edge.
+                // Tracking starts here, one edge ahead of TRACK, so that each step tracks
+                // for the whole of TRACK_CYCLES.
                 DECIDE: begin
                     state <= TRACK;
+                    hold  <= 1'b0;
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         code      <= kept | (trial_mask >> 1);
