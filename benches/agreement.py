@@ -15,8 +15,9 @@ import run  # noqa: E402
 import trim_figures as tf  # noqa: E402
 import trim_mismatch as tm  # noqa: E402
 
-# each line after an unlike code, the trim fixed at its reset state as in the other core benches
-CODES = (224, 32, 128)
+# each line after a lower code, so that the output meets the ramp before the hold as in a still
+# image; the trim is fixed at its reset state as in the other core benches
+CODES = (32, 128, 224)
 TRIM_STATE = 2 * lv.LEVEL_TRIM
 
 

@@ -37,7 +37,7 @@ module channel_model #(
     real comparator_offset_mv [0:1];
 
     // line terms
-    real pedestal_v [0:PEDESTAL_POINTS-1] = '{0.4, 1.2, 1.6, 2.0, 2.8};
+    real pedestal_v [0:PEDESTAL_POINTS-1] = '{0.4, 1.0, 1.6, 2.2, 2.725};
     real pedestal_mv [0:PATHS*PEDESTAL_POINTS-1];
     real weight [0:3*PATHS-1];
     real tau_ns = 0.0;
@@ -120,7 +120,7 @@ module channel_model #(
         levels = '{"0v7", "1v6", "2v5"};
         cells = '{"trim0", "trim1", "trim2", "trim3", "trim4", "half"};
         paths = '{"a", "b", "c"};
-        pedestal_names = '{"0v4", "1v2", "1v6", "2v0", "2v8"};
+        pedestal_names = '{"0v4", "1v0", "1v6", "2v2", "2v725"};
 
         if (!$value$plusargs("channel_parameters=%s", path))
             $fatal(1, "channel_model: no +channel_parameters=PATH");

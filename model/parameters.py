@@ -12,14 +12,13 @@ import trim_mismatch as tm  # noqa: E402
 
 MARK = "mp:"
 PATHS = ("a", "b", "c")
-PEDESTAL_LEVELS_V = (0.4, 1.2, 1.6, 2.0, 2.8)
-PEDESTAL_NAMES = ("0v4", "1v2", "1v6", "2v0", "2v8")
+PEDESTAL_LEVELS_V = (0.4, 1.0, 1.6, 2.2, 2.725)
+PEDESTAL_NAMES = ("0v4", "1v0", "1v6", "2v2", "2v725")
 
 # buses as in a line: 35 ns a step, the hold 27 ns after the last step before it
 PERIOD_NS = 35.0
 RAMP_DELAY_NS = 8.0
 BUS_STEP_V = 0.0375
-CLIMB_STEPS = 8
 HOLD_AFTER_STEP_NS = 27.0
 JUDGE_AFTER_HOLD_NS = 1000.0
 LOWEST_V = 0.4
@@ -30,8 +29,8 @@ SLEW_FROM_V = 1.2
 SLEW_TO_V = 2.0
 SLEW_AT_NS = 200.0
 SMALL_STEP_V = 0.01
-SMALL_AT_NS = 3000.0
-SETTLE_STOP_NS = 5000.0
+SMALL_AT_NS = 2000.0
+SETTLE_STOP_NS = 3000.0
 EDGE_NS = 1.0
 
 
@@ -91,7 +90,7 @@ def settle_lines(folder):
               (SMALL_AT_NS, large), (SMALL_AT_NS + EDGE_NS, large + SMALL_STEP_V)]
     lines = [f"alter v{path} dc = {SLEW_FROM_V}" for path in PATHS]
     return lines + [f"alter @vstep[pwl] = [ {seconds_pwl(points)} ]",
-                    f"tran 1n {SETTLE_STOP_NS:.0f}n 0 2n",
+                    f"tran 1n {SETTLE_STOP_NS:.0f}n 0 4n",
                     "set wr_singlescale", "set wr_vecnames",
                     f"wrdata {os.path.join(folder, 'settle.dat')} v(out)"]
 
@@ -146,12 +145,15 @@ save out
 
 
 def bus_points(level_v):
-    """Vr(n) as a line gives it: up CLIMB_STEPS steps into the level, and on after the hold."""
+    """Vr(n) as a line gives it: up from Vr(0) into the level, and on after the hold.
+
+    The output starts settled at Vr(0), as in a line after one of a nearby code, so the held
+    level takes the kick of the output's steady lag behind the climbing ramp.
+    """
     index = int(round((level_v - LOWEST_V) / BUS_STEP_V))
-    if not 0 <= index <= HIGHEST_INDEX + 1:
-        raise tf.TrimError(f"no bus index for {level_v} V")
-    index = min(index, HIGHEST_INDEX)
-    first = max(index - CLIMB_STEPS, 0)
+    if not 0 <= index <= HIGHEST_INDEX or abs(LOWEST_V + index * BUS_STEP_V - level_v) > 1e-9:
+        raise tf.TrimError(f"{level_v} V is not a bus level")
+    first = 0
     points = [(0.0, LOWEST_V + first * BUS_STEP_V)]
     time = PERIOD_NS
     for step in range(first + 1, index + 1):
@@ -180,7 +182,7 @@ def pedestal_deck(env):
         runs += [f"alter @vbusn[pwl] = [ {seconds_pwl(points)} ]",
                  f"alter @vbusp[pwl] = [ {seconds_pwl(vrp_points)} ]",
                  f"alter @vhold[pwl] = [ {seconds_pwl(hold_points)} ]",
-                 f"tran 0.1n {stop_ns:.3f}n 0 1n"]
+                 f"tran 0.1n {stop_ns:.3f}n 0 2n"]
         judge = (hold_ns + JUDGE_AFTER_HOLD_NS) * 1e-9
         hold = (hold_ns - 1.0) * 1e-9
         runs += [f"meas tran bus_held find v(busn) at={hold:.6e}"]
@@ -220,7 +222,8 @@ xtrim vddd 0 0 0 0 0 trim_p trim_n ibias_trim vddd 0 trim_dac
 ccmp out 0 10f
 {column_load()}
 
-.option reltol=1e-5 vntol=1e-8 abstol=1e-15
+* pedestals are read to about 50 uV
+.option reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 .control
 set num_threads=1

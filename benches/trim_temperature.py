@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Trim found at -40 C, judged at 100 C: the search on the model with cold block figures, and the
+held state's error at codes 32, 128 and 224 with hot ones."""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import trim_figures as tf  # noqa: E402
+import trim_mismatch as tm  # noqa: E402
+
+COLD_C = -40
+HOT_C = 100
+TEMP_LINE = re.compile(r"^\.temp\b.*$", re.MULTILINE | re.IGNORECASE)
+
+
+def at_temperature(deck, celsius):
+    """The deck with its temperature set after the header, which sets the corner's own."""
+    header = deck.index(".include", 0)
+    header_end = deck.index("\n", header) + 1
+    if TEMP_LINE.search(deck[header_end:]):
+        raise tf.TrimError("the deck sets its own temperature")
+    return deck[:header_end] + f".temp {celsius}\n" + deck[header_end:]
+
+
+def amplifier_at(env, celsius, name):
+    sweep = tm.ngspice(env, f"trim_sweep_{name}", at_temperature(tm.sweep_deck(env), celsius))
+    base, corrections, _ = tf.trim_table(sweep)
+    return base, corrections
+
+
+def main():
+    env = tm.environment()
+    strobes, slots = tm.schedule()
+    cold_base, cold_corrections = amplifier_at(env, COLD_C, "cold")
+    hot_base, hot_corrections = amplifier_at(env, HOT_C, "hot")
+    tm.ngspice(env, "comparator_search_cold", at_temperature(tm.comparator_deck(env, strobes, slots), COLD_C))
+    cold_trips = tm.comparator_trips(env, strobes)
+    bench = tm.search(env, tf.parameter_lines(cold_base, cold_corrections, cold_trips))
+    code, half = int(tf.need(bench, "held_trim")), int(tf.need(bench, "held_half"))
+    cold = tf.errors_at(cold_base, cold_corrections, code, half)
+    hot = tf.errors_at(hot_base, hot_corrections, code, half)
+    figures = {"drift_error_mv": tf.worst_magnitude(hot), "cold_error_mv": tf.worst_magnitude(cold),
+               "held_code": 2 * code + half}
+    for name, cold_value, hot_value in zip(tf.LEVEL_NAMES, cold, hot):
+        figures[f"cold_error_{name}_mv"] = float(cold_value)
+        figures[f"hot_error_{name}_mv"] = float(hot_value)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except tf.TrimError as error:
+        print(f"trim_temperature: {error}", file=sys.stderr)
+        sys.exit(1)
