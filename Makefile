@@ -11,7 +11,7 @@ VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/level
 LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag build/layout/interpolating_amp.mag \
     build/drawn/interpolating_amp.spice
 
-.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed clean
+.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed flow clean
 
 all: deps netlists layout rtl vectors
 
@@ -117,6 +117,10 @@ crossed: all
 	        signoff sim benches/blocks/crossed.toml $$0 --corner $$corner || failed=1; done \
 	        > build/crossed/$$0.log 2>&1; exit $$failed' || status=1; \
 	grep -h '^[a-z_]* [a-z_]*: ' build/crossed/*.log; exit $$status
+
+# channel_ctrl through the stock OpenROAD flow, in build/flow
+flow: | build
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build
