@@ -78,7 +78,10 @@ worst corner is named.
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
 | decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
 | inl, dnl, model_agreement | | | | | not built, pending |
-| ctrl_bench, ctrl_reset, flow_routing, flow_setup, flow_hold | | | | | not built, pending |
+| ctrl_bench, ctrl_reset | | | | | not built, pending |
+| flow_routing: channel_ctrl routed with the stock OpenROAD flow, violations | at most 0 | 0 | | `signoff sim`, commit 39c6533 | met |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.90 ns | slow | `signoff sim`, commit 39c6533 | met |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.21 ns | fast | `signoff sim`, commit 39c6533 | met |
 
 trimmed_error misses at every corner it names: 3 of 20 seeds over 6 mV at ss_hot (8.25 mV), 4 at
 ss_cold (7.71 mV), 7 at ff_hot (12.21 mV) and 12 at ff_cold (14.28 mV). The search holds the error
@@ -88,6 +91,9 @@ levels (doc/notes/trimmed-error.md, doc/notes/amp-input-stage.md). The drawn amp
 so on schematics (0.75 mV at ss_hot and 0.81 to 1.44 mV); the drawn sampling network's held nodes
 follow the climbing buses by about 1 mV, and the drawn amplifier's follower sources add about
 1.3 mV more (signoff/pending says what each needs).
+
+The three flow rows were measured outside CI with `signoff sim signoff/camstair.toml flow --corner tt`.
+channel_ctrl's standard cells take 3176 um2 in a 6386 um2 core (doc/notes/flow.md).
 
 The drawn blocks have configurations of their own, run in the same CI run:
 
@@ -148,7 +154,8 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 the ramp, `make blocks` runs every block deck at every corner (doc/blocks.md holds the
 results), and `make crossed` runs each block's shortest deck at eight crossed corners that the
 locked corners leave out, such as split supplies and the skewed sf and fs processes
-(doc/notes/crossed-corners.md holds the results). `.ci/run` installs what is missing and runs `make test` from a clean build. The
+(doc/notes/crossed-corners.md holds the results). `make flow` routes channel_ctrl with the stock OpenROAD flow in build/flow
+and prints its figures. `.ci/run` installs what is missing and runs `make test` from a clean build. The
 Python packages (numpy, pytest) are installed by make when they are missing.
 
 ## Layout of the repository
@@ -158,6 +165,7 @@ Python packages (numpy, pytest) are installed by make when they are missing.
 | xschem/ | the five leaf schematics |
 | spice/ | channel.spice: the analog core and the whole channel above the leaves |
 | rtl/, tb/ | channel_ctrl and its co-simulation wrapper |
+| flow/ | the OpenROAD flow's configuration and SDC for channel_ctrl, and the script that runs it and reads its figures |
 | model/ | the channel's real-number model (offset, trim and comparator so far) and the trim-search testbench |
 | benches/ | ngspice decks, the ramp-bus ladders, the stimulus generator and the measurement code |
 | benches/blocks/ | block-level design decks, and the short deck of each drawn block's own configuration |
