@@ -29,14 +29,15 @@ Findings
      - The load is taken on a rising edge, T1 is six qck periods, and the match is armed from the
        first rising edge after T1.
      - patterns, H-stripe code 0 after 255 at every corner (line 2, 0.33 mV at tt in the first
-       whole sign-off run). The ctrl bench case of code 0 after 255 with qck running through T1
-       comes with the ctrl bench.
+       whole sign-off run). The ctrl bench case code_0_after_255 runs qck through T1 and checks
+       that the hold comes on the seventh edge (doc/notes/ctrl-bench.md).
    * - R2
      - The count changed on the edge that registered the match, so a hold could come one step early.
      - serious
      - The count moves on falling edges and the match is registered on rising edges.
      - ``make skew`` runs patterns at tt with qck 3 ns early and 3 ns late against the count and the
-       ramp (results below). The ctrl bench case with dco skewed by 5 ns comes with the ctrl bench.
+       ramp (results below). The ctrl bench cases count_late and count_early move dco 5 ns either
+       way and check every code's hold edge.
    * - R3
      - Total gm halved at codes 32 and 224, so a trim set at code 128 did not carry over.
      - serious
@@ -45,7 +46,7 @@ Findings
      - loop prints total gm at 0.7, 1.6 and 2.5 V at every corner (11.5, 13.7 and 11.3 uS at tt).
        The steering holds gm within +-10 to 14% (doc/blocks.md), short of +-10%. The estimated
        N-to-P offset sigma is about 7 mV, far over 0.9 mV, and stands in signoff/pending.
-       trim_mismatch comes with the model.
+       trim_mismatch prints the error at 0.7, 1.6 and 2.5 V for 20 seeds at four corners.
    * - R4
      - The idle bench averaged the current of a search still in progress.
      - moderate
@@ -57,7 +58,8 @@ Findings
      - moderate
      - Superseded by S2: the search runs with the half-step cell off and holds
        (c1 + c2 + 1) / 2, the half-step cell holding the half.
-     - ctrl bench cases at fractional offsets come with the ctrl bench.
+     - The ctrl bench's fraction cases (0.1, 0.5 and 0.9 of a step, both signs) end within half a
+       step, and its comparator cases within 0.15 mV.
    * - R6
      - The amplifier could not follow the 1.07 V/us ramp.
      - serious
@@ -90,7 +92,7 @@ Findings
      - serious
      - Every search step tracks, holds and strobes 1.0 us after its hold, and the budget is rebuilt
        at 3 sigma (5.2 mV of 6 mV).
-     - trim_mismatch at 20 seeds and four corners comes with the model.
+     - trim_mismatch at 20 seeds and four corners, with both pass codes and the held state.
    * - R11
      - Phase margin with the three-pi column needed more output current.
      - moderate
@@ -119,8 +121,8 @@ Findings
      - The search runs with the half-step cell off, and (c1 + c2 + 1) / 2 is held, the half-step
        cell holding the half, so the residual lies within half a step.
      - channel_ctrl searches with the half-step cell off and holds (c1 + c2 + 1) / 2. At tt the
-       patterns run holds code 16 with the half-step cell on. The ctrl bench cases at fractional
-       targets of both signs come with the ctrl bench and stand in signoff/pending.
+       patterns run holds code 16 with the half-step cell on. The ctrl bench's fraction cases of both
+       signs end within half a step (doc/notes/ctrl-bench.md).
    * - S3
      - A PTAT trim current over a temperature-independent gm made the correction grow with absolute
        temperature: 5 mV trimmed at -40 C became 6.4 mV at 27 C.
@@ -128,8 +130,9 @@ Findings
      - The trim DAC takes its own temperature-independent reference current (port ibias_trim).
      - The trim_dac deck gives a 3.741 to 3.769 nA unit from -40 to 100 C, and the amplifier's trim
        sensitivity at 1.6 V stays within 0.143 to 0.158 mV/nA over the corners (doc/blocks.md), so
-       a code corrects nearly the same offset at every temperature. The model run that trims at
-       -40 C and judges the same code at 100 C comes with the model and stands in signoff/pending.
+       a code corrects nearly the same offset at every temperature. The own row trim_temperature
+       runs the search on -40 C block figures and judges the held state at 100 C (model, at
+       most 6 mV, at tt, ss and ff).
    * - R13
      - N-to-P offset difference: the trim is found at 1.6 V, so the change of offset between
        levels is left at codes 32 and 224 (about 5 mV sigma of N-to-P difference against 0.9 mV

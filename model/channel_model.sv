@@ -39,6 +39,7 @@ module channel_model #(
     // line terms
     real pedestal_v [0:PEDESTAL_POINTS-1] = '{0.4, 1.0, 1.6, 2.2, 2.725};
     real pedestal_mv [0:PATHS*PEDESTAL_POINTS-1];
+    real climb [0:PATHS-1];
     real weight [0:3*PATHS-1];
     real tau_ns = 0.0;
     real slew_v_per_ns = 0.0;
@@ -47,6 +48,8 @@ module channel_model #(
 
     real bus [0:PATHS-1];
     real held [0:PATHS-1];
+    real held_at_hold [0:PATHS-1];
+    real bus_at_hold [0:PATHS-1];
     real level;
     real target;
     real seen_mv;
@@ -72,17 +75,21 @@ module channel_model #(
 
     // piecewise linear through the pedestal points, held flat beyond the ends
     function automatic real pedestal_at(input int path, input real volts);
-        int point;
+        int first;
         if (ideal_line)
             return 0.0;
+        first = PEDESTAL_POINTS * path;
         if (volts <= pedestal_v[0])
-            return pedestal_mv[PEDESTAL_POINTS*path];
-        for (point = 1; point < PEDESTAL_POINTS; point++)
+            return pedestal_mv[first];
+        for (int point = 1; point < PEDESTAL_POINTS; point++)
             if (volts <= pedestal_v[point])
-                return pedestal_mv[PEDESTAL_POINTS*path + point - 1]
-                    + (pedestal_mv[PEDESTAL_POINTS*path + point] - pedestal_mv[PEDESTAL_POINTS*path + point - 1])
+                return pedestal_mv[first + point - 1] + (pedestal_mv[first + point] - pedestal_mv[first + point - 1])
                     * (volts - pedestal_v[point - 1]) / (pedestal_v[point] - pedestal_v[point - 1]);
-        return pedestal_mv[PEDESTAL_POINTS*path + PEDESTAL_POINTS - 1];
+        return pedestal_mv[first + PEDESTAL_POINTS - 1];
+    endfunction
+
+    function automatic real climb_share(input int path);
+        return ideal_line ? 0.0 : climb[path];
     endfunction
 
     // parameter files
@@ -141,6 +148,8 @@ module channel_model #(
                     expect_value(fd, {"pedestal_", paths[path_index], "_", pedestal_names[point], "_mv"},
                                  pedestal_mv[PEDESTAL_POINTS*path_index + point]);
             for (int path_index = 0; path_index < PATHS; path_index++)
+                expect_value(fd, {"climb_", paths[path_index]}, climb[path_index]);
+            for (int path_index = 0; path_index < PATHS; path_index++)
                 for (int point = 0; point < 3; point++)
                     expect_value(fd, {"weight_", paths[path_index], "_", levels[point]}, weight[3*path_index + point]);
             expect_value(fd, "settle_tau_ns", tau_ns);
@@ -155,19 +164,23 @@ module channel_model #(
         loaded = 1'b1;
     end
 
-    // sampling network: each capacitor tracks its bus, and takes its pedestal at the hold
+    // sampling network: each capacitor tracks its bus, takes its pedestal at the hold, and then
+    // follows its share of the bus's further climb
+    always @(posedge hold)
+        for (int path = 0; path < PATHS; path++) begin
+            bus_at_hold[path] = bus[path];
+            held_at_hold[path] = bus[path] + 1e-3 * pedestal_at(path, bus[path]);
+            held[path] = held_at_hold[path];
+        end
+
     always @(vrn or vrp or sel_a or sel_b or hold or loaded) begin
         bus[0] = sel_a ? vrp : vrn;
         bus[1] = sel_b ? vrp : vrn;
         bus[2] = vrn;
-        if (!hold)
-            for (int path = 0; path < PATHS; path++)
-                held[path] = bus[path];
-    end
-
-    always @(posedge hold)
         for (int path = 0; path < PATHS; path++)
-            held[path] = bus[path] + 1e-3 * pedestal_at(path, bus[path]);
+            held[path] = hold ? held_at_hold[path] + climb_share(path) * (bus[path] - bus_at_hold[path])
+                              : bus[path];
+    end
 
     // amplifier: 2:1:1 weights, then the offset and the enabled trim cells at that level
     always @(held[0] or held[1] or held[2] or trim or half or loaded) begin

@@ -20,7 +20,10 @@ PERIOD_NS = 35.0
 RAMP_DELAY_NS = 8.0
 BUS_STEP_V = 0.0375
 HOLD_AFTER_STEP_NS = 27.0
-JUDGE_AFTER_HOLD_NS = 1000.0
+STILL_NS = 600.0
+CLIMB_LEVEL_V = 1.6
+CLIMB_STEPS = 16
+CLIMB_READ_NS = 50.0
 LOWEST_V = 0.4
 HIGHEST_INDEX = 63
 
@@ -144,55 +147,67 @@ save out
 """
 
 
-def bus_points(level_v):
-    """Vr(n) as a line gives it: up from Vr(0) into the level, and on after the hold.
+def bus_points(level_v, climb_steps=0):
+    """Vr(n) as a line gives it: up from Vr(0) into the level and held there, then still for
+    STILL_NS after the hold and up again by climb_steps.
 
     The output starts settled at Vr(0), as in a line after one of a nearby code, so the held
-    level takes the kick of the output's steady lag behind the climbing ramp.
+    level takes the kick of the output's steady lag behind the climbing ramp. Returns the
+    points, the hold, the pedestal's reading, the climb's reading and the steps climbed.
     """
     index = int(round((level_v - LOWEST_V) / BUS_STEP_V))
     if not 0 <= index <= HIGHEST_INDEX or abs(LOWEST_V + index * BUS_STEP_V - level_v) > 1e-9:
         raise tf.TrimError(f"{level_v} V is not a bus level")
-    first = 0
-    points = [(0.0, LOWEST_V + first * BUS_STEP_V)]
+    points = [(0.0, LOWEST_V)]
     time = PERIOD_NS
-    for step in range(first + 1, index + 1):
+    for step in range(1, index + 1):
         at = time + RAMP_DELAY_NS
         points += [(at, LOWEST_V + (step - 1) * BUS_STEP_V), (at + 2.0, LOWEST_V + step * BUS_STEP_V)]
         time += PERIOD_NS
     hold_ns = time - PERIOD_NS + RAMP_DELAY_NS + HOLD_AFTER_STEP_NS
-    step = index
-    while time < hold_ns + JUDGE_AFTER_HOLD_NS and step < HIGHEST_INDEX:
-        at = time + RAMP_DELAY_NS
-        points += [(at, LOWEST_V + step * BUS_STEP_V), (at + 2.0, LOWEST_V + (step + 1) * BUS_STEP_V)]
-        step += 1
+    still_ns = hold_ns + STILL_NS
+    time = still_ns
+    steps = climb_steps
+    if index + steps > HIGHEST_INDEX:
+        raise tf.TrimError(f"the buses cannot climb {steps} steps above {level_v} V")
+    for step in range(index + 1, index + steps + 1):
+        points += [(time, LOWEST_V + (step - 1) * BUS_STEP_V), (time + 2.0, LOWEST_V + step * BUS_STEP_V)]
         time += PERIOD_NS
-    return points, hold_ns, LOWEST_V + index * BUS_STEP_V
+    climbed_ns = time - PERIOD_NS + 2.0 + CLIMB_READ_NS if steps else still_ns
+    return points, hold_ns, still_ns, climbed_ns, steps
 
 
 def pedestal_deck(env):
-    """The drawn sampling network with selector 00 holding into the amplifier, at each level."""
+    """The drawn sampling network with selector 00 holding into the amplifier, at each level:
+    the held levels against the bus once the output has settled on still buses, and at
+    CLIMB_LEVEL_V again after the buses climb on."""
     vddd = float(env["SIGNOFF_VDDD"])
     runs = []
     for level, name in zip(PEDESTAL_LEVELS_V, PEDESTAL_NAMES):
-        points, hold_ns, held_bus = bus_points(level)
+        climbing = abs(level - CLIMB_LEVEL_V) < 1e-9
+        points, hold_ns, still_ns, climbed_ns, steps = bus_points(level, CLIMB_STEPS if climbing else 0)
         vrp_points = [(time, value + BUS_STEP_V) for time, value in points]
-        stop_ns = hold_ns + JUDGE_AFTER_HOLD_NS + 5.0
         hold_points = [(0.0, 0.0), (hold_ns, 0.0), (hold_ns + 0.1, vddd)]
         runs += [f"alter @vbusn[pwl] = [ {seconds_pwl(points)} ]",
                  f"alter @vbusp[pwl] = [ {seconds_pwl(vrp_points)} ]",
                  f"alter @vhold[pwl] = [ {seconds_pwl(hold_points)} ]",
-                 f"tran 0.1n {stop_ns:.3f}n 0 2n"]
-        judge = (hold_ns + JUDGE_AFTER_HOLD_NS) * 1e-9
-        hold = (hold_ns - 1.0) * 1e-9
-        runs += [f"meas tran bus_held find v(busn) at={hold:.6e}"]
-        for path in PATHS:
-            runs += [f"meas tran held_{path} find v(in_{path}) at={judge:.6e}",
-                     f"let pedestal_uv = (held_{path} - bus_held)*1e6",
-                     f'echo "{MARK} pedestal_{path}_{name}_uv = $&pedestal_uv"']
-        runs += [f"let bus_error_uv = (bus_held - {held_bus})*1e6",
+                 f"tran 0.1n {climbed_ns + 5.0:.3f}n 0 5n",
+                 f"meas tran bus_held find v(busn) at={(hold_ns - 1.0) * 1e-9:.6e}",
+                 f"let bus_error_uv = (bus_held - {level})*1e6",
                  f'echo "{MARK} bus_error_{name}_uv = $&bus_error_uv"']
-    return f"""model parameters: pedestal of the held levels by level
+        for path in PATHS:
+            runs += [f"meas tran still_{path} find v(in_{path}) at={(still_ns - 5.0) * 1e-9:.6e}",
+                     f"let pedestal_uv = (still_{path} - bus_held)*1e6",
+                     f'echo "{MARK} pedestal_{path}_{name}_uv = $&pedestal_uv"']
+        if climbing:
+            runs += [f"meas tran bus_climbed find v(busn) at={climbed_ns * 1e-9:.6e}",
+                     "let climb_uv = (bus_climbed - bus_held)*1e6",
+                     f'echo "{MARK} bus_climb_uv = $&climb_uv"']
+            for path in PATHS:
+                runs += [f"meas tran climbed_{path} find v(in_{path}) at={climbed_ns * 1e-9:.6e}",
+                         f"let follow_uv = (climbed_{path} - still_{path})*1e6",
+                         f'echo "{MARK} follow_{path}_uv = $&follow_uv"']
+    return f"""model parameters: pedestal of the held levels by level, and their share of a climb
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {kit_cells()}
@@ -279,12 +294,24 @@ def weight_figures(figures):
     return weights
 
 
+def climb_figures(figures):
+    """Each held node's share of a bus climb after the hold, taken at CLIMB_LEVEL_V."""
+    climb_uv = tf.need(figures, "bus_climb_uv")
+    expected_uv = CLIMB_STEPS * BUS_STEP_V * 1e6
+    if abs(climb_uv - expected_uv) > 1e-3 * expected_uv:
+        raise tf.TrimError(f"the buses climbed {climb_uv:.1f} uV after the hold, not {expected_uv:.1f} uV")
+    return {f"climb_{path}": tf.need(figures, f"follow_{path}_uv") / climb_uv for path in PATHS}
+
+
 def line_parameter_lines(figures, weights, tau_ns, slew_v_per_us):
     """The model's second parameter file, in the order it reads it."""
     lines = []
     for path in PATHS:
         for name in PEDESTAL_NAMES:
             lines.append(f"pedestal_{path}_{name}_mv {tf.need(figures, f'pedestal_{path}_{name}_uv') * 1e-3:.9g}")
+    shares = climb_figures(figures)
+    for path in PATHS:
+        lines.append(f"climb_{path} {shares[f'climb_{path}']:.9g}")
     for path in PATHS:
         for name in tf.LEVEL_NAMES:
             lines.append(f"weight_{path}_{name} {weights[f'weight_{path}_{name}']:.9g}")

@@ -145,31 +145,63 @@ def test_weights_normalised_and_gains_must_be_there():
         parameters.weight_figures(figures)
 
 
-def test_bus_climbs_from_vr0_and_holds_after_the_last_step():
-    points, hold_ns, held = parameters.bus_points(1.6)
-    assert held == pytest.approx(1.6)
+def test_bus_climbs_from_vr0_holds_still_then_climbs_on():
+    points, hold_ns, still_ns, climbed_ns, steps = parameters.bus_points(1.6, 16)
     assert points[0] == (0.0, 0.4)
-    values = [value for _, value in points]
     times = [time for time, _ in points]
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
-    level_at_hold = max(value for time, value in points if time <= hold_ns)
-    assert level_at_hold == pytest.approx(1.6)
+
+    def level_at(when):
+        return [value for time, value in points if time <= when][-1]
+    assert level_at(hold_ns) == pytest.approx(1.6)
     last_step = max(time for time, value in points if time <= hold_ns)
     assert hold_ns - last_step == pytest.approx(parameters.HOLD_AFTER_STEP_NS - 2.0)
-    assert max(values) > 1.6
+    assert still_ns - hold_ns == pytest.approx(parameters.STILL_NS)
+    assert level_at(still_ns - 1.0) == pytest.approx(1.6)
+    assert steps == 16
+    assert level_at(climbed_ns) == pytest.approx(1.6 + 16 * parameters.BUS_STEP_V)
+    points, _, still_ns, climbed_ns, _ = parameters.bus_points(2.725)
+    assert climbed_ns == still_ns and points[-1][1] == pytest.approx(2.725)
+    with pytest.raises(tf.TrimError):
+        parameters.bus_points(2.725, 16)
     with pytest.raises(tf.TrimError):
         parameters.bus_points(1.2)
 
 
+def climb_printout(follow_uv, climb_uv=None):
+    figures = {"bus_climb_uv": parameters.CLIMB_STEPS * parameters.BUS_STEP_V * 1e6 if climb_uv is None else climb_uv}
+    for path in parameters.PATHS:
+        figures[f"follow_{path}_uv"] = follow_uv
+    return figures
+
+
+def test_climb_share_with_its_sign_and_a_short_climb_fails():
+    full = parameters.CLIMB_STEPS * parameters.BUS_STEP_V * 1e6
+    figures = climb_printout(600.0)
+    figures["follow_b_uv"] = -300.0
+    shares = parameters.climb_figures(figures)
+    assert shares["climb_a"] == pytest.approx(600.0 / full)
+    assert shares["climb_b"] == pytest.approx(-300.0 / full)
+    with pytest.raises(tf.TrimError):
+        parameters.climb_figures(climb_printout(600.0, climb_uv=full / 2))
+    del figures["follow_c_uv"]
+    with pytest.raises(tf.TrimError):
+        parameters.climb_figures(figures)
+
+
 def test_line_parameters_in_the_models_order():
-    figures = {f"pedestal_{path}_{name}_uv": 100.0 * index
-               for index, (path, name) in enumerate((p, n) for p in parameters.PATHS for n in parameters.PEDESTAL_NAMES)}
+    full = parameters.CLIMB_STEPS * parameters.BUS_STEP_V * 1e6
+    figures = climb_printout(60.0)
+    figures.update({f"pedestal_{path}_{name}_uv": 100.0 * index
+                    for index, (path, name) in enumerate((p, n) for p in parameters.PATHS
+                                                         for n in parameters.PEDESTAL_NAMES)})
     weights = {f"weight_{path}_{name}": 0.25 for path in parameters.PATHS for name in tf.LEVEL_NAMES}
     lines = parameters.line_parameter_lines(figures, weights, 110.0, 1.4)
     assert lines[0] == "pedestal_a_0v4_mv 0"
     assert lines[1] == "pedestal_a_1v0_mv 0.1"
+    assert lines[15] == f"climb_a {60.0 / full:.9g}"
     assert lines[-2:] == ["settle_tau_ns 110", "slew_v_per_us 1.4"]
-    assert len(lines) == 3 * 5 + 3 * 3 + 2
+    assert len(lines) == 3 * 5 + 3 + 3 * 3 + 2
 
 
 # temperature

@@ -1,0 +1,62 @@
+# Channel model
+
+model/channel_model.sv is a real-number SystemVerilog model of one channel. It runs in Icarus
+under channel_ctrl's own RTL, so the power-up search, the line timing and the held trim state
+are exactly what the logic does. We use it where a transistor run would be too long for CI:
+the 20-seed trim study, all 256 codes for INL and DNL, and the trim found cold and judged hot.
+
+## What it computes
+
+While hold is low each capacitor follows its bus (Vr(n+1) for in_a with sel_a and for in_b with
+sel_b, Vr(n) otherwise). At the hold each takes its pedestal:
+
+    held_x = bus_x + pedestal_x(bus_x)                     x = a, b, c
+
+The amplifier sums the held levels with its measured weights and adds its offset and the
+enabled trim cells, all taken at the summed level V:
+
+    V      = w_a(V) held_a + w_b(V) held_b + w_c(V) held_c
+    target = V + offset(V) + sum over enabled cells of correction_cell(V)
+
+The output moves toward the target in 1 ns steps, each step a first-order step of time constant
+tau and never faster than the slew rate. The comparator latches the sign of out - vrn at each
+strobe, inverted with swap high, plus its own offset for that swap state.
+
+Offsets, trim corrections and weights are piecewise linear through 0.7, 1.6 and 2.5 V, and the
+pedestal through 0.4, 1.0, 1.6, 2.2 and 2.725 V.
+
+## Where its parameters come from
+
+Every parameter is measured in the same CI run at the same corner (and seed) on the blocks that
+the channel benches use, extracted where they are drawn. model/parameters.py writes the decks and
+two parameter files, and no figure is typed in.
+
+| Parameter | Deck | How it is taken |
+|---|---|---|
+| offset(V), correction_cell(V) | amplifier with the trim DAC, unity follower | an operating point for every trim state at each level |
+| w_a, w_b, w_c | the same | each input's gain at 1 Hz, normalised to a sum of one |
+| tau, slew rate | the same, with the column load | a 0.8 V input step (20 to 80%) and a 10 mV step (63%) |
+| comparator offsets | comparator with its level shifters | a binary search on the input at each swap state |
+| pedestal_x(V) | sampling network with its level shifters, holding into the amplifier | buses climb from Vr(0) to the level as in a line and on after the hold, and each held node is read 1 us after the hold against the bus |
+
+The pedestal run starts with the output settled at Vr(0), so each held level takes the kick of an
+output that lags a climbing ramp, as in a line that follows one of a nearby code. A line after a
+distant code, where the output is still slewing at the hold, kicks further; the model does not
+hold that case, and span judges it on the transistors.
+
+Without the second parameter file (pedestal, weights, settling) the model uses ideal weights, no
+pedestal and instant settling, and says so. trim_mismatch runs it that way, since its figures
+are the offset and trim residuals alone.
+
+## Benches on the model
+
+| Bench | Parameters | What runs on the model | Figures |
+|---|---|---|---|
+| trim_mismatch | offset, trim, comparator, per seed | the search | trimmed_error_mv, pretrim_error_mv |
+| linearity | all, nominal seed | the search, then lines of codes 0 to 255 | inl_lsb, dnl_lsb |
+| agreement | all, nominal seed | lines of codes 32, 128 and 224 at trim state 32, against the same lines on the analog core's transistors | error_mv |
+| trim_temperature | offset, trim, comparator at -40 C and 100 C | the search on the cold figures, then the held state on the hot ones | drift_error_mv |
+| ctrl | test stimuli, not measured figures | channel_ctrl's cases | failures, unknown_outputs |
+
+INL is taken against the straight line through the outputs at codes 0 and 255, and DNL as each
+step against that line's mean step, both in units of that step.
