@@ -11,7 +11,7 @@ VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/level
 LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag build/layout/interpolating_amp.mag \
     build/drawn/interpolating_amp.spice
 
-.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed flow clean
+.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed flow plots clean
 
 all: deps netlists layout rtl vectors
 
@@ -121,6 +121,11 @@ crossed: all
 # channel_ctrl through the stock OpenROAD flow, in build/flow
 flow: | build
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run_flow.py
+
+# datasheet curves from the last whole sign-off run
+plots:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) doc/plots.py build/signoff/camstair doc/plots
 
 clean:
 	rm -rf build

@@ -96,5 +96,10 @@ let gm_2v5_us = 1e6/abs(v(outg3)[0])
 echo "gm_0v7_us = $&gm_0v7_us"
 echo "gm_1v6_us = $&gm_1v6_us"
 echo "gm_2v5_us = $&gm_2v5_us"
+
+* loop gain and phase for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat t1db t1ph t2db t2ph t3db t3ph
 .endc
 .end

@@ -10,8 +10,9 @@ class FigureError(Exception):
     pass
 
 
-def linearity(outputs):
-    """INL and DNL (LSB) over all codes, against the line through the outputs at codes 0 and 255.
+def curves(outputs):
+    """Outputs (V), INL by code and DNL by code from 1 (LSB), and the mean step (V), against the
+    line through the outputs at codes 0 and 255.
 
     outputs maps each code to its line-end output in volts.
     """
@@ -26,6 +27,12 @@ def linearity(outputs):
     straight = volts[0] + step * np.arange(CODES)
     inl = (volts - straight) / step
     dnl = np.diff(volts) / step - 1.0
+    return volts, inl, dnl, step
+
+
+def linearity(outputs):
+    """Worst INL and DNL (LSB) over all codes, with their codes, and the gain and zero errors."""
+    volts, inl, dnl, step = curves(outputs)
     worst_inl, worst_dnl = int(np.argmax(np.abs(inl))), int(np.argmax(np.abs(dnl)))
     return {
         "inl_lsb": float(abs(inl[worst_inl])),

@@ -56,6 +56,18 @@ def test_bow_is_inl_against_the_end_points():
     assert figures["inl_lsb"] == pytest.approx(0.3, rel=1e-3)
 
 
+def test_curves_keep_the_sign_and_put_each_step_at_its_upper_code():
+    outputs = ideal_outputs()
+    outputs[100] += 0.4 * LSB
+    volts, inl, dnl, step = mf.curves(outputs)
+    assert step == pytest.approx(LSB)
+    assert volts[100] == pytest.approx(0.4 + 100.4 * LSB)
+    assert inl[100] == pytest.approx(0.4, rel=1e-6)
+    assert dnl[99] == pytest.approx(0.4, rel=1e-6)
+    assert dnl[100] == pytest.approx(-0.4, rel=1e-6)
+    assert len(dnl) == mf.CODES - 1
+
+
 def test_linearity_needs_every_code_and_numbers():
     outputs = ideal_outputs()
     del outputs[17]
