@@ -61,7 +61,7 @@ foreach lev 0.4 1.6
     alterparam level = $lev
     alterparam code = $sel
     reset
-    tran 50p 1.14u
+    tran 50p 1.14u 0 1n
     let half = v(vdda)[0]/2
     meas tran t_hold when v(hold)=$&half rise=1
     let t_start = t_hold + 5n

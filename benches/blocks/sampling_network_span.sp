@@ -43,7 +43,7 @@ foreach lev 0.4 1.2 1.6 2.0 2.8
     alterparam level = $lev
     alterparam code = $sel
     reset
-    tran 50p 1.2u
+    tran 50p 1.2u 0 1n
     let half = v(vdda)[0]/2
     meas tran t_hold when v(hold)=$&half rise=1
     let t_end = t_hold + 1.0u
