@@ -87,8 +87,7 @@ def main():
     for code in CODES:
         figures[f"transistor_{code}_mv"] = (transistors[code] - ml.ideal_volts(code)) * 1e3
         figures[f"model_{code}_mv"] = (model[code] - ml.ideal_volts(code)) * 1e3
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    tf.print_figures(figures)
 
 
 if __name__ == "__main__":

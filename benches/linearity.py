@@ -20,8 +20,7 @@ def main():
     outputs, bench = run.run_lines(env["SIGNOFF_DIR"], list(range(mf.CODES)), channel_path, line_path)
     figures.update(mf.linearity(outputs))
     figures["held_state"] = int(tf.need(bench, "held_state"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    tf.print_figures(figures)
 
 
 if __name__ == "__main__":

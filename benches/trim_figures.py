@@ -42,6 +42,12 @@ def parse_figures(text, marker):
     return figures
 
 
+def print_figures(figures):
+    """Figures as 'name = value' lines, which sign-off reads from a command's output."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def need(figures, name):
     try:
         return figures[name]

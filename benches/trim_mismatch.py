@@ -92,21 +92,22 @@ def stimulus_sources(strobes, slots):
     return probes, moves, swaps, pulses, stop
 
 
-def operating_points(vddd):
+def operating_points(vddd, sources=("vlevel",), marker=MARK):
     """An operating point for every state at every level, printed as the follower's error.
+    sources are the input sources that the level is set on.
 
     A DC sweep through the states would be cheaper, but under the hsa behaviour that sign-off
     runs with, ngspice falls back on gmin stepping at each of its points.
     """
     lines = []
     for level, name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
-        lines.append(f"alter vlevel dc = {level}")
+        lines += [f"alter {source} dc = {level}" for source in sources]
         for state in tf.STATES:
             for cell in tf.CELLS:
                 on = state in ("all", cell)
                 lines.append(f"alter v{cell} dc = {vddd if on else 0}")
             lines += ["op", f"let error_uv = (v(out) - {level})*1e6",
-                      f'echo "{MARK} error_{name}_{state}_uv = $&error_uv"']
+                      f'echo "{marker} error_{name}_{state}_uv = $&error_uv"']
     return lines
 
 
@@ -300,8 +301,7 @@ def main():
     figures["superposition_error_mv"] = tf.worst_magnitude(superposition)
     figures["comparator_trip_swap_low_mv"] = trips[0]
     figures["comparator_trip_swap_high_mv"] = trips[1]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    tf.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -47,8 +47,7 @@ def main():
     for name, cold_value, hot_value in zip(tf.LEVEL_NAMES, cold, hot):
         figures[f"cold_error_{name}_mv"] = float(cold_value)
         figures[f"hot_error_{name}_mv"] = float(hot_value)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    tf.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -132,7 +132,7 @@ Findings
        sensitivity at 1.6 V stays within 0.143 to 0.158 mV/nA over the corners (doc/blocks.md), so
        a code corrects nearly the same offset at every temperature. The own row trim_temperature
        runs the search on -40 C block figures and judges the held state at 100 C (model, at
-       most 6 mV, at tt, ss and ff).
+       most 6 mV): 1.33 mV at tt, 0.97 mV at ss and 1.78 mV at ff (CI run named in the README).
    * - R13
      - N-to-P offset difference: the trim is found at 1.6 V, so the change of offset between
        levels is left at codes 32 and 224 (about 5 mV sigma of N-to-P difference against 0.9 mV

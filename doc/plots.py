@@ -341,7 +341,7 @@ def plot_patterns(plt, run_folder, out_folder):
                       **corner_style(corner, worst_corner))
         axis.axhline(0, color="k", linestyle="--", linewidth=0.8)
         axis.axvline((line.judge_ns - line.last_hold_ns) * 1e-3, color="r", linestyle=":", linewidth=0.8)
-        axis.set(title=f"code {line.code}, ideal {ideal * 1e3:.2f} mV", xlabel="after last hold (us)")
+        axis.set(title=f"code {line.code} ({ideal * 1e3:.2f} mV)", xlabel="after last hold (us)")
         axis.title.set_fontsize(9)
     axes[0].set(ylabel="out less ideal (mV)", ylim=(-bound, bound))
     axes[0].legend(loc="lower left")

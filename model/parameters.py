@@ -52,20 +52,6 @@ rl3 l2 far 2.334k
 cl3 far vss 5p"""
 
 
-def operating_points(vddd):
-    """An operating point for every trim state at every level, as trim_mismatch takes them."""
-    lines = []
-    for level, name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
-        lines += [f"alter va dc = {level}", f"alter vb dc = {level}", f"alter vc dc = {level}"]
-        for state in tf.STATES:
-            for cell in tf.CELLS:
-                on = state in ("all", cell)
-                lines.append(f"alter v{cell} dc = {vddd if on else 0}")
-            lines += ["op", f"let error_uv = (v(out) - {level})*1e6",
-                      f'echo "{MARK} error_{name}_{state}_uv = $&error_uv"']
-    return lines
-
-
 def weight_lines(vddd):
     """Each input's gain at 1 Hz at each level, with the trim at its reset state.
 
@@ -138,7 +124,7 @@ ccmp out 0 10f
 .control
 set num_threads=1
 save out
-{chr(10).join(operating_points(vddd))}
+{chr(10).join(tm.operating_points(vddd, ('va', 'vb', 'vc'), MARK))}
 {chr(10).join(weight_lines(vddd))}
 .option reltol=1e-4 vntol=1e-6 abstol=1e-12
 {chr(10).join(settle_lines(env['SIGNOFF_DIR']))}

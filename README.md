@@ -56,11 +56,12 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7a526d5 (`.ci/run` on a clean clone, which
-runs `signoff run` on each configuration in signoff/). The channel benches simulate the three
-drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted with their wiring
-capacitance, and the level shifters, the comparator and the kit's logic cells as schematics. The
-worst corner is named.
+Every figure below comes from the CI run of commit {CI} (`.ci/run` on a clean clone, which runs
+`signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
+core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
+with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
+as schematics. The model is model/channel_model.sv, whose every parameter the same run measures
+on the extracted blocks at the same corner and seed (doc/model.md). The worst corner is named.
 
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
@@ -74,14 +75,19 @@ worst corner is named.
 | phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core | met |
 | trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 14.28 mV | ff_cold, seed 19 | model on extracted offsets | missed, pending |
 | pretrim_error (stretch, printed) | | 13.97 mV | ss_cold | model on extracted offsets | printed |
+| inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.224 LSB | ff_hot | model on extracted blocks | met |
+| dnl: every code | at most 0.3 LSB | 0.0076 LSB | ss_cold | model on extracted blocks | met |
+| dnl_stretch | at most 0.15 LSB | 0.0076 LSB | ss_cold | model on extracted blocks | met (stretch) |
+| model_agreement: line-end level at codes 32, 128, 224, trim state 32 | at most 1.5 mV | 0.81 mV | ff_hot | model against extracted core | met |
+| ctrl_bench: channel_ctrl's self-checking testbench on the model | 0 failures | 0 | | RTL and model | met |
+| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
+| flow_routing: channel_ctrl routed by the stock flow, sky130hd | 0 violations | 0 | | routed netlist | met |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.57 ns | slow | routed netlist | met |
+| flow_hold: worst hold slack, the same | at least 0 ns | 0.22 ns | fast | routed netlist | met |
 | kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.24 mV | ff_hot | extracted core | missed, pending |
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
+| trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.78 mV | ff | model on extracted offsets at both temperatures | met |
 | decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
-| inl, dnl, model_agreement | | | | | not built, pending |
-| ctrl_bench, ctrl_reset | | | | | not built, pending |
-| flow_routing: channel_ctrl routed with the stock OpenROAD flow, violations | at most 0 | 0 | | `signoff sim`, commit 39c6533 | met |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.90 ns | slow | `signoff sim`, commit 39c6533 | met |
-| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.21 ns | fast | `signoff sim`, commit 39c6533 | met |
 
 trimmed_error misses at every corner it names: 3 of 20 seeds over 6 mV at ss_hot (8.25 mV), 4 at
 ss_cold (7.71 mV), 7 at ff_hot (12.21 mV) and 12 at ff_cold (14.28 mV). The search holds the error
@@ -92,47 +98,44 @@ so on schematics (0.75 mV at ss_hot and 0.81 to 1.44 mV); the drawn sampling net
 follow the climbing buses by about 1 mV, and the drawn amplifier's follower sources add about
 1.3 mV more (signoff/pending says what each needs).
 
-The three flow rows were measured outside CI with `signoff sim signoff/camstair.toml flow --corner tt`.
-channel_ctrl's standard cells take 3176 um2 in a 6386 um2 core (doc/notes/flow.md).
+The model's INL is a bow with its peak at code 128 (0.14 to 0.22 LSB), where the offset's change
+with level and the pedestal's bow meet. Its DNL is small because the pairs are built from equal
+units, and no mismatch is drawn for linearity. The model sits 0.46 to 0.81 mV below the
+transistors at the three codes (doc/notes/model-agreement.md). The flow runs channel_ctrl at the
+kit's ss 1.60 V, 100 C and ff 1.95 V, -40 C Liberty, the nearest to vddd's range that the kit
+has (doc/notes/flow.md).
 
 The drawn blocks have configurations of their own, run in the same CI run:
 
 | Block | Area (sign-off) | DRC, LVS | Own rows (extracted) | Verdict |
 |---|---|---|---|---|
 | trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
-| sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
+| sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels {PED} mV at {PEDC} (at most 0.8, missed); held_climb {CLIMB} mV at {CLIMBC} (at most 0.3, missed) | SIGNOFF OPEN |
 | interpolating_amp | 11931 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
-The planted layout fault (one unit of bit 3 drawn as a dummy) is caught by LVS of trim_dac, and
-the planted circuit fault (the weight-2 selector driven by the LSB) by quarter_steps on the
-extracted core.
+channel_ctrl takes 3127 um2 of sky130hd cells (taps included) in a 6314 um2 core, so the analog
+blocks drawn so far and the logic come to about 17,000 um2 a channel, the comparator and level
+shifters not yet drawn.
+
+Four planted faults are each caught, every one a patch that the faults check applies to a copy:
+
+| Fault | Where | Caught by |
+|---|---|---|
+| one unit of bit 3 drawn as a dummy | layout/trim_dac.tcl | LVS of trim_dac |
+| the weight-2 selector driven by the LSB | spice/channel.spice | quarter_steps on the extracted core, every corner |
+| an in_a unit of the N pairs gated by in_b's follower | layout/interpolating_amp.tcl | dnl of the model, every corner |
+| the held trim state without its added half step | rtl/channel_ctrl.sv | ctrl_bench |
 
 Each block's shortest deck also ran once outside CI at eight crossed corners (`make crossed` on
 commit 6cdc562, doc/notes/crossed-corners.md). Nothing stopped working. The amplifier misses its
 slew when cold, its loop gain at slow PMOS with a low analog supply, its gm spread and the kick
 case there, and each stands in signoff/pending.
 
+The datasheet (doc/datasheet.md) has the pins, operating conditions and the main curves.
+
 ### Run time
 
-The CI run took 24 min 42 s on 8 cores and 168 CPU-minutes (user and system time of
-`.ci/run`), with up to eight simulations at once, under the 200 CPU-minutes that a 2-core CI
-machine can afford within 120 minutes. The wall times of each run in that sign-off (one ngspice
-thread each, so CPU time is close to wall time):
-
-| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
-|---|---|---|---|---|---|---|
-| patterns | 256 s | 238 s | 238 s | 240 s | 244 s | 20 |
-| idle | 125 s | | | | | 2 |
-| loop | 153 s | 140 s | 167 s | 134 s | 176 s | 13 |
-| levels | 108 s | 110 s | 135 s | 125 s | 130 s | 10 |
-| span | 145 s | 147 s | 145 s | 109 s | 109 s | 11 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 47 s each on average | | | | 63 |
-
-The planted fault reran levels at every corner in 131 s of wall time (about 10 CPU-minutes). The
-whole-channel benches feed the die's inputs to channel_ctrl's RTL as digital nodes, which took
-patterns from about 24 minutes a corner to 4 (doc/notes/simulation-time.md). trim_mismatch is now
-the longest bench. The CI run of commit 7b0fad1 gave the same figures in 193 CPU-minutes, with
-more of the machine taken by other work.
+{RUNTIME}
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.
@@ -155,7 +158,8 @@ the ramp, `make blocks` runs every block deck at every corner (doc/blocks.md hol
 results), and `make crossed` runs each block's shortest deck at eight crossed corners that the
 locked corners leave out, such as split supplies and the skewed sf and fs processes
 (doc/notes/crossed-corners.md holds the results). `make flow` routes channel_ctrl with the stock OpenROAD flow in build/flow
-and prints its figures. `.ci/run` installs what is missing and runs `make test` from a clean build. The
+and prints its figures, and `make plots` draws the datasheet's curves in doc/plots from the
+folder that `make test` leaves. `.ci/run` installs what is missing and runs `make test` from a clean build. The
 Python packages (numpy, pytest) are installed by make when they are missing.
 
 ## Layout of the repository

@@ -36,12 +36,12 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 
 | Block | Function | Area |
 |---|---|---|
-| sampling_network | three paths of a 2:1 selector, a T-switch with dummies and a 100 fF MIM capacitor | {area_sampling_network} um2 (drawn) |
-| interpolating_amp | source followers on each held input and on the feedback, three 2:1:1 complementary pairs with steered tails, folded-cascode summing stage, class-AB output | {area_interpolating_amp} um2 (drawn) |
-| trim_dac | 5-bit binary current DAC and a half-step cell, 3.75 nA units, each cell steered to one side of the summing stage | {area_trim_dac} um2 (drawn) |
+| sampling_network | three paths of a 2:1 selector, a T-switch with dummies and a 100 fF MIM capacitor | 816 um2 (drawn) |
+| interpolating_amp | source followers on each held input and on the feedback, three 2:1:1 complementary pairs with steered tails, folded-cascode summing stage, class-AB output | 11931 um2 (drawn) |
+| trim_dac | 5-bit binary current DAC and a half-step cell, 3.75 nA units, each cell steered to one side of the summing stage | 1139 um2 (drawn) |
 | comparator | preamplifier and latch, powered only during calibration | schematic, not drawn |
 | level_shifter (6) | 1.8 V to 3.3 V, both senses, no static current | schematic, not drawn |
-| channel_ctrl | line latches and match, the offset search | {area_ctrl} um2 of sky130hd cells ({core_ctrl} um2 core) |
+| channel_ctrl | line latches and match, the offset search | 3127 um2 of sky130hd cells (6314 um2 core) |
 
 ## Pins
 
@@ -84,7 +84,7 @@ comparator and runs five successive-approximation steps, each tracking for 315 n
 waiting 1.0 us and strobing the comparator once, so each decision sees the pedestal and droop of
 a line at its judging instant. A second pass runs with the comparator inputs exchanged, and the
 mean of the two codes is held, the half-step cell carrying its half. A pass that ends at either
-end of the range is repeated once. cal_done then rises, {calibration_time_us} us after the
+end of the range is repeated once. cal_done then rises, 21.04 us after the
 supplies start to ramp, and loads are taken from then on.
 
 ## Results
@@ -95,10 +95,147 @@ extracted core is the three drawn blocks with their wiring capacitance and the l
 comparator and kit logic cells as schematics; the model is channel_model.sv with every
 parameter measured in the same run on the extracted blocks at the same corner and seed.
 
-{results_table}
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.08 mV | tt | extracted core |
+| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 2.42 mV | ff_hot | extracted core |
+| Static vdda current, both bias currents included, tt | at most 18 uA | 17.42 uA | tt | extracted core |
+| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.55 mV | ff_hot | extracted core |
+| Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.26 mV | ff_hot | extracted core |
+| Calibration, cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic |
+| Phase margin with the column load, worst of 0.4, 1.6 and 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core |
+| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 14.28 mV (missed) | ff_cold, seed 19 | model on extracted offsets |
+| Error before trim, the same (printed) | | 13.97 mV | ss_cold | model on extracted offsets |
+| INL over all codes | at most 0.5 LSB | 0.224 LSB | ff_hot | model on extracted blocks |
+| DNL over all codes | at most 0.3 LSB | 0.0076 LSB | ss_cold | model on extracted blocks |
+| Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.81 mV | ff_hot | model and extracted core |
+| Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.78 mV | ff | model on extracted offsets |
+| Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.24 mV (missed) | ff_hot | extracted core |
+| Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.57 mV (missed) | ff_hot | extracted core |
+| Comparator decision level into the logic (own row) | at most 103% of vddd | 100.1% | ss_hot | extracted core |
+| channel_ctrl testbench failures, and unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
+| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.57 ns, 0.22 ns | slow, fast | routed netlist |
 
-{misses}
+Three rows are not met. The error after trim is left by the amplifier's offset changing with
+level: the search cancels the offset at 1.6 V, within half a step, but not its difference at
+0.7 and 2.5 V, which reaches up to 14 mV at ff_cold (12 of 20 seeds over 6 mV there, 3 to 7 at
+the other corners). A panel design with this channel today must expect up to that much error at
+codes near 32 and 224. Kickback and level span are the held level's movement after a hold,
+about 2 to 3.6 mV on the extracted core against 0.5 and 2 mV. The line-end error of the
+patterns bench, which includes both, stays within 2.4 mV at every corner without mismatch.
 
 ## Typical curves
 
-{curves}
+The curves below come from the sign-off run of commit {commit}. The whole-channel benches
+simulate the extracted core, which is the three drawn blocks (sampling_network,
+interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
+comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
+digital nodes. The linearity and mismatch curves come from the channel model, a real-number model
+in Icarus whose parameters are measured on the same blocks at the same corner.
+
+### Transfer curve, INL and DNL
+
+![Line-end output, INL and DNL against code](plots/linearity.png)
+
+The linearity bench runs one line per code on the model and reads the output 1 us after the last
+hold. INL is taken against the straight line through codes 0 and 255, so the zero and gain
+errors are left out of it. The worst INL is 0.224 LSB at code 128 (ff_hot)
+and the worst DNL is 0.0076 LSB (ss_cold). Because the model carries no noise and no
+mismatch, these curves show the systematic shape of the interpolation and the amplifier gain.
+The model's offset is straight between 0.7, 1.6 and 2.5 V and its pedestal between five levels,
+so the INL curve has corners at those levels, and the peak at code 128 is one of them.
+
+### H-stripe lines
+
+![Output over four H-stripe lines at tt](plots/hstripe.png)
+
+The patterns bench drives codes 0, 255, 0 and 255 on the extracted core at tt, each line after
+the first lengthened so that the output can be seen to settle. The grey trace is the Vr(n) bus,
+which the output follows until its capacitors are held, and the crosses mark where each line is
+judged against its ideal level (dashed). The largest line-end error at tt is 2.08 mV,
+and the output moves 0.55 mV between the judging instant and the end of a long line at
+the worst corner (ff_hot).
+
+### H-bar line ends
+
+![H-bar line ends, codes 126 to 129, every corner](plots/hbar.png)
+
+The same bench then runs codes 126 to 129, which cross the middle of the range in single LSB
+steps. Each panel shows the output less its ideal level from 1.2 us before the last hold to the
+end of the line, at every corner, with the panel height set to the 6 mV limit. The worst
+line-end error over all lines and corners is 2.42 mV at ff_hot.
+
+### Calibration from power-up
+
+![Supply, output, cal_done and trim state after power-up at tt](plots/calibration.png)
+
+vddd ramps over the first 5 us and rst_n is released at 6 us. A successive-approximation search
+then sets the five trim bits one at a time, runs again with the comparator inputs exchanged, and
+holds the mean of the two codes, with the half bit carrying its half step. The lower panel shows
+the trim state as 2 x code + half, read from the trim registers of the extracted core at tt. cal_done rises at 21.04 us with the trim at
+31 half steps, and the first line starts soon after.
+
+### Error after trim over 20 seeds
+
+![Trimmed and untrimmed error for 20 seeds at four corners](plots/trim.png)
+
+The trim_mismatch bench draws 20 mismatch seeds at ss_hot, ss_cold, ff_hot and ff_cold. For each
+seed it measures the amplifier offsets and the trim steps on the extracted blocks, then runs
+channel_ctrl's search on the model and reads the output at codes 32, 128 and 224. Each point is
+the worst of the three codes, before trim (open squares) and after (filled). 26 of the 80
+seeds end above 6 mV, the worst at 14.28 mV (ff_cold, seed 19). Before trim the worst is
+13.97 mV (ss_cold).
+
+### Loop gain and phase
+
+![Loop gain and phase at three input levels](plots/loop.png)
+
+The loop bench breaks the amplifier loop at fb on the extracted core with the column load
+(7 kohm, 30 pF) and the comparator off. Solid lines are tt and dashed lines are the corner with
+the least phase margin. The phase margin is 55.2 degrees at tt and 50.5
+degrees at ff_cold, the worst of the three input levels, with the loop crossing 0 dB at
+1.90 MHz at 1.6 V and tt.
+
+### Output noise
+
+The output noise is an estimate from .noise on the block deck benches/blocks/amp_noise.sp, not a
+figure of the clocked channel. The deck runs the schematic amplifier as a unity follower with
+each input on 100 fF through 10 kohm and the column load on its output, and integrates the
+output noise from 1 Hz to 10 MHz at 0.4, 1.6 and 2.8 V. We add the kT/C of one 100 fF hold
+capacitor in root-sum-square for the noise that the hold samples, which overstates it, because
+the three capacitors reach the output through the 2:1:1 weights. The resistors in front of the
+capacitors are noiseless in the deck, to avoid counting that noise twice.
+
+| Corner | Amplifier (uV rms) | At level (V) | kT/C (uV rms) | Total (uV rms) |
+|---|---|---|---|---|
+| tt | 443 | 0.4 | 204 | 487 |
+| ss_hot | 514 | 0.4 | 227 | 562 |
+| ss_cold | 395 | 2.8 | 179 | 433 |
+| ff_hot | 487 | 0.4 | 227 | 537 |
+| ff_cold | 367 | 1.6 | 179 | 408 |
+
+These come from `signoff sim benches/blocks/blocks.toml amp_noise` at each corner on commit
+1959ae8. The worst total, 562 uV rms, is 0.06 LSB. At 1.6 V and tt the output noise density stays
+between 110 and 170 nV/rtHz from 10 kHz to about 5 MHz, so starting the integral at 100 Hz
+instead of 1 Hz lowers the tt figure by less than 1 uV (both checked on a copy of the deck).
+
+### Layout
+
+The drawn blocks are shown in doc/sampling_network-layout.png, doc/interpolating_amp-layout.png
+and doc/trim_dac-layout.png, which layout/png.py draws from each block's GDS.
+
+### Making the curves
+
+`make plots` installs matplotlib and runs `python3 doc/plots.py build/signoff/camstair doc/plots`
+on the folder that `signoff run signoff/camstair.toml` leaves. The script stops with the name of
+the first missing file, and `--only NAME` makes one figure at a time. Every PNG names
+doc/plots.py and its run folder in a Comment text chunk.
+
+| File | Bench | Corners | Source |
+|---|---|---|---|
+| linearity.png | linearity | every corner run | model on extracted block figures |
+| hstripe.png | patterns | tt | extracted core |
+| hbar.png | patterns | every corner run | extracted core |
+| calibration.png | patterns | tt | extracted core |
+| trim.png | trim_mismatch | ss_hot, ss_cold, ff_hot, ff_cold, 20 seeds each | model on extracted offsets |
+| loop.png | loop | tt and the worst phase margin | extracted core |

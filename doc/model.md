@@ -59,4 +59,7 @@ are the offset and trim residuals alone.
 | ctrl | test stimuli, not measured figures | channel_ctrl's cases | failures, unknown_outputs |
 
 INL is taken against the straight line through the outputs at codes 0 and 255, and DNL as each
-step against that line's mean step, both in units of that step.
+step against that line's mean step, both in units of that step. The offset and trim terms are
+straight between 0.7, 1.6 and 2.5 V and the pedestal between its five levels, so the INL curve
+is made of straight pieces with corners at those levels, and its peak at code 128 sits on one of
+them. The real curve is smoother, and its peak can fall between the measured levels.

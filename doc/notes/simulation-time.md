@@ -42,3 +42,14 @@ settle_error_mv 0.152 and 0.153. The search held 33 half steps before and 34 aft
 moved by about one half step (line_error_mv 1.03 and 1.76 mV, both on the code-0 line). The last
 decision of each pass sits within a fraction of a millivolt of the comparator's trip point, and
 the 0.6 ns earlier logic edges are enough to tip it.
+
+## The sampling network's own decks
+
+In the CI run of commit 725b8a1 the sampling network's pedestal and climb decks took 33 and 12
+CPU-minutes over the five corners, more than any channel bench but trim_mismatch, and the whole
+run came to 257 CPU-minutes. Both decks asked for `tran 50p 1.2u` with no maximum step, so
+ngspice took the 50 ps output step as its limit and stepped 24,000 times for each of the ten
+holds. The decks now give a 1 ns maximum step. The ramp's corners and the hold's edges are
+breakpoints, so the steps stay short where the pedestal forms. At tt the pair of decks went from
+about 9 minutes to 45 s (`signoff sim signoff/sampling_network.toml pedestal climb --corner tt`),
+with pedestal_span 1.005 mV against 1.008 and held_move 1.0335 mV against 1.0336.
