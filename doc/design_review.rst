@@ -196,7 +196,10 @@ Findings
        no longer step through every qck and dco edge (patterns at tt in about 4 minutes instead
        of 24, doc/notes/simulation-time.md).
      - The CI run of commit 7a526d5 took 168 CPU-minutes (25 minutes on 8 cores), 63 of them
-       in trim_mismatch; the per-bench times are in the README.
+       in trim_mismatch. With the model, ctrl and flow benches the run of commit bd97b13 took
+       217 (34 minutes), on a machine that ran patterns 1.5 times slower, so the row stands in
+       signoff/pending (ci_cpu_time). The sampling network's own decks were cut from 45 to 5
+       CPU-minutes by a maximum step. The per-bench times are in the README.
    * - R19
      - Crossed corners: the locked corners move process, both supplies, temperature and the
        passives together, so a block could fail at a combination that none of them holds.

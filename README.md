@@ -56,7 +56,7 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit {CI} (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit bd97b13 (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -110,7 +110,7 @@ The drawn blocks have configurations of their own, run in the same CI run:
 | Block | Area (sign-off) | DRC, LVS | Own rows (extracted) | Verdict |
 |---|---|---|---|---|
 | trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
-| sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels {PED} mV at {PEDC} (at most 0.8, missed); held_climb {CLIMB} mV at {CLIMBC} (at most 0.3, missed) | SIGNOFF OPEN |
+| sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
 | interpolating_amp | 11931 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
 channel_ctrl takes 3127 um2 of sky130hd cells (taps included) in a 6314 um2 core, so the analog
@@ -135,7 +135,32 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 ### Run time
 
-{RUNTIME}
+The CI run took 33 min 52 s on 8 cores and 217 CPU-minutes (user and system time of
+`.ci/run`), with up to eight simulations at once. That is over the 200 CPU-minutes that a
+2-core CI machine can afford within 120 minutes, and it stands in signoff/pending (ci_cpu_time).
+The machine ran slower than in earlier runs: patterns at tt took 386 s here and 256 s in the CI
+run of commit 7a526d5 for the same 14,400 time points. The wall times of each run (one ngspice
+thread each, so CPU time is close to wall time):
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
+|---|---|---|---|---|---|---|
+| patterns | 386 s | 366 s | 373 s | 387 s | 403 s | 31.9 |
+| idle | 211 s | | | | | 3.5 |
+| loop | 177 s | 162 s | 201 s | 160 s | 225 s | 15.4 |
+| levels | 164 s | 165 s | 183 s | 174 s | 180 s | 14.4 |
+| span | 224 s | 232 s | 219 s | 207 s | 202 s | 18.1 |
+| agreement | 220 s | 229 s | 243 s | 203 s | 244 s | 19.0 |
+| linearity | 125 s | 133 s | 151 s | 129 s | 146 s | 11.4 |
+| trim_temperature | 115 s | 103 s | | 84 s | | 5.0 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 61 s each on average | | | | 80.7 |
+| ctrl | 6 s | | | | | 0.1 |
+| flow (up to 3 threads) | 297 s | | | | | about 6 |
+
+The planted faults reran levels and linearity at every corner, and ctrl, in 386 s of wall time
+(about 26 CPU-minutes). The drawn blocks' own benches took 5 CPU-minutes in all, after the
+sampling network's pedestal and climb decks were given a 1 ns maximum step: they had taken 45
+CPU-minutes in the run of commit 725b8a1 (doc/notes/simulation-time.md). trim_mismatch is the
+longest bench, and its 24 operating points a sample are the next place to cut.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.

@@ -89,7 +89,7 @@ supplies start to ramp, and loads are taken from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit {commit} (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit bd97b13 (`.ci/run` on a clean clone, which
 runs `signoff run` on every configuration in signoff/). Source says what was simulated: the
 extracted core is the three drawn blocks with their wiring capacitance and the level shifters,
 comparator and kit logic cells as schematics; the model is channel_model.sv with every
@@ -126,7 +126,7 @@ patterns bench, which includes both, stays within 2.4 mV at every corner without
 
 ## Typical curves
 
-The curves below come from the sign-off run of commit {commit}. The whole-channel benches
+The curves below come from the sign-off run of commit bd97b13. The whole-channel benches
 simulate the extracted core, which is the three drawn blocks (sampling_network,
 interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
 comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
