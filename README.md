@@ -86,7 +86,7 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 | flow_hold: worst hold slack, the same | at least 0 ns | 0.22 ns | fast | routed netlist | met |
 | kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.24 mV | ff_hot | extracted core | missed, pending |
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
-| trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.78 mV | ff | model on extracted offsets at both temperatures | met |
+| trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.78 mV | ff_hot (ff process) | model on extracted offsets at both temperatures | met |
 | decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
 
 trimmed_error misses at every corner it names: 3 of 20 seeds over 6 mV at ss_hot (8.25 mV), 4 at

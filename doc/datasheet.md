@@ -84,16 +84,17 @@ comparator and runs five successive-approximation steps, each tracking for 315 n
 waiting 1.0 us and strobing the comparator once, so each decision sees the pedestal and droop of
 a line at its judging instant. A second pass runs with the comparator inputs exchanged, and the
 mean of the two codes is held, the half-step cell carrying its half. A pass that ends at either
-end of the range is repeated once. cal_done then rises, 21.04 us after the
-supplies start to ramp, and loads are taken from then on.
+end of the range is repeated once. cal_done then rises, 21.04 us after the supplies start to
+ramp, and loads are taken from then on.
 
 ## Results
 
 Every figure below comes from the CI run of commit bd97b13 (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration in signoff/). Source says what was simulated: the
-extracted core is the three drawn blocks with their wiring capacitance and the level shifters,
-comparator and kit logic cells as schematics; the model is channel_model.sv with every
-parameter measured in the same run on the extracted blocks at the same corner and seed.
+runs `signoff run` on every configuration in signoff/). The source column says what was
+simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
+level shifters, the comparator and the kit's logic cells as schematics. The model is
+channel_model.sv, each of whose parameters the same run measures on the extracted blocks at the
+same corner and seed (doc/model.md).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -109,7 +110,7 @@ parameter measured in the same run on the extracted blocks at the same corner an
 | INL over all codes | at most 0.5 LSB | 0.224 LSB | ff_hot | model on extracted blocks |
 | DNL over all codes | at most 0.3 LSB | 0.0076 LSB | ss_cold | model on extracted blocks |
 | Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.81 mV | ff_hot | model and extracted core |
-| Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.78 mV | ff | model on extracted offsets |
+| Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.78 mV | ff_hot (ff process) | model on extracted offsets at both temperatures |
 | Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.24 mV (missed) | ff_hot | extracted core |
 | Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.57 mV (missed) | ff_hot | extracted core |
 | Comparator decision level into the logic (own row) | at most 103% of vddd | 100.1% | ss_hot | extracted core |

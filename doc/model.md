@@ -8,9 +8,11 @@ the 20-seed trim study, all 256 codes for INL and DNL, and the trim found cold a
 ## What it computes
 
 While hold is low each capacitor follows its bus (Vr(n+1) for in_a with sel_a and for in_b with
-sel_b, Vr(n) otherwise). At the hold each takes its pedestal:
+sel_b, Vr(n) otherwise). At the hold each takes its pedestal, and afterwards it follows a small
+share of its bus's further climb through the open switches:
 
-    held_x = bus_x + pedestal_x(bus_x)                     x = a, b, c
+    held_x = bus_x(hold) + pedestal_x(bus_x(hold)) + climb_x (bus_x(t) - bus_x(hold))
+                                                                   x = a, b, c
 
 The amplifier sums the held levels with its measured weights and adds its offset and the
 enabled trim cells, all taken at the summed level V:
@@ -37,7 +39,8 @@ two parameter files, and no figure is typed in.
 | w_a, w_b, w_c | the same | each input's gain at 1 Hz, normalised to a sum of one |
 | tau, slew rate | the same, with the column load | a 0.8 V input step (20 to 80%) and a 10 mV step (63%) |
 | comparator offsets | comparator with its level shifters | a binary search on the input at each swap state |
-| pedestal_x(V) | sampling network with its level shifters, holding into the amplifier | buses climb from Vr(0) to the level as in a line and on after the hold, and each held node is read 1 us after the hold against the bus |
+| pedestal_x(V) | sampling network with its level shifters, holding into the amplifier | buses climb from Vr(0) to the level as in a line and then stay still, and each held node is read 0.6 us after the hold against the bus |
+| climb_x | the same, at 1.6 V | the buses climb 16 more steps 0.6 us after the hold, and each held node's move is divided by theirs |
 
 The pedestal run starts with the output settled at Vr(0), so each held level takes the kick of an
 output that lags a climbing ramp, as in a line that follows one of a nearby code. A line after a

@@ -9,10 +9,10 @@ were run before the model held the transistors within half of that.
 |---|---|---|---|---|
 | 1 | 3f8bbd3 | buses climbing 8 steps into the level, read 1 us after the hold | 224, 32, 128 | 1.61 mV at tt (code 32) |
 | 2 | fe6e7cb | buses climbing from Vr(0), read 1 us after the hold | 32, 128, 224 | 1.40 mV at ff_hot, 0.77 to 1.06 mV elsewhere |
-| 3 | a1dff27 | the same on still buses, plus each held node's share of a later climb | 32, 128, 224 | 0.81 mV at ff_hot, 0.65 mV at tt |
+| 3 | a1dff27 | the same on still buses, plus each held node's share of a later climb | 32, 128, 224 | 0.81 mV at ff_hot, 0.46 to 0.69 mV elsewhere |
 
-Figures are from `signoff sim signoff/camstair.toml agreement` at the commits named, with the
-corners named.
+Figures of versions 1 and 2 are from `signoff sim signoff/camstair.toml agreement` at the
+commits named. Version 3's are from the CI run of commit bd97b13, which holds the same model.
 
 ## Version 1: the kick of a slewing output
 
@@ -36,7 +36,8 @@ less at 224. The held nodes follow the buses through the off switches by about 0
 climb (sampling_network's held_climb row sees the same), and a line climbs on after its hold for
 64 - m steps: 1.9 V after code 32, but 1 us (1.07 V) in the pedestal run. Fix: the pedestal is
 read on still buses 0.6 us after the hold, once the output's kick has settled, and one run at
-1.6 V then climbs 16 steps to give each held node's share of the climb (0.064% to 0.10% at tt).
+1.6 V then climbs 16 steps to give each held node's share of the climb (0.080% to 0.103% at tt
+in the CI run of commit bd97b13).
 The model's held level follows its bus by that share after the hold.
 
 ## What is left
