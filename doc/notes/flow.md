@@ -67,6 +67,11 @@ and the flow's metrics differ by more than 1 ps. Setup is far from binding becau
 path starts at dco, half a period late. Hold is the tight check, at the fast corner with the
 early derate.
 
+The CI run of commit bd97b13, with channel_ctrl's track-time fix in, gave 0 violations, 15.57 ns
+of setup slack (slow) and 0.22 ns of hold slack (fast), with 3127 um2 of cells in a 6314 um2
+core. The RTL had changed by one assignment since commit 39c6533, so the two runs are not of the
+same netlist.
+
 One run took 3 min 17 s on the clock and 5.8 CPU-minutes (330 s user and 16 s system, three
 threads). Earlier runs of the same configuration took up to 6.8 CPU-minutes. About two thirds of
 the CPU time is the detailed router's pin access, which runs once in global routing and again in
