@@ -99,9 +99,11 @@ follow the climbing buses by about 1 mV, and the drawn amplifier's follower sour
 1.3 mV more (signoff/pending says what each needs).
 
 The model's INL is a bow with its peak at code 128 (0.14 to 0.22 LSB), where the offset's change
-with level and the pedestal's bow meet. Its DNL is small because the pairs are built from equal
-units, and no mismatch is drawn for linearity. The model sits 0.46 to 0.81 mV below the
-transistors at the three codes (doc/notes/model-agreement.md). The flow runs channel_ctrl at the
+with level and the pedestal's bow meet. The model's offset is straight between 0.7, 1.6 and
+2.5 V, so the peak sits on one of its corners (doc/model.md). Its DNL is small because the pairs
+are built from equal units, and no mismatch is drawn for linearity. At the worst of the three
+codes the model's line-end level is 0.46 to 0.81 mV from the transistors' across the corners,
+mostly below them (doc/notes/model-agreement.md). The flow runs channel_ctrl at the
 kit's ss 1.60 V, 100 C and ff 1.95 V, -40 C Liberty, the nearest to vddd's range that the kit
 has (doc/notes/flow.md).
 
@@ -113,9 +115,9 @@ The drawn blocks have configurations of their own, run in the same CI run:
 | sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
 | interpolating_amp | 11931 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
-channel_ctrl takes 3127 um2 of sky130hd cells (taps included) in a 6314 um2 core, so the analog
-blocks drawn so far and the logic come to about 17,000 um2 a channel, the comparator and level
-shifters not yet drawn.
+channel_ctrl takes 3127 um2 of sky130hd cells (taps included) in a 6314 um2 core. With the three
+drawn blocks that comes to about 20,200 um2 a channel, before the comparator and the level
+shifters are drawn.
 
 Four planted faults are each caught, every one a patch that the faults check applies to a copy:
 
