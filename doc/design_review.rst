@@ -59,7 +59,8 @@ Findings
      - Superseded by S2: the search runs with the half-step cell off and holds
        (c1 + c2 + 1) / 2, the half-step cell holding the half.
      - The ctrl bench's fraction cases (0.1, 0.5 and 0.9 of a step, both signs) end within half a
-       step, and its comparator cases within 0.15 mV.
+       step, and its comparator cases within 0.15 mV (0 failures in the CI run of commit
+       bd97b13).
    * - R6
      - The amplifier could not follow the 1.07 V/us ramp.
      - serious
@@ -121,8 +122,9 @@ Findings
      - The search runs with the half-step cell off, and (c1 + c2 + 1) / 2 is held, the half-step
        cell holding the half, so the residual lies within half a step.
      - channel_ctrl searches with the half-step cell off and holds (c1 + c2 + 1) / 2. At tt the
-       patterns run holds code 16 with the half-step cell on. The ctrl bench's fraction cases of both
-       signs end within half a step (doc/notes/ctrl-bench.md).
+       patterns run holds 31 half steps (code 15 with the half-step cell on) in the CI run of
+       commit bd97b13. The ctrl bench's fraction cases of both signs end within half a step in
+       the same run (doc/notes/ctrl-bench.md).
    * - S3
      - A PTAT trim current over a temperature-independent gm made the correction grow with absolute
        temperature: 5 mV trimmed at -40 C became 6.4 mV at 27 C.
@@ -132,7 +134,7 @@ Findings
        sensitivity at 1.6 V stays within 0.143 to 0.158 mV/nA over the corners (doc/blocks.md), so
        a code corrects nearly the same offset at every temperature. The own row trim_temperature
        runs the search on -40 C block figures and judges the held state at 100 C (model, at
-       most 6 mV): 1.33 mV at tt, 0.97 mV at ss and 1.78 mV at ff (CI run named in the README).
+       most 6 mV): 1.33 mV at tt, 0.97 mV at ss and 1.78 mV at ff (CI run of commit bd97b13).
    * - R13
      - N-to-P offset difference: the trim is found at 1.6 V, so the change of offset between
        levels is left at codes 32 and 224 (about 5 mV sigma of N-to-P difference against 0.9 mV

@@ -2,8 +2,9 @@
 
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
-trims its own amplifier offset at power-up. It draws about 17 uA from the 3.3 V supply and
-nothing from the 1.8 V logic supply between lines.
+trims its own amplifier offset at power-up. It draws 17.4 uA from the 3.3 V supply at tt (idle
+bench, extracted core, CI run of commit bd97b13) and nothing from the 1.8 V logic supply
+between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
 channel, Vr(n) and Vr(n+1) one 37.5 mV step apart, climb 64 steps in each 3.5 us line. The
@@ -173,8 +174,13 @@ line-end error over all lines and corners is 2.42 mV at ff_hot.
 vddd ramps over the first 5 us and rst_n is released at 6 us. A successive-approximation search
 then sets the five trim bits one at a time, runs again with the comparator inputs exchanged, and
 holds the mean of the two codes, with the half bit carrying its half step. The lower panel shows
-the trim state as 2 x code + half, read from the trim registers of the extracted core at tt. cal_done rises at 21.04 us with the trim at
-31 half steps, and the first line starts soon after.
+the trim state as 2 x code + half, read from the trim registers of the extracted core at tt.
+cal_done rises at 21.04 us with the trim at 31 half steps, and the first line starts soon after.
+
+Note the bump on cal_done in the first 1.5 us. While vddd is still below about 0.8 V, cal_done
+rises to 0.31 V at tt and to 0.46 V (60% of vddd at that instant) at ss_cold before it settles
+low. A die controller must ignore cal_done until both supplies are good
+(doc/notes/cal-done-power-up.md).
 
 ### Error after trim over 20 seeds
 

@@ -59,7 +59,7 @@ before the first qck edge), in the search and in a line with hold high.
 
 ## Results
 
-`signoff sim signoff/camstair.toml ctrl --corner tt`, after the track-time fix below, prints:
+The CI run of commit bd97b13, after the track-time fix below, prints (RTL and model in Icarus):
 
 | Figure | Value | Row |
 |---|---|---|

@@ -26,8 +26,9 @@ transistors ended 1.6 mV above the model at code 32 and 1.2 mV above at code 128
 The fix was twofold. The lines now run in rising order, so the output meets the ramp before each
 hold, as it does in a still image. The kick of a line after a distant code is judged on the
 transistors by span and stays out of the model. The pedestal run now climbs from Vr(0), so the
-output's lag at the hold is that of a line (it still grew by 0.2 mV between 16 and 32 steps of
-climb at 1.6 V).
+output's lag at the hold is that of a line. It still grew by 0.2 mV between 16 and 32 steps of
+climb at 1.6 V (the pedestal deck run by hand at tt on the extracted blocks of commit 3f8bbd3,
+path a: 1.96 mV after 16 steps and 2.17 mV after 32).
 
 ## Version 2: the held nodes follow the climbing buses
 

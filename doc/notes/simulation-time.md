@@ -51,5 +51,7 @@ run came to 257 CPU-minutes. Both decks asked for `tran 50p 1.2u` with no maximu
 ngspice took the 50 ps output step as its limit and stepped 24,000 times for each of the ten
 holds. The decks now give a 1 ns maximum step. The ramp's corners and the hold's edges are
 breakpoints, so the steps stay short where the pedestal forms. At tt the pair of decks went from
-about 9 minutes to 45 s (`signoff sim signoff/sampling_network.toml pedestal climb --corner tt`),
-with pedestal_span 1.005 mV against 1.008 and held_move 1.0335 mV against 1.0336.
+about 9 minutes to 45 s (`signoff sim signoff/sampling_network.toml pedestal climb --corner tt`
+on the tree committed as ffe7d59, extracted), with pedestal_span 1.005 mV against 1.008 and
+held_move 1.0335 mV against 1.0336. In the CI run of commit bd97b13 the two decks took 3.5
+CPU-minutes over the five corners.
