@@ -16,8 +16,8 @@ import trim_mismatch as tm  # noqa: E402
 
 def main():
     env = tm.environment()
-    channel_path, line_path, figures = parameters.measure(env)
-    outputs, bench = run.run_lines(env["SIGNOFF_DIR"], list(range(mf.CODES)), channel_path, line_path)
+    files, figures = parameters.measure(env)
+    outputs, bench = run.run_lines(env["SIGNOFF_DIR"], list(range(mf.CODES)), files)
     figures.update(mf.linearity(outputs))
     figures["held_state"] = int(tf.need(bench, "held_state"))
     tf.print_figures(figures)

@@ -58,9 +58,15 @@ def value_at(waves, name, time_s):
     return float(np.interp(time_s, time, wave(waves, name)))
 
 
-def first_rise(waves, name, threshold):
-    """Time of the first upward crossing of threshold, interpolated."""
+def first_rise(waves, name, threshold, after_s=None):
+    """Time of the first upward crossing of threshold, interpolated, from after_s if given."""
     time, values = waves["time"], wave(waves, name)
+    if after_s is not None:
+        if not time[0] <= after_s < time[-1]:
+            raise MeasureError(f"{name} wanted from {after_s * 1e6:.3f} us, outside the run")
+        later = time > after_s
+        time = np.concatenate(([after_s], time[later]))
+        values = np.concatenate(([np.interp(after_s, waves["time"], wave(waves, name))], values[later]))
     above = values > threshold
     crossings = np.nonzero(~above[:-1] & above[1:])[0]
     if above[0]:
@@ -125,17 +131,117 @@ def level_figures(time, signal, supply):
             "decision_peak_pct": float(np.max(signal[powered] / supply[powered])) * 100}
 
 
-def trim_figures(waves, bits=("v(xch.trim4_q)", "v(xch.trim3_q)", "v(xch.trim2_q)", "v(xch.trim1_q)",
-                              "v(xch.trim0_q)"), half="v(xch.half_q)", vddd_name="v(vddd)"):
+TRIM_LINES = ("v(xch.trim4_q)", "v(xch.trim3_q)", "v(xch.trim2_q)", "v(xch.trim1_q)", "v(xch.trim0_q)",
+              "v(xch.half_q)")
+
+
+def trim_figures(waves, lines=TRIM_LINES, vddd_name="v(vddd)"):
     """The held trim, in half steps, and the decision's level as a share of vddd."""
-    threshold = 0.5 * wave(waves, vddd_name)[-1]
-    code = 0
-    for name in bits:
-        code = 2 * code + int(wave(waves, name)[-1] > threshold)
-    figures = {"trim_half_steps": 2 * code + int(wave(waves, half)[-1] > threshold)}
+    figures = {"trim_half_steps": trim_code_at(waves, waves["time"][-1], lines, vddd_name)}
     if "v(xch.decision)" in waves:
         figures.update(level_figures(waves["time"], wave(waves, "v(xch.decision)"), wave(waves, vddd_name)))
     return figures
+
+
+def trim_code_at(waves, time_s, lines=TRIM_LINES, vddd_name="v(vddd)"):
+    """2*trim + half from the trim lines, MSB first, and the half line last."""
+    vddd_end = wave(waves, vddd_name)[-1]
+    code = 0
+    for name in lines:
+        level = value_at(waves, name, time_s) / vddd_end
+        # a line caught between the rails is a broken record or a moving register
+        if 0.2 < level < 0.8:
+            raise MeasureError(f"{name} at {level * 100:.0f}% of vddd at {time_s * 1e6:.3f} us")
+        code = 2 * code + int(level > 0.5)
+    return code
+
+
+RESET_PIN = "rst_n"
+HELD_GUARD_NS = 50.0
+FINAL_WINDOW_NS = 500.0
+
+
+def reset_release_s(sched, pin=RESET_PIN):
+    """Time at which the stimulus first takes the reset pin from low to high."""
+    level = None
+    for time_ns in sorted(sched.events):
+        value = sched.events[time_ns].get(pin)
+        if value is None:
+            continue
+        if level is None and value != 0:
+            raise MeasureError(f"{pin} does not start low in the stimulus")
+        if level == 0 and value == 1:
+            return time_ns * 1e-9
+        level = value
+    raise MeasureError(f"the stimulus never releases {pin}")
+
+
+def calibration_end_s(waves, release_s, done_name="v(cal_done)", vddd_name="v(vddd)"):
+    done_at = first_rise(waves, done_name, 0.5 * wave(waves, vddd_name)[-1], after_s=release_s)
+    if done_at is None:
+        raise MeasureError("cal_done never rose after the reset was released")
+    return done_at
+
+
+def held_trim_code(waves, done_s, lines=TRIM_LINES, vddd_name="v(vddd)"):
+    """The trim that calibration held, read just after cal_done rises, and still held at the end."""
+    held = trim_code_at(waves, done_s + HELD_GUARD_NS * 1e-9, lines, vddd_name)
+    last = trim_code_at(waves, waves["time"][-1], lines, vddd_name)
+    if held != last:
+        raise MeasureError(f"the trim moved from {held} to {last} after cal_done")
+    return held
+
+
+def final_mean(waves, name, window_ns=FINAL_WINDOW_NS):
+    time, values = waves["time"], wave(waves, name)
+    start = time[-1] - window_ns * 1e-9
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than the {window_ns:.0f} ns final window")
+    inside = time > start
+    span_time = np.concatenate(([start], time[inside]))
+    span_values = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    return float(np.trapezoid(span_values, span_time) / (span_time[-1] - span_time[0]))
+
+
+def vmid_window(waves, release_s, done_s, name):
+    if not waves["time"][0] <= release_s < done_s <= waves["time"][-1]:
+        raise MeasureError(f"no calibration window from {release_s * 1e6:.3f} to {done_s * 1e6:.3f} us")
+    return final_mean(waves, name)
+
+
+def vmid_error_mv(waves, release_s, done_s, name="v(xch.xcore.xamp.vmid)"):
+    """Distance of vmid from its final mean at the reset release and at cal_done, the larger."""
+    final = vmid_window(waves, release_s, done_s, name)
+    return max(abs(value_at(waves, name, moment) - final) for moment in (release_s, done_s)) * 1e3
+
+
+def vmid_swing_mv(waves, release_s, done_s, name="v(xch.xcore.xamp.vmid)"):
+    """Largest distance of vmid from its final mean between the reset release and cal_done."""
+    final = vmid_window(waves, release_s, done_s, name)
+    time, values = waves["time"], wave(waves, name)
+    inside = (time > release_s) & (time < done_s)
+    ends = [value_at(waves, name, release_s), value_at(waves, name, done_s)]
+    window = np.concatenate((ends, values[inside]))
+    return float(np.max(np.abs(window - final))) * 1e3
+
+
+def cal_done_before_reset_pct(waves, release_s, done_name="v(cal_done)", vddd_name="v(vddd)"):
+    """Highest level of cal_done before the reset release, as a share of the final vddd."""
+    time, values = waves["time"], wave(waves, done_name)
+    if not time[0] < release_s <= time[-1]:
+        raise MeasureError(f"the reset release at {release_s * 1e6:.3f} us is outside the run")
+    before = values[time < release_s]
+    highest = max(float(np.max(before)), value_at(waves, done_name, release_s))
+    return highest / wave(waves, vddd_name)[-1] * 100
+
+
+def power_up_figures(waves, sched):
+    release_s = reset_release_s(sched)
+    done_s = calibration_end_s(waves, release_s)
+    return {"held_trim_code": held_trim_code(waves, done_s),
+            "vmid_error_mv": vmid_error_mv(waves, release_s, done_s),
+            "vmid_calibration_swing_mv": vmid_swing_mv(waves, release_s, done_s),
+            "cal_done_before_reset_pct": cal_done_before_reset_pct(waves, release_s)}
 
 
 def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", enable_name="v(xch.xcore.cal_en_h)",
@@ -231,6 +337,7 @@ def main(argv=None):
         elif args.program == "patterns":
             figures = line_figures(waves, sched.lines)
             figures.update(trim_figures(waves))
+            figures.update(power_up_figures(waves, sched))
         else:
             figures = idle_figures(waves, sched.lines[0])
     except MeasureError as error:

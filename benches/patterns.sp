@@ -11,11 +11,11 @@
 
 .control
 save v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q) v(xch.trim2_q)
-+ v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn)
++ v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid)
 set wr_singlescale
 set wr_vecnames
 tran 5n 56.2u
 wrdata patterns.dat v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q)
-+ v(xch.trim2_q) v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn)
++ v(xch.trim2_q) v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid)
 .endc
 .end

@@ -8,8 +8,12 @@ LEVELS_V = (0.7, 1.6, 2.5)
 LEVEL_NAMES = ("0v7", "1v6", "2v5")
 LEVEL_CODES = (32, 128, 224)
 CELLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "half")
-STATES = ("base",) + CELLS + ("all",)
+STATES = ("base",) + CELLS
 RESET_CODE = 16
+
+# The search forces the amplifier's tail into one input path per pass, at the code-128 level.
+FORCED = ("n", "p")
+FORCED_LEVEL_V = 1.6
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -55,17 +59,38 @@ def need(figures, name):
         raise TrimError(f"missing value {name}") from None
 
 
-def trim_table(figures):
-    """Offsets (mV, all cells off) by level, and each cell's correction (mV) by cell and level.
+def trim_table(figures, columns=LEVEL_NAMES):
+    """Offsets (mV, all cells off) by column, and each cell's correction (mV) by cell and column.
 
-    figures holds error_LEVEL_STATE_uv, the follower's output less its input at each state.
+    figures holds error_COLUMN_STATE_uv, the follower's output less its input at each state;
+    a column is a level with free steering (0v7) or a forced path at 1.6 V (1v6_n).
     """
-    table = {state: np.array([need(figures, f"error_{level}_{state}_uv") for level in LEVEL_NAMES]) * 1e-3
+    table = {state: np.array([need(figures, f"error_{column}_{state}_uv") for column in columns]) * 1e-3
              for state in STATES}
     base = table["base"]
     corrections = np.array([table[cell] for cell in CELLS]) - base
-    superposition = table["all"] - (base + corrections.sum(axis=0))
-    return base, corrections, superposition
+    return base, corrections
+
+
+def path_columns():
+    return tuple(f"1v6_{side}" for side in FORCED)
+
+
+def path_table(figures):
+    """Offset and cell corrections (mV) with the tail forced into each path: columns n, then p."""
+    return trim_table(figures, path_columns())
+
+
+def path_gain_ratio(corrections):
+    """The P path's trim correction over the N path's, for the binary cells together.
+
+    The codes average trim currents, so the mean of two codes lands midway between the paths
+    only while this ratio is near 1.
+    """
+    total = corrections[:5].sum(axis=0)
+    if not np.all(np.abs(total) > 0):
+        raise TrimError("a forced path's trim cells correct nothing")
+    return float(total[1] / total[0])
 
 
 def state_bits(code, half):
@@ -140,50 +165,71 @@ def search_result(waves, name, time_s, reach_mv):
     return value_mv
 
 
-def study_figures(base, corrections, code, half):
-    """The study's figures for a search that held (code, half)."""
-    trimmed = errors_at(base, corrections, code, half)
-    pretrim = errors_at(base, corrections, RESET_CODE, 0)
-    step_worst, monotonic = step_figures(state_sweep(base, corrections, LEVELS_V.index(1.6)))
+def midway_mv(trimmed):
+    """Half of the N-to-P difference d: the error at 0.7 V less that at 2.5 V, halved.
+
+    No single trim state can leave less than this at both codes 32 and 224.
+    """
+    trimmed = np.asarray(trimmed, dtype=float)
+    if trimmed.shape != (len(LEVELS_V),) or not np.all(np.isfinite(trimmed)):
+        raise TrimError("the trimmed errors are not one finite value at each level")
+    return float(abs(trimmed[0] - trimmed[2]) / 2)
+
+
+def study_figures(trimmed, pretrim, path_base, path_corrections, code, half):
+    """The study's figures for a search that held (code, half): trimmed and pretrim are the
+    errors (mV) at the three levels with free steering, read on the transistors."""
+    trimmed = np.asarray(trimmed, dtype=float)
+    pretrim = np.asarray(pretrim, dtype=float)
+    steps = [step_figures(state_sweep(path_base, path_corrections, side)) for side in range(len(FORCED))]
+    midway = midway_mv(trimmed)
     figures = {
         "trimmed_error_mv": worst_magnitude(trimmed),
         "pretrim_error_mv": worst_magnitude(pretrim),
+        "midway_error_mv": midway,
+        "midway_excess_mv": worst_magnitude(trimmed) - midway,
         "held_code": 2 * code + half,
-        "trim_step_worst_mv": step_worst,
-        "trim_monotonic": monotonic,
+        "path_gain_ratio": path_gain_ratio(path_corrections),
+        "trim_step_worst_mv": max(step for step, _ in steps),
+        "trim_monotonic": int(all(monotonic for _, monotonic in steps)),
     }
     for name, value in zip(LEVEL_NAMES, trimmed):
         figures[f"trimmed_error_{name}_mv"] = float(value)
     for name, value in zip(LEVEL_NAMES, pretrim):
         figures[f"pretrim_error_{name}_mv"] = float(value)
-    return figures, trimmed, pretrim
+    return figures
 
 
-def parameter_lines(base, corrections, trips):
-    """The model's parameter file: offsets, cell corrections and the comparator's offsets, in mV.
+def parameter_lines(base, corrections):
+    """The model's free-steering file: offsets and cell corrections by level, in mV."""
+    lines = [f"offset_{name}_mv {value:.9g}" for name, value in zip(LEVEL_NAMES, base)]
+    for cell, row in zip(CELLS, corrections):
+        lines += [f"{cell}_{name}_mv {value:.9g}" for name, value in zip(LEVEL_NAMES, row)]
+    return lines
+
+
+def path_parameter_lines(path_base, path_corrections, trips):
+    """The model's forced-path file: each path's offset and cell corrections at 1.6 V, then the
+    comparator's offsets, in mV.
 
     trips are the input differences (inp - inm, mV) at which the decision turns over, swap low
     then swap high. The model's offset adds to what its preamplifier sees, so swap low takes the
     trip's negative.
     """
-    lines = [f"offset_{name}_mv {value:.9g}" for name, value in zip(LEVEL_NAMES, base)]
-    for cell, row in zip(CELLS, corrections):
-        lines += [f"{cell}_{name}_mv {value:.9g}" for name, value in zip(LEVEL_NAMES, row)]
+    lines = []
+    for index, side in enumerate(FORCED):
+        lines.append(f"offset_1v6_{side}_mv {path_base[index]:.9g}")
+        lines += [f"{cell}_1v6_{side}_mv {row[index]:.9g}" for cell, row in zip(CELLS, path_corrections)]
     lines += [f"comparator_offset_swap_low_mv {-trips[0]:.9g}", f"comparator_offset_swap_high_mv {trips[1]:.9g}"]
     return lines
 
 
-def check_model(testbench, trimmed, pretrim):
-    """The model's own errors must agree with the table's, and its held state with its pass codes."""
+def check_model(testbench):
+    """The search bench's reset state and its held state against its pass codes."""
     code, half = int(need(testbench, "held_trim")), int(need(testbench, "held_half"))
     first, second = int(need(testbench, "first_code")), int(need(testbench, "second_code"))
     if need(testbench, "reset_state") != 2 * RESET_CODE:
         raise TrimError(f"reset state {testbench['reset_state']:g}, not code {RESET_CODE} with half off")
     if 2 * code + half != first + second + 1:
         raise TrimError(f"held {code}.{half} is not the mean of pass codes {first} and {second}")
-    for name, expected in (("trimmed_error", trimmed), ("pretrim_error", pretrim)):
-        for point, value in enumerate(expected):
-            model = need(testbench, f"{name}_{point}_uv") * 1e-3
-            if abs(model - value) > 1e-5:
-                raise TrimError(f"model {name} at point {point}: {model:.6f} mV, table {value:.6f} mV")
     return code, half

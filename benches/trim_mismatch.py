@@ -92,23 +92,55 @@ def stimulus_sources(strobes, slots):
     return probes, moves, swaps, pulses, stop
 
 
-def operating_points(vddd, sources=("vlevel",), marker=MARK):
-    """An operating point for every state at every level, printed as the follower's error.
+FREE_COLUMNS = tuple(zip(tf.LEVEL_NAMES, tf.LEVELS_V, ("free",) * len(tf.LEVELS_V)))
+PATH_COLUMNS = tuple((column, tf.FORCED_LEVEL_V, side) for column, side in zip(tf.path_columns(), tf.FORCED))
+
+
+def operating_point(vddd, sources, marker, level, path, cells_on, name):
+    """Lines for one operating point, printed as the follower's error in uV under name."""
+    if path not in ("free",) + tf.FORCED:
+        raise tf.TrimError(f"no input path {path}")
+    lines = [f"alter {source} dc = {level}" for source in sources]
+    lines += [f"alter vforce_{side} dc = {vddd if path == side else 0}" for side in tf.FORCED]
+    lines += [f"alter v{cell} dc = {vddd if cell in cells_on else 0}" for cell in tf.CELLS]
+    return lines + ["op", f"let error_uv = (v(out) - {level})*1e6", f'echo "{marker} error_{name}_uv = $&error_uv"']
+
+
+def operating_points(vddd, sources=("vlevel",), marker=MARK, columns=FREE_COLUMNS):
+    """An operating point for every state at every column (a level and an input path).
     sources are the input sources that the level is set on.
 
     A DC sweep through the states would be cheaper, but under the hsa behaviour that sign-off
     runs with, ngspice falls back on gmin stepping at each of its points.
     """
     lines = []
-    for level, name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
-        lines += [f"alter {source} dc = {level}" for source in sources]
+    for column, level, path in columns:
         for state in tf.STATES:
-            for cell in tf.CELLS:
-                on = state in ("all", cell)
-                lines.append(f"alter v{cell} dc = {vddd if on else 0}")
-            lines += ["op", f"let error_uv = (v(out) - {level})*1e6",
-                      f'echo "{marker} error_{name}_{state}_uv = $&error_uv"']
+            lines += operating_point(vddd, sources, marker, level, path, {state}, f"{column}_{state}")
     return lines
+
+
+def held_points(vddd, states, sources=("vlevel",), marker=MARK):
+    """Free steering at each level with each named trim state (code, half)."""
+    lines = []
+    for name, (code, half) in states.items():
+        bits = tf.state_bits(code, half)
+        cells_on = {cell for cell, bit in zip(tf.CELLS, bits) if bit}
+        for level, level_name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
+            lines += operating_point(vddd, sources, marker, level, "free", cells_on, f"{level_name}_{name}")
+    return lines
+
+
+def held_errors(figures, name):
+    """Errors (mV) at the three levels for a state that held_points ran."""
+    return np.array([tf.need(figures, f"error_{level}_{name}_uv") for level in tf.LEVEL_NAMES]) * 1e-3
+
+
+def force_lines(vss="0"):
+    """The path controls at logic level, through the level shifters into the amplifier."""
+    return "\n".join([f"vforce_{side} force_{side}_l {vss} 0" for side in tf.FORCED] +
+                      [f"xlforce_{side} force_{side}_l force_{side} force_{side}b vddd vdda {vss} level_shifter"
+                       for side in tf.FORCED])
 
 
 def kit_cells():
@@ -122,9 +154,8 @@ def write(folder, name, text):
     return path
 
 
-def sweep_deck(env):
-    vddd = float(env["SIGNOFF_VDDD"])
-    return f"""trim_mismatch: follower offset and trim cells at three levels
+def sweep_deck(env, control):
+    return f"""trim_mismatch: follower offset and trim cells
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
@@ -136,18 +167,24 @@ vsd vddd 0 {{vddd}}
 bib vdda ibias i=1u*(temper+273.15)/300.15
 iref vddd ibias_trim 30n
 vlevel level 0 {COMPARE_LEVEL_V}
-xamp level level level out out trim_p trim_n ibias vbn vdda 0 interpolating_amp
+xamp level level level out out trim_p trim_n ibias vbn force_n force_nb force_p force_pb vdda 0
++ interpolating_amp
 xtrim trim4 trim3 trim2 trim1 trim0 half trim_p trim_n ibias_trim vddd 0 trim_dac
 {chr(10).join(f"v{cell} {cell} 0 0" for cell in tf.CELLS)}
+{force_lines()}
 cout out 0 10f
 
-* a trim cell moves the output by about 0.3 mV, so the sweep is solved to microvolts
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* A trim cell moves the output by about 0.3 mV, so the operating points are solved to microvolts.
+* KLU gives the same figures as the default solver here, about a tenth sooner. A forced path
+* leaves the other path's mirrors with no current, and without rshunt some seeds' operating
+* points fail every stepping method at ss_cold; 1 Tohm to ground moved ss_cold seed 1's offset
+* by 7 uV.
+.option klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1
 save out
-{chr(10).join(operating_points(vddd))}
+{chr(10).join(control)}
 .endc
 .end
 """
@@ -270,35 +307,50 @@ def comparator_trips(env, strobes):
 def search(env, parameters):
     """channel_ctrl's search on the model, in Icarus."""
     folder = env["SIGNOFF_DIR"]
-    path = os.path.join(folder, "channel_parameters.txt")
+    path = os.path.join(folder, "path_parameters.txt")
     with open(path, "w") as handle:
         handle.write("\n".join(parameters) + "\n")
     sources = [os.path.join(ROOT, name) for name in ("rtl/channel_ctrl.sv", "model/channel_model.sv",
                                                      "model/trim_search_tb.sv")]
     image = os.path.join(folder, "trim_search.vvp")
     run(["iverilog", "-g2012", "-Wall", "-o", image] + sources, folder, ICARUS_SECONDS, "iverilog.log")
-    text = run(["vvp", "-N", image, f"+channel_parameters={path}"], folder, ICARUS_SECONDS, "vvp.log")
+    text = run(["vvp", "-N", image, f"+path_parameters={path}"], folder, ICARUS_SECONDS, "vvp.log")
     if VVP_FAILURE.search(text):
         raise tf.TrimError("the search bench failed, see vvp.log")
     return tf.parse_figures(text, "tb:")
 
 
+def forced_search(env, name="", deck_filter=lambda deck: deck):
+    """Both forced paths' offset and trim cells, the comparator's trip points and channel_ctrl's
+    search on the model. Returns the path table, the trip points and the search bench's figures."""
+    vddd = float(env["SIGNOFF_VDDD"])
+    strobes, slots = schedule()
+    paths = ngspice(env, "trim_paths" + name, deck_filter(sweep_deck(env, operating_points(vddd, columns=PATH_COLUMNS))))
+    ngspice(env, "comparator_search" + name, deck_filter(comparator_deck(env, strobes, slots)))
+    path_base, path_corrections = tf.path_table(paths)
+    trips = comparator_trips(env, strobes)
+    testbench = search(env, tf.path_parameter_lines(path_base, path_corrections, trips))
+    return path_base, path_corrections, trips, testbench
+
+
+def judged(env, code, half, name="", deck_filter=lambda deck: deck):
+    """The held and reset states' errors (mV) at the three levels, free steering, on the transistors."""
+    vddd = float(env["SIGNOFF_VDDD"])
+    states = {"held": (code, half), "reset": (tf.RESET_CODE, 0)}
+    levels = ngspice(env, "trim_levels" + name, deck_filter(sweep_deck(env, held_points(vddd, states))))
+    return held_errors(levels, "held"), held_errors(levels, "reset")
+
+
 def main():
     env = environment()
-    strobes, slots = schedule()
-    transistors = ngspice(env, "trim_sweep", sweep_deck(env))
-    ngspice(env, "comparator_search", comparator_deck(env, strobes, slots))
-    base, corrections, superposition = tf.trim_table(transistors)
-    trips = comparator_trips(env, strobes)
-    testbench = search(env, tf.parameter_lines(base, corrections, trips))
-    code, half = int(tf.need(testbench, "held_trim")), int(tf.need(testbench, "held_half"))
-    figures, trimmed, pretrim = tf.study_figures(base, corrections, code, half)
-    tf.check_model(testbench, trimmed, pretrim)
+    path_base, path_corrections, trips, testbench = forced_search(env)
+    code, half = tf.check_model(testbench)
+    trimmed, pretrim = judged(env, code, half)
+    figures = tf.study_figures(trimmed, pretrim, path_base, path_corrections, code, half)
 
     figures["first_code"] = int(tf.need(testbench, "first_code"))
     figures["second_code"] = int(tf.need(testbench, "second_code"))
     figures["search_cycles"] = int(tf.need(testbench, "cycles"))
-    figures["superposition_error_mv"] = tf.worst_magnitude(superposition)
     figures["comparator_trip_swap_low_mv"] = trips[0]
     figures["comparator_trip_swap_high_mv"] = trips[1]
     tf.print_figures(figures)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Trim found at -40 C, judged at 100 C: the search on the model with cold block figures, and the
-held state's error at codes 32, 128 and 224 with hot ones."""
+"""Trim found at -40 C, judged at 100 C: the search on the model with cold forced-path figures,
+then the held state's error at codes 32, 128 and 224 on the transistors, cold and hot."""
 
 import os
 import re
@@ -25,23 +25,12 @@ def at_temperature(deck, celsius):
     return deck[:header_end] + f".temp {celsius}\n" + deck[header_end:]
 
 
-def amplifier_at(env, celsius, name):
-    sweep = tm.ngspice(env, f"trim_sweep_{name}", at_temperature(tm.sweep_deck(env), celsius))
-    base, corrections, _ = tf.trim_table(sweep)
-    return base, corrections
-
-
 def main():
     env = tm.environment()
-    strobes, slots = tm.schedule()
-    cold_base, cold_corrections = amplifier_at(env, COLD_C, "cold")
-    hot_base, hot_corrections = amplifier_at(env, HOT_C, "hot")
-    tm.ngspice(env, "comparator_search_cold", at_temperature(tm.comparator_deck(env, strobes, slots), COLD_C))
-    cold_trips = tm.comparator_trips(env, strobes)
-    bench = tm.search(env, tf.parameter_lines(cold_base, cold_corrections, cold_trips))
-    code, half = int(tf.need(bench, "held_trim")), int(tf.need(bench, "held_half"))
-    cold = tf.errors_at(cold_base, cold_corrections, code, half)
-    hot = tf.errors_at(hot_base, hot_corrections, code, half)
+    _, _, _, bench = tm.forced_search(env, "_cold", lambda deck: at_temperature(deck, COLD_C))
+    code, half = tf.check_model(bench)
+    cold, _ = tm.judged(env, code, half, "_cold", lambda deck: at_temperature(deck, COLD_C))
+    hot, _ = tm.judged(env, code, half, "_hot", lambda deck: at_temperature(deck, HOT_C))
     figures = {"drift_error_mv": tf.worst_magnitude(hot), "cold_error_mv": tf.worst_magnitude(cold),
                "held_code": 2 * code + half}
     for name, cold_value, hot_value in zip(tf.LEVEL_NAMES, cold, hot):

@@ -38,6 +38,14 @@ set size(MST)  {w 2 l 4 mult 7}
 set size(MK)   {w 2 l 16}
 set size(MSF)  {w 4 l 0.5}
 
+# force switches between the steering drains, keep-warm sources and tail-mirror diodes
+set size(MXFN) {w 1 l 1}
+set size(MXFP) {w 1 l 1}
+set size(MXRP) {w 1 l 1}
+set size(MXRN) {w 1 l 1}
+set size(MXKN) {w 1 l 1}
+set size(MXKP) {w 1 l 1}
+
 # summing stage and class-AB control
 set size(MP1)  {w 2 l 4 mult 9}
 set size(MP2)  {w 2 l 4 mult 9}
@@ -215,7 +223,7 @@ row 0 sub {
     {n MB0 1 1 {vbn ibias} {ibias}}
 }
 
-# tail mirrors and bias
+# tail mirrors and bias, then the force switches, grouped by gate
 row 1 sub {
     {n MDN 4 4 {vss sn vss sn vss} {sn sn sn sn}}
     {n MTN 2 2 {tn1 vss tn2} {sn sn}}
@@ -228,6 +236,12 @@ row 0 sub [subst {
     {n MB3 1 1 {vbp vss} {vbn}}
     {n MQK 1 1 {vabp vss} {vbn}}
     {n MB5 1 1 {vbpc vss} {vbn}}
+    {n MXKN 1 1 {sn kn} {force_pb}}
+    {n MXFN 1 1 {sn df} {force_pb}}
+    {n MXFP 1 1 {sp df} {force_p}}
+    {n MXRP 1 1 {sp dr} {force_nb}}
+    {n MXKP 1 1 {sp kp} {force_nb}}
+    {n MXRN 1 1 {sn dr} {force_n}}
 }]
 
 # summing stage bottom, class-AB control and output nfet
@@ -255,7 +269,7 @@ row 1 vdda [subst {
     {p MB7 1 1 {vbnc vdda} {vbp}}
 }]
 row 0 vdda {
-    {p MK 2 2 {sn vdda sp} {vbp vbp}}
+    {p MK 2 2 {kn vdda kp} {vbp vbp}}
     {p MB6 1 1 {vbpc vdda} {vbpc}}
 }
 
@@ -299,7 +313,7 @@ row 0 vdda [subst {
     {p MOP 1 $fingers(MOP) {[alternate vdda out $fingers(MOP)]} {[lrepeat $fingers(MOP) gp]}}
     {p MFLP 1 2 {hl ll hl} {vabp vabp}}
     {p MABP 1 2 {gp gn gp} {vabp vabp}}
-    {p MV 1 1 {vdda vm1} {vm1}}
+    {p MV 1 1 {vdda vmid} {vmid}}
 }]
 
 # P input pairs, one well per unit pair on its tail, each unit as two 4 um fingers
@@ -317,14 +331,10 @@ row 0 ring {
     {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
 }
 
-# midpoint divider and steering pair, each in its own well
-row 1 ring {
-    {p MV 1 1 {vm1 vmid} {vmid} ring0}
-    {p MV 1 1 {vmid vm3} {vm3} ring0}
-}
+# lower midpoint diode and steering pair, each in its own well
 row 0 ring {
-    {p MV 1 1 {vm3 vss} {vss} ring0}
-    {p MSF 2 4 {sn st sp st sn} {fb vmid vmid fb} ring1}
+    {p MV 1 1 {vmid vss} {vss} ring0}
+    {p MSF 2 4 {df st dr st df} {fb vmid vmid fb} ring1}
 }
 
 # MIM capacitors over the rows: size key, bottom-plate net and the channel under the
@@ -333,7 +343,7 @@ row 0 ring {
 set caps {
     {cc1 CC trim_p 18 out 18 34 14 19}
     {cc2 CC gr 9 out 9 34 7 11}
-    {cv CV vss 21 vmid 21 36 20 23}
+    {cv CV vss 21 vmid 21 36 20 22}
 }
 
 # The follower rows (2 and 3) are placed on the P followers' pitch, so that each N
@@ -868,7 +878,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 rect nwell [expr {$left - 0.5}] [expr {$low - 0.2}] [expr {$right + 0.5}] [expr {$high + 0.2}]
 
 # ports, in the schematic's order, on the spine where there is one
-set ports {in_a in_b in_c fb out trim_p trim_n ibias vbn vdda vss}
+set ports {in_a in_b in_c fb out trim_p trim_n ibias vbn force_n force_nb force_p force_pb vdda vss}
 set number 1
 foreach net $ports {
     if {[info exists line_y($net)]} {

@@ -1,9 +1,12 @@
 // Real-number model of one camstair channel: the held levels with their pedestal, the 2:1:1
 // interpolation, the amplifier's offset and trim, its settling after the hold, and the
 // comparator. Figures measured on the transistors of the same corner and sample are read at
-// time 0: offsets and trim from +channel_parameters=PATH, and the line terms (pedestal, weights,
-// settling) from +line_parameters=PATH. Without the second file the line terms are ideal, which
-// the trim study uses, and the model says so.
+// time 0: the offset and trim cells with the input path forced (as in the two passes of the
+// search) and the comparator from +path_parameters=PATH, the offset and trim cells with free
+// steering at three levels from +channel_parameters=PATH, and the line terms (pedestal,
+// weights, settling) from +line_parameters=PATH. The trim study gives the first file alone,
+// since it judges the held trim on the transistors, so the model stops if it is asked for a
+// free-steering level without the second. Without the third the line terms are ideal.
 
 `timescale 1ns / 1ps
 
@@ -20,6 +23,8 @@ module channel_model #(
     input  logic       cal_en,
     input  logic       swap,
     input  logic       strobe,
+    input  logic       force_n,
+    input  logic       force_p,
     output real        out,
     output logic       decision
 );
@@ -31,10 +36,13 @@ module channel_model #(
     localparam real HIGH_V = 2.5;
     localparam int PEDESTAL_POINTS = 5;
 
-    // offset and trim, mV, at LOW_V, MID_V and HIGH_V
+    // offset and trim, mV: free steering at LOW_V, MID_V and HIGH_V, then each forced path at MID_V
     real offset_mv [0:2];
     real cell_mv [0:3*CELLS-1];
+    real forced_offset_mv [0:1];
+    real forced_cell_mv [0:2*CELLS-1];
     real comparator_offset_mv [0:1];
+    logic free_known = 1'b0;
 
     // line terms
     real pedestal_v [0:PEDESTAL_POINTS-1] = '{0.4, 1.0, 1.6, 2.2, 2.725};
@@ -121,6 +129,7 @@ module channel_model #(
         string cells [0:CELLS-1];
         string paths [0:PATHS-1];
         string pedestal_names [0:PEDESTAL_POINTS-1];
+        string forced [0:1];
         real slew_v_per_us;
         int fd;
 
@@ -128,18 +137,30 @@ module channel_model #(
         cells = '{"trim0", "trim1", "trim2", "trim3", "trim4", "half"};
         paths = '{"a", "b", "c"};
         pedestal_names = '{"0v4", "1v0", "1v6", "2v2", "2v725"};
+        forced = '{"n", "p"};
 
-        if (!$value$plusargs("channel_parameters=%s", path))
-            $fatal(1, "channel_model: no +channel_parameters=PATH");
+        if (!$value$plusargs("path_parameters=%s", path))
+            $fatal(1, "channel_model: no +path_parameters=PATH");
         fd = open_file(path);
-        for (int point = 0; point < 3; point++)
-            expect_value(fd, {"offset_", levels[point], "_mv"}, offset_mv[point]);
-        for (int number = 0; number < CELLS; number++)
-            for (int point = 0; point < 3; point++)
-                expect_value(fd, {cells[number], "_", levels[point], "_mv"}, cell_mv[3*number + point]);
+        for (int side = 0; side < 2; side++) begin
+            expect_value(fd, {"offset_1v6_", forced[side], "_mv"}, forced_offset_mv[side]);
+            for (int number = 0; number < CELLS; number++)
+                expect_value(fd, {cells[number], "_1v6_", forced[side], "_mv"}, forced_cell_mv[CELLS*side + number]);
+        end
         expect_value(fd, "comparator_offset_swap_low_mv", comparator_offset_mv[0]);
         expect_value(fd, "comparator_offset_swap_high_mv", comparator_offset_mv[1]);
         expect_end(fd, path);
+
+        if ($value$plusargs("channel_parameters=%s", path)) begin
+            fd = open_file(path);
+            for (int point = 0; point < 3; point++)
+                expect_value(fd, {"offset_", levels[point], "_mv"}, offset_mv[point]);
+            for (int number = 0; number < CELLS; number++)
+                for (int point = 0; point < 3; point++)
+                    expect_value(fd, {cells[number], "_", levels[point], "_mv"}, cell_mv[3*number + point]);
+            expect_end(fd, path);
+            free_known = 1'b1;
+        end
 
         if ($value$plusargs("line_parameters=%s", path)) begin
             fd = open_file(path);
@@ -166,12 +187,15 @@ module channel_model #(
 
     // sampling network: each capacitor tracks its bus, takes its pedestal at the hold, and then
     // follows its share of the bus's further climb
-    always @(posedge hold)
+    always @(posedge hold) begin
+        if (!free_known && !force_n && !force_p)
+            $fatal(1, "channel_model: a hold with free steering, and no +channel_parameters");
         for (int path = 0; path < PATHS; path++) begin
             bus_at_hold[path] = bus[path];
             held_at_hold[path] = bus[path] + 1e-3 * pedestal_at(path, bus[path]);
             held[path] = held_at_hold[path];
         end
+    end
 
     always @(vrn or vrp or sel_a or sel_b or hold or loaded) begin
         bus[0] = sel_a ? vrp : vrn;
@@ -183,12 +207,31 @@ module channel_model #(
     end
 
     // amplifier: 2:1:1 weights, then the offset and the enabled trim cells at that level
-    always @(held[0] or held[1] or held[2] or trim or half or loaded) begin
+    always @(held[0] or held[1] or held[2] or trim or half or force_n or force_p or loaded) begin
         level = 0.0;
         for (int path = 0; path < PATHS; path++)
             level += weight_at(path, held[2]) * held[path];
-        target = level + 1e-3 * offset_at(level);
+        if (force_n && force_p)
+            $fatal(1, "channel_model: both input paths forced at %0t", $time);
+        if (force_n || force_p)
+            target = level + 1e-3 * forced_offset_at(force_p);
+        else if (free_known)
+            target = level + 1e-3 * offset_at(level);
+        else
+            target = level;
     end
+
+    // A forced path is measured at MID_V only, where the search runs.
+    function automatic real forced_offset_at(input logic side);
+        real correction;
+        correction = forced_offset_mv[side];
+        for (int number = 0; number < 5; number++)
+            if (trim[number])
+                correction += forced_cell_mv[CELLS*side + number];
+        if (half)
+            correction += forced_cell_mv[CELLS*side + 5];
+        return correction;
+    endfunction
 
     function automatic real offset_at(input real volts);
         real correction;
@@ -220,6 +263,8 @@ module channel_model #(
 
     // comparator: the preamplifier sees inp - inm, inverted with swap high, plus its own offset
     always @(posedge strobe) begin
+        if (!free_known && !force_n && !force_p)
+            $fatal(1, "channel_model: a strobe with free steering, and no +channel_parameters");
         seen_mv = 1e3 * (swap ? vrn - out : out - vrn);
         latched <= seen_mv + comparator_offset_mv[swap] > 0.0;
     end

@@ -20,7 +20,7 @@ module lines_tb;
     logic [7:0] di = '0;
     logic [5:0] dco = '0;
     logic decision;
-    logic hold, sel_a, sel_b, cal_en, strobe, swap, half, cal_done;
+    logic hold, sel_a, sel_b, cal_en, strobe, swap, force_n, force_p, half, cal_done;
     logic [4:0] trim;
     logic [4:0] model_trim;
     logic model_half;
@@ -33,12 +33,13 @@ module lines_tb;
     channel_ctrl dut (
         .qck(qck), .rst_n(rst_n), .load(load), .di(di), .dco(dco), .decision(decision),
         .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .cal_en(cal_en), .strobe(strobe), .swap(swap),
-        .trim(trim), .half(half), .cal_done(cal_done)
+        .force_n(force_n), .force_p(force_p), .trim(trim), .half(half), .cal_done(cal_done)
     );
 
     channel_model model (
         .vrn(vrn), .vrp(vrp), .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .trim(model_trim),
-        .half(model_half), .cal_en(cal_en), .swap(swap), .strobe(strobe), .out(out), .decision(decision)
+        .half(model_half), .cal_en(cal_en), .swap(swap), .strobe(strobe), .force_n(force_n),
+        .force_p(force_p), .out(out), .decision(decision)
     );
 
     // ramp buses

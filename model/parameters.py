@@ -112,19 +112,25 @@ ca in_a 0 100f
 cb in_b 0 100f
 cc in_c 0 100f
 
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda 0 interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn force_n force_nb force_p force_pb vdda 0
++ interpolating_amp
 xtrim trim4 trim3 trim2 trim1 trim0 half trim_p trim_n ibias_trim vddd 0 trim_dac
 {cells}
+{tm.force_lines()}
 ccmp out 0 10f
 {column_load()}
 
-* a trim cell moves the output by about 0.3 mV, so the operating points are solved to microvolts
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* A trim cell moves the output by about 0.3 mV, so the operating points are solved to microvolts.
+* KLU gives the same figures as the default solver here, about a tenth sooner. A forced path
+* leaves the other path's mirrors with no current, and without rshunt some seeds' operating
+* points fail every stepping method at ss_cold; 1 Tohm to ground moved ss_cold seed 1's offset
+* by 7 uV.
+.option klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1
 save out
-{chr(10).join(tm.operating_points(vddd, ('va', 'vb', 'vc'), MARK))}
+{chr(10).join(tm.operating_points(vddd, ('va', 'vb', 'vc'), MARK, tm.FREE_COLUMNS + tm.PATH_COLUMNS))}
 {chr(10).join(weight_lines(vddd))}
 .option reltol=1e-4 vntol=1e-6 abstol=1e-12
 {chr(10).join(settle_lines(env['SIGNOFF_DIR']))}
@@ -218,7 +224,7 @@ xbsel 0 0 0 vddd vddd sel_l sky130_fd_sc_hd__buf_2
 xlhold hold_l hold hold_b vddd vdda 0 level_shifter
 xlsel sel_l sel sel_b vddd vdda 0 level_shifter
 xsample vrn vrp hold hold_b sel sel_b sel sel_b in_a in_b in_c vdda 0 sampling_network
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda 0 interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn 0 vdda 0 vdda vdda 0 interpolating_amp
 xtrim vddd 0 0 0 0 0 trim_p trim_n ibias_trim vddd 0 trim_dac
 ccmp out 0 10f
 {column_load()}
@@ -306,8 +312,8 @@ def line_parameter_lines(figures, weights, tau_ns, slew_v_per_us):
 
 
 def measure(env):
-    """Every block figure the model takes: written to channel_parameters.txt and
-    line_parameters.txt in the run folder, whose paths are returned with the figures."""
+    """Every block figure the model takes: written to channel_parameters.txt, path_parameters.txt
+    and line_parameters.txt in the run folder, whose paths are returned with the figures."""
     folder = env["SIGNOFF_DIR"]
     amplifier = ngspice(env, "model_amplifier", amp_deck(env))
     strobes, slots = tm.schedule()
@@ -315,22 +321,23 @@ def measure(env):
     trips = tm.comparator_trips(env, strobes)
     pedestal = ngspice(env, "model_pedestal", pedestal_deck(env))
 
-    base, corrections, superposition = tf.trim_table(amplifier)
+    base, corrections = tf.trim_table(amplifier)
+    path_base, path_corrections = tf.path_table(amplifier)
     weights = weight_figures(amplifier)
     slew, tau = settle_figures(os.path.join(folder, "settle.dat"))
-    channel_path = os.path.join(folder, "channel_parameters.txt")
-    line_path = os.path.join(folder, "line_parameters.txt")
-    tm.write(folder, "channel_parameters.txt", "\n".join(tf.parameter_lines(base, corrections, trips)) + "\n")
-    tm.write(folder, "line_parameters.txt", "\n".join(line_parameter_lines(pedestal, weights, tau, slew)) + "\n")
+    channel_path = tm.write(folder, "channel_parameters.txt", "\n".join(tf.parameter_lines(base, corrections)) + "\n")
+    path_path = tm.write(folder, "path_parameters.txt",
+                         "\n".join(tf.path_parameter_lines(path_base, path_corrections, trips)) + "\n")
+    line_path = tm.write(folder, "line_parameters.txt",
+                         "\n".join(line_parameter_lines(pedestal, weights, tau, slew)) + "\n")
 
-    figures = {"settle_tau_ns": tau, "slew_v_per_us": slew,
-               "superposition_error_mv": tf.worst_magnitude(superposition),
-               "offset_1v6_mv": float(base[1])}
+    figures = {"settle_tau_ns": tau, "slew_v_per_us": slew, "offset_1v6_mv": float(base[1]),
+               "path_gain_ratio": tf.path_gain_ratio(path_corrections)}
     for name in PEDESTAL_NAMES:
         if abs(tf.need(pedestal, f"bus_error_{name}_uv")) > 1.0:
             raise tf.TrimError(f"the pedestal run's bus was not at its level at {name} when held")
     figures.update(weights)
-    return channel_path, line_path, figures
+    return {"channel": channel_path, "path": path_path, "line": line_path}, figures
 
 
 def ngspice(env, name, deck):

@@ -27,7 +27,7 @@ def line_outputs(figures, codes):
     return outputs
 
 
-def run_lines(folder, codes, channel_path, line_path, trim_state=None, name="lines"):
+def run_lines(folder, codes, files, trim_state=None, name="lines"):
     """Outputs (V) by code and the bench's other figures, for lines of the given codes."""
     if len(set(codes)) != len(codes):
         raise tf.TrimError("a code repeats in the model's lines")
@@ -35,8 +35,8 @@ def run_lines(folder, codes, channel_path, line_path, trim_state=None, name="lin
     image = os.path.join(folder, f"{name}.vvp")
     tm.run(["iverilog", "-g2012", "-Wall", "-o", image] + [os.path.join(ROOT, source) for source in SOURCES],
            folder, tm.ICARUS_SECONDS, f"{name}_iverilog.log")
-    arguments = ["vvp", "-N", image, f"+channel_parameters={channel_path}", f"+line_parameters={line_path}",
-                 f"+codes={codes_path}"]
+    arguments = ["vvp", "-N", image, f"+channel_parameters={files['channel']}",
+                 f"+path_parameters={files['path']}", f"+line_parameters={files['line']}", f"+codes={codes_path}"]
     if trim_state is not None:
         arguments.append(f"+trim_state={trim_state}")
     text = tm.run(arguments, folder, tm.ICARUS_SECONDS, f"{name}_vvp.log")

@@ -1,4 +1,4 @@
-// channel_ctrl's power-up search on the channel model, printing the held trim and the errors.
+// channel_ctrl's power-up search on the channel model, printing the pass codes and the held trim.
 
 `timescale 1ns / 1ps
 
@@ -11,12 +11,11 @@ module trim_search_tb;
     logic qck = 1'b0;
     logic rst_n = 1'b0;
     logic decision;
-    logic hold, sel_a, sel_b, cal_en, strobe, swap, half, cal_done;
+    logic hold, sel_a, sel_b, cal_en, strobe, swap, force_n, force_p, half, cal_done;
     logic [4:0] trim;
     real vrn = BUS_V;
     real vrp;
     real out;
-    real levels [0:2];
     int first_code = -1;
     int second_code = -1;
     int cycles;
@@ -24,14 +23,14 @@ module trim_search_tb;
     channel_ctrl dut (
         .qck(qck), .rst_n(rst_n), .load(1'b0), .di(8'd0), .dco(6'd0), .decision(decision),
         .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .cal_en(cal_en), .strobe(strobe), .swap(swap),
-        .trim(trim), .half(half), .cal_done(cal_done)
+        .force_n(force_n), .force_p(force_p), .trim(trim), .half(half), .cal_done(cal_done)
     );
 
     assign vrp = vrn + 0.0375;
 
     channel_model model (
         .vrn(vrn), .vrp(vrp), .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .trim(trim), .half(half), .cal_en(cal_en), .swap(swap), .strobe(strobe),
-        .out(out), .decision(decision)
+        .force_n(force_n), .force_p(force_p), .out(out), .decision(decision)
     );
 
     always #(PERIOD_NS / 2) qck = ~qck;
@@ -43,22 +42,11 @@ module trim_search_tb;
             second_code = dut.kept;
         end
 
-    task automatic print_errors(input string name);
-        for (int point = 0; point < 3; point++) begin
-            vrn = levels[point];
-            #5;
-            $display("tb: %s_%0d_uv = %.6f", name, point, 1e6 * (out - vrn));
-        end
-        vrn = BUS_V;
-        #5;
-    endtask
-
     initial begin
-        levels = '{0.7, 1.6, 2.5};
-
-        // reset state, trim at code 16
+        // reset state, trim at code 16, steering free
         #(2 * PERIOD_NS);
-        print_errors("pretrim_error");
+        if (force_n !== 1'b0 || force_p !== 1'b0)
+            $fatal(1, "trim_search_tb: an input path is forced in reset");
         $display("tb: reset_state = %0d", 2 * trim + half);
 
         // search
@@ -75,7 +63,8 @@ module trim_search_tb;
         $display("tb: held_half = %0d", half);
         $display("tb: first_code = %0d", first_code);
         $display("tb: second_code = %0d", second_code);
-        print_errors("trimmed_error");
+        if (force_n !== 1'b0 || force_p !== 1'b0)
+            $fatal(1, "trim_search_tb: an input path is still forced after cal_done");
         $finish;
     end
 

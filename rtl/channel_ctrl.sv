@@ -2,8 +2,10 @@
 // A line starts when load is seen on a qck rising edge: the code is latched, the selector
 // takes its two LSBs and the capacitors track. From the seventh rising edge on, the channel
 // holds on the edge after the broadcast count equals the code's six MSBs. After rst_n rises,
-// a successive-approximation search over the trim code runs twice (the second pass with the
-// comparator inputs exchanged), and the mean of the two codes is held before cal_done rises.
+// a successive-approximation search over the trim code runs twice, and the mean of the two codes
+// is held before cal_done rises. The first pass forces the amplifier's tail into its N pairs and
+// the second, with the comparator inputs exchanged, into its P pairs, so the mean lands midway
+// between the two input paths' offsets.
 
 `timescale 1ns / 1ps
 
@@ -25,6 +27,8 @@ module channel_ctrl #(
     output logic       cal_en,
     output logic       strobe,
     output logic       swap,
+    output logic       force_n,
+    output logic       force_p,
     output logic [4:0] trim,
     output logic       half,
     output logic       cal_done
@@ -74,6 +78,8 @@ module channel_ctrl #(
             cal_en      <= 1'b0;
             cal_done    <= 1'b0;
             swap        <= 1'b0;
+            force_n     <= 1'b0;
+            force_p     <= 1'b0;
             strobe      <= 1'b0;
             hold        <= 1'b0;
             word        <= '0;
@@ -82,7 +88,8 @@ module channel_ctrl #(
         end else begin
             case (state)
                 SETTLE: begin
-                    cal_en <= 1'b1;
+                    cal_en  <= 1'b1;
+                    force_n <= 1'b1;
                     timer  <= timer + 6'd1;
                     if (timer == SETTLE_CYCLES - 1) begin
                         timer <= '0;
@@ -133,6 +140,8 @@ module channel_ctrl #(
                         first_code  <= kept;
                         second_pass <= 1'b1;
                         swap        <= 1'b1;
+                        force_n     <= 1'b0;
+                        force_p     <= 1'b1;
                         repeated    <= 1'b0;
                         bit_index   <= 3'd4;
                         code        <= 5'b10000;
@@ -146,6 +155,7 @@ module channel_ctrl #(
                 FINISH: begin
                     cal_en   <= 1'b0;
                     swap     <= 1'b0;
+                    force_p  <= 1'b0;
                     hold     <= 1'b0;
                     cal_done <= 1'b1;
                     state    <= LINES;

@@ -5,7 +5,10 @@
 module channel_ctrl_reset_tb;
 
     localparam real PERIOD_NS = 35.0;
-    localparam int OUTPUT_BITS = 13;
+    localparam int OUTPUT_BITS = 15;
+    localparam int HOLD_BIT = 14;
+    localparam int CAL_EN_BIT = 11;
+    localparam int CAL_DONE_BIT = 0;
     localparam int MAX_CYCLES = 3000;
 
     logic qck = 1'b0;
@@ -30,16 +33,18 @@ module channel_ctrl_reset_tb;
 
     channel_ctrl driven (
         .qck(qck), .rst_n(rst_n), .load(load), .di(di), .dco(dco), .decision(decision),
-        .hold(driven_outputs[12]), .sel_a(driven_outputs[11]), .sel_b(driven_outputs[10]),
-        .cal_en(driven_outputs[9]), .strobe(driven_outputs[8]), .swap(driven_outputs[7]),
+        .hold(driven_outputs[14]), .sel_a(driven_outputs[13]), .sel_b(driven_outputs[12]),
+        .cal_en(driven_outputs[11]), .strobe(driven_outputs[10]), .swap(driven_outputs[9]),
+        .force_n(driven_outputs[8]), .force_p(driven_outputs[7]),
         .trim(driven_outputs[6:2]), .half(driven_outputs[1]), .cal_done(driven_outputs[0])
     );
 
     channel_ctrl blind (
         .qck(blind_qck), .rst_n(rst_n), .load(blind_load), .di(blind_di), .dco(blind_dco),
         .decision(blind_decision),
-        .hold(blind_outputs[12]), .sel_a(blind_outputs[11]), .sel_b(blind_outputs[10]),
-        .cal_en(blind_outputs[9]), .strobe(blind_outputs[8]), .swap(blind_outputs[7]),
+        .hold(blind_outputs[14]), .sel_a(blind_outputs[13]), .sel_b(blind_outputs[12]),
+        .cal_en(blind_outputs[11]), .strobe(blind_outputs[10]), .swap(blind_outputs[9]),
+        .force_n(blind_outputs[8]), .force_p(blind_outputs[7]),
         .trim(blind_outputs[6:2]), .half(blind_outputs[1]), .cal_done(blind_outputs[0])
     );
 
@@ -96,13 +101,13 @@ module channel_ctrl_reset_tb;
         release_reset();
         repeat (250) @(posedge qck);
         #7;
-        if (driven_outputs[9] !== 1'b1)
+        if (driven_outputs[CAL_EN_BIT] !== 1'b1)
             $fatal(1, "channel_ctrl_reset_tb: cal_en is not high 250 edges into the search");
         reset_now("second reset in the search");
 
         // third reset in a line, with hold high
         release_reset();
-        while (driven_outputs[0] !== 1'b1 || blind_outputs[0] !== 1'b1)
+        while (driven_outputs[CAL_DONE_BIT] !== 1'b1 || blind_outputs[CAL_DONE_BIT] !== 1'b1)
             @(posedge qck);
         @(negedge qck);
         load = 1'b1;
@@ -115,7 +120,7 @@ module channel_ctrl_reset_tb;
             @(negedge qck);
         end
         #7;
-        if (driven_outputs[12] !== 1'b1 || blind_outputs[12] !== 1'b1)
+        if (driven_outputs[HOLD_BIT] !== 1'b1 || blind_outputs[HOLD_BIT] !== 1'b1)
             $fatal(1, "channel_ctrl_reset_tb: hold is not high in the line");
         reset_now("third reset in a line");
 

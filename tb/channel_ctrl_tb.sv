@@ -30,7 +30,7 @@ module channel_ctrl_tb;
     logic load = 1'b0;
     logic [7:0] di = 8'd0;
     logic [5:0] dco = 6'd0;
-    logic decision, hold, sel_a, sel_b, cal_en, strobe, swap, half, cal_done;
+    logic decision, hold, sel_a, sel_b, cal_en, strobe, swap, force_n, force_p, half, cal_done;
     logic [4:0] trim;
     real vrn, vrp, out;
     real dco_shift_ns = 0.0;
@@ -38,8 +38,10 @@ module channel_ctrl_tb;
     string suite;
     string case_name = "setup";
     real error_limit_mv = -1.0;
-    int expected_passes = 2;
-    int expected_state = -1;
+    int expected_passes;
+    int expected_state;
+    int expected_first_code;
+    int expected_second_code;
     int failures = 0;
     int misses = 0;
     int cycles_total = 0;
@@ -47,15 +49,21 @@ module channel_ctrl_tb;
     channel_ctrl dut (
         .qck(qck), .rst_n(rst_n), .load(load), .di(di), .dco(dco), .decision(decision),
         .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .cal_en(cal_en), .strobe(strobe), .swap(swap),
-        .trim(trim), .half(half), .cal_done(cal_done)
+        .force_n(force_n), .force_p(force_p), .trim(trim), .half(half), .cal_done(cal_done)
     );
 
     channel_model model (
         .vrn(vrn), .vrp(vrp), .hold(hold), .sel_a(sel_a), .sel_b(sel_b), .trim(trim), .half(half),
-        .cal_en(cal_en), .swap(swap), .strobe(strobe), .out(out), .decision(decision)
+        .cal_en(cal_en), .swap(swap), .strobe(strobe), .force_n(force_n), .force_p(force_p), .out(out),
+        .decision(decision)
     );
 
     always #(PERIOD_NS / 2) qck = ~qck;
+
+    // both paths forced
+    always @(force_n or force_p)
+        if (force_n === 1'b1 && force_p === 1'b1)
+            fail("force_n and force_p both high");
 
     // cycle limit
     always @(posedge qck) begin
@@ -109,17 +117,32 @@ module channel_ctrl_tb;
 
     task automatic expect_reset_values(input string moment);
         if (hold !== 1'b0 || sel_a !== 1'b0 || sel_b !== 1'b0 || cal_en !== 1'b0 || strobe !== 1'b0
-                || swap !== 1'b0 || trim !== MIDSCALE || half !== 1'b0 || cal_done !== 1'b0)
-            fail($sformatf("%s: hold %b sel %b%b cal_en %b strobe %b swap %b trim %b half %b cal_done %b, not the reset values",
-                           moment, hold, sel_a, sel_b, cal_en, strobe, swap, trim, half, cal_done));
+                || swap !== 1'b0 || force_n !== 1'b0 || force_p !== 1'b0 || trim !== MIDSCALE || half !== 1'b0
+                || cal_done !== 1'b0)
+            fail($sformatf({"%s: hold %b sel %b%b cal_en %b strobe %b swap %b force %b%b trim %b half %b cal_done %b,",
+                            " not the reset values"}, moment, hold, sel_a, sel_b, cal_en, strobe, swap, force_n,
+                           force_p, trim, half, cal_done));
+    endtask
+
+    task automatic reset_now(input string where);
+        #7;
+        rst_n = 1'b0;
+        #1;
+        expect_reset_values({"1 ns after rst_n fell ", where});
+        repeat (3) @(posedge qck);
+        #1;
+        expect_reset_values({"three edges after rst_n fell ", where});
     endtask
 
     // Releases rst_n and follows the search edge by edge against a successive approximation of
     // its own. With stop_cycle above 0 it leaves after that many edges and judges nothing at the end.
+    // The path changes with the hold's fall after a pass's last strobe, since that edge starts the
+    // next pass's first step, and both paths are released with cal_done.
     task automatic calibrate(input int stop_cycle);
-        int cycles, step, trial, weight, first_code, passes, held_state, steps, short_tracks;
-        int enable_low, selector_high, half_high, bad_strobes;
-        bit second, repeated, done, above, was_hold, was_strobe;
+        int cycles, step, trial, weight, first_code, expected_code, passes, held_state, steps, short_tracks;
+        int enable_low, selector_high, half_high, bad_strobes, path_wrong;
+        bit second, repeated, done, above, was_hold, was_strobe, on_p, expect_n, expect_p;
+        string first_path_wrong;
         int strobes_in_step;
         real release_ns, edge_ns, fall_ns, rise_ns, shortest_ns, error_mv;
         logic [4:0] held_trim;
@@ -136,6 +159,8 @@ module channel_ctrl_tb;
         rise_ns = release_ns;
         if (trim !== MIDSCALE || half !== 1'b0)
             fail($sformatf("trim %b half %b at the release of rst_n, not midscale with the half cell off", trim, half));
+        if (force_n !== 1'b0 || force_p !== 1'b0)
+            fail($sformatf("force_n %b force_p %b at the release of rst_n, not free steering", force_n, force_p));
 
         cycles = 0;
         step = 0;
@@ -149,10 +174,12 @@ module channel_ctrl_tb;
         selector_high = 0;
         half_high = 0;
         bad_strobes = 0;
+        path_wrong = 0;
         strobes_in_step = 0;
         second = 1'b0;
         repeated = 1'b0;
         done = 1'b0;
+        on_p = 1'b0;
         was_hold = 1'b0;
         was_strobe = 1'b0;
         held_trim = trim;
@@ -201,6 +228,7 @@ module channel_ctrl_tb;
             if (hold === 1'b0 && was_hold) begin
                 fall_ns = edge_ns;
                 bad_strobes += strobes_in_step != 1;
+                on_p = second;
             end
 
             // strobe: the decision is latched on its rising edge
@@ -224,20 +252,38 @@ module channel_ctrl_tb;
                     step++;
                 end else begin
                     passes++;
-                    $display("ctrl: pass %0d, swap %b, ends at code %0d", passes, second, trial);
+                    $display("ctrl: pass %0d, swap %b force_n %b force_p %b, ends at code %0d", passes, swap,
+                             force_n, force_p, trial);
                     if ((trial == 0 || trial == 31) && !repeated)
                         repeated = 1'b1;
-                    else if (!second) begin
-                        first_code = trial;
-                        second = 1'b1;
-                        repeated = 1'b0;
-                    end else begin
-                        held_state = first_code + trial + 1;
-                        done = 1'b1;
+                    else begin
+                        expected_code = second ? expected_second_code : expected_first_code;
+                        if (trial != expected_code)
+                            fail($sformatf("pass %0d ends at code %0d, expected %0d on the %s path", passes, trial,
+                                           expected_code, second ? "P" : "N"));
+                        if (!second) begin
+                            first_code = trial;
+                            second = 1'b1;
+                            repeated = 1'b0;
+                        end else begin
+                            held_state = first_code + trial + 1;
+                            done = 1'b1;
+                        end
                     end
                     trial = MIDSCALE;
                     step = 0;
                 end
+            end
+
+            // input path of the pass
+            expect_n = cal_done !== 1'b1 && !on_p;
+            expect_p = cal_done !== 1'b1 && on_p;
+            if (force_n !== expect_n || force_p !== expect_p || swap !== expect_p) begin
+                if (path_wrong == 0)
+                    first_path_wrong = $sformatf("edge %0d, pass %0d step %0d: force %b%b swap %b, expected %b%b %b",
+                                                 cycles, passes + 1, step + 1, force_n, force_p, swap, expect_n,
+                                                 expect_p, expect_p);
+                path_wrong++;
             end
 
             was_hold = hold === 1'b1;
@@ -252,6 +298,8 @@ module channel_ctrl_tb;
             fail($sformatf("half cell on during %0d edges of the search", half_high));
         if (bad_strobes > 0)
             fail($sformatf("%0d search steps did not strobe exactly once", bad_strobes));
+        if (path_wrong > 0)
+            fail($sformatf("input path off the pass on %0d edges, first at %s", path_wrong, first_path_wrong));
         if (stop_cycle > 0 && cycles == stop_cycle)
             return;
 
@@ -270,10 +318,12 @@ module channel_ctrl_tb;
             fail($sformatf("held trim %0d half %b, expected half steps %0d from the pass codes", trim, half, held_state));
         if (passes != expected_passes)
             fail($sformatf("%0d passes, expected %0d", passes, expected_passes));
-        if (expected_state >= 0 && 2 * trim + half !== expected_state)
+        if (2 * trim + half !== expected_state)
             fail($sformatf("held %0d half steps, expected %0d", 2 * trim + half, expected_state));
-        if (cal_en !== 1'b0 || swap !== 1'b0 || hold !== 1'b0 || strobe !== 1'b0)
-            fail($sformatf("cal_en %b swap %b hold %b strobe %b with cal_done high", cal_en, swap, hold, strobe));
+        if (cal_en !== 1'b0 || swap !== 1'b0 || force_n !== 1'b0 || force_p !== 1'b0 || hold !== 1'b0
+                || strobe !== 1'b0)
+            fail($sformatf("cal_en %b swap %b force %b%b hold %b strobe %b with cal_done high", cal_en, swap, force_n,
+                           force_p, hold, strobe));
         if (sel_a !== 1'b0 || sel_b !== 1'b0)
             fail("a code loaded during the search reached the selector");
 
@@ -288,12 +338,13 @@ module channel_ctrl_tb;
     // the output judged 1 us after edge 64. A line cut short by the next load is not judged.
     task automatic line(input logic [7:0] code, input int edges);
         int hold_edge;
-        bit hold_wrong, selector_wrong;
+        bit hold_wrong, selector_wrong, path_wrong;
         real ideal_v;
 
         hold_edge = ARM_EDGES + 1 + code[7:2];
         hold_wrong = 1'b0;
         selector_wrong = 1'b0;
+        path_wrong = 1'b0;
         @(negedge qck);
         load = 1'b1;
         di = code;
@@ -316,6 +367,11 @@ module channel_ctrl_tb;
             if ({sel_a, sel_b} !== code[1:0] && !selector_wrong) begin
                 fail($sformatf("code %0d: sel_a sel_b %b%b on edge %0d of the line", code, sel_a, sel_b, e));
                 selector_wrong = 1'b1;
+            end
+            if ((force_n !== 1'b0 || force_p !== 1'b0) && !path_wrong) begin
+                fail($sformatf("code %0d: force_n %b force_p %b on edge %0d of the line, not free steering", code,
+                               force_n, force_p, e));
+                path_wrong = 1'b1;
             end
 
             // judging instant
@@ -358,29 +414,25 @@ module channel_ctrl_tb;
         line(8'd252, LAST_EDGE + 5);
         line(8'd2, LINE_EDGES);
 
+        start_case("reset_in_first_pass");
+        calibrate(150);
+        if (swap !== 1'b0 || force_n !== 1'b1)
+            fail("the search is not in its first pass on the N path at the reset");
+        reset_now("in the first pass");
+        calibrate(0);
+        line(8'd140, LINE_EDGES);
+
         start_case("reset_in_search");
         calibrate(320);
-        if (swap !== 1'b1)
-            fail("the search is not in its second pass at the reset");
-        #7;
-        rst_n = 1'b0;
-        #1;
-        expect_reset_values("1 ns after rst_n fell in the search");
-        repeat (3) @(posedge qck);
-        #1;
-        expect_reset_values("three edges after rst_n fell in the search");
+        if (swap !== 1'b1 || force_p !== 1'b1)
+            fail("the search is not in its second pass on the P path at the reset");
+        reset_now("in the search");
         calibrate(0);
         line(8'd77, LINE_EDGES);
 
         start_case("reset_in_line");
         line(8'd9, 40);
-        #7;
-        rst_n = 1'b0;
-        #1;
-        expect_reset_values("1 ns after rst_n fell in a line");
-        repeat (3) @(posedge qck);
-        #1;
-        expect_reset_values("three edges after rst_n fell in a line");
+        reset_now("in a line");
         calibrate(0);
         line(8'd201, LINE_EDGES);
     endtask
@@ -389,8 +441,11 @@ module channel_ctrl_tb;
         if (!$value$plusargs("suite=%s", suite))
             $fatal(1, "channel_ctrl_tb: no +suite=lines or +suite=search");
         void'($value$plusargs("error_limit_mv=%f", error_limit_mv));
-        void'($value$plusargs("expected_passes=%d", expected_passes));
-        void'($value$plusargs("expected_state=%d", expected_state));
+        if (!$value$plusargs("expected_passes=%d", expected_passes)
+                || !$value$plusargs("expected_state=%d", expected_state)
+                || !$value$plusargs("expected_first_code=%d", expected_first_code)
+                || !$value$plusargs("expected_second_code=%d", expected_second_code))
+            $fatal(1, "channel_ctrl_tb: the expected passes, state and pass codes are needed as plusargs");
         vrn = bus_v(CAL_INDEX);
         vrp = bus_v(CAL_INDEX + 1);
 

@@ -188,3 +188,148 @@ def test_a_short_spike_is_not_a_held_level():
     assert figures["decision_high_pct"] == pytest.approx(100.0, abs=0.01)
     signal[50000:50400] = 1.98
     assert ml.level_figures(time, signal, supply)["decision_high_pct"] == pytest.approx(110.0, abs=0.01)
+
+
+def test_reset_release_comes_from_the_stimulus():
+    sched, _ = line_vectors.build(line_vectors.PROGRAMS["patterns"])
+    assert ml.reset_release_s(sched) == pytest.approx(line_vectors.RESET_RELEASE_NS * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("events", [
+    {0.0: {"qck": 0}},
+    {0.0: {"rst_n": 0}, 35.0: {"qck": 1}},
+    {0.0: {"rst_n": 1}, 6000.0: {"rst_n": 1}},
+])
+def test_reset_release_missing_from_the_stimulus_fails(events):
+    sched = line_vectors.Schedule(0, events=events)
+    with pytest.raises(ml.MeasureError):
+        ml.reset_release_s(sched)
+
+
+def power_up_waves(trim_before=(0, 1, 1, 1, 1, 1), trim_after=(1, 0, 1, 1, 0, 1), bump_v=0.27, vmid_errors_v=(0.003, -0.007),
+                   release_s=6e-6, done_s=21e-6, stop_s=30e-6, vddd=1.8):
+    """Supplies ramp over 5 us; vmid sits at 1.65 V but for two excursions inside the calibration."""
+    time = np.arange(0.0, stop_s + 1e-12, 5e-9)
+    columns = {"time": time, "v(vddd)": np.minimum(time / 5e-6, 1.0) * vddd}
+
+    done = np.where(time >= done_s, vddd, 0.0)
+    done[np.abs(time - 1.5e-6) < 0.2e-6] = bump_v
+    columns["v(cal_done)"] = done
+
+    for name, before, after in zip(ml.TRIM_LINES, trim_before, trim_after):
+        columns[name] = np.where(time < done_s - 35e-9, before * vddd, after * vddd)
+
+    # far from final before the release and after cal_done, where it is not judged
+    vmid = np.full(time.shape, 1.65)
+    vmid[time < release_s] = 0.9
+    vmid[(time > done_s) & (time < done_s + 1e-6)] = 1.70
+    first, second = vmid_errors_v
+    vmid[np.abs(time - 10e-6) < 0.1e-6] += first
+    vmid[np.abs(time - 15e-6) < 0.1e-6] += second
+    # a ripple in the final window that averages to nothing
+    tail = time > stop_s - 0.5e-6
+    vmid[tail] += 0.001 * np.sin(2 * np.pi * time[tail] / 100e-9)
+    columns["v(xch.xcore.xamp.vmid)"] = vmid
+    return columns
+
+
+def test_held_trim_code_is_read_after_cal_done(tmp_path):
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", power_up_waves()))
+    done_s = ml.calibration_end_s(waves, 6e-6)
+    assert done_s == pytest.approx(21e-6, abs=10e-9)
+    # trim 10110 and half 1
+    assert ml.held_trim_code(waves, done_s) == 45
+
+
+@pytest.mark.parametrize("change", ["mid_rail", "moves_later", "missing"])
+def test_held_trim_code_refuses_a_bad_record(tmp_path, change):
+    columns = power_up_waves()
+    time = columns["time"]
+    if change == "mid_rail":
+        columns["v(xch.trim2_q)"][:] = 0.9
+    elif change == "moves_later":
+        columns["v(xch.half_q)"][time > 25e-6] = 0.0
+    else:
+        del columns["v(xch.trim0_q)"]
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.held_trim_code(waves, 21e-6)
+
+
+def vmid_at_the_instants(columns, at_release_v, at_done_v, release_s=6e-6, done_s=21e-6):
+    time = columns["time"]
+    vmid = columns["v(xch.xcore.xamp.vmid)"]
+    vmid[np.abs(time - release_s) < 0.05e-6] = 1.65 + at_release_v
+    vmid[np.abs(time - done_s) < 0.05e-6] = 1.65 + at_done_v
+    return columns
+
+
+@pytest.mark.parametrize("errors", [(0.003, -0.005), (-0.005, 0.003)])
+def test_vmid_error_at_the_release_and_at_cal_done(tmp_path, errors):
+    columns = vmid_at_the_instants(power_up_waves(vmid_errors_v=(0.002, -0.009)), *errors)
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    assert ml.vmid_error_mv(waves, 6e-6, 21e-6) == pytest.approx(5.0, abs=1e-6)
+    # the excursion of 9 mV at 15 us counts in the swing only
+    assert ml.vmid_swing_mv(waves, 6e-6, 21e-6) == pytest.approx(9.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(0.003, -0.007), (-0.007, 0.003), (0.007, -0.003)])
+def test_vmid_swing_inside_the_calibration_only(tmp_path, errors):
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", power_up_waves(vmid_errors_v=errors)))
+    assert ml.vmid_swing_mv(waves, 6e-6, 21e-6) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_vmid_error_against_the_final_mean(tmp_path):
+    columns = vmid_at_the_instants(power_up_waves(vmid_errors_v=(0.0, 0.0)), 0.0, 0.0)
+    columns["v(xch.xcore.xamp.vmid)"][columns["time"] > 22e-6] += 0.004
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    assert ml.vmid_error_mv(waves, 6e-6, 21e-6) == pytest.approx(4.0, abs=1e-3)
+    assert ml.vmid_swing_mv(waves, 6e-6, 21e-6) == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("measure", [ml.vmid_error_mv, ml.vmid_swing_mv])
+def test_vmid_figures_refuse_a_bad_window(tmp_path, measure):
+    columns = power_up_waves()
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        measure(waves, 21e-6, 6e-6)
+    with pytest.raises(ml.MeasureError):
+        measure(waves, 6e-6, 40e-6)
+    del columns["v(xch.xcore.xamp.vmid)"]
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        measure(waves, 6e-6, 21e-6)
+
+
+def test_cal_done_before_reset_against_final_vddd(tmp_path):
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", power_up_waves(bump_v=0.27)))
+    assert ml.cal_done_before_reset_pct(waves, 6e-6) == pytest.approx(15.0, abs=1e-6)
+    # the bump at 1.5 us is before a release at 1.2 us no longer
+    assert ml.cal_done_before_reset_pct(waves, 1.2e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_cal_done_before_reset_refuses_a_bad_record(tmp_path):
+    columns = power_up_waves()
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.cal_done_before_reset_pct(waves, 40e-6)
+    with pytest.raises(ml.MeasureError):
+        ml.cal_done_before_reset_pct(waves, 0.0)
+    del columns["v(cal_done)"]
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.cal_done_before_reset_pct(waves, 6e-6)
+
+
+def test_power_up_figures_on_the_patterns_stimulus(tmp_path):
+    sched, _ = line_vectors.build(line_vectors.PROGRAMS["patterns"])
+    release_s = line_vectors.RESET_RELEASE_NS * 1e-9
+    columns = power_up_waves(bump_v=0.09, release_s=release_s)
+    # a bump above half of vddd before the release is not taken for cal_done
+    columns["v(cal_done)"][np.abs(columns["time"] - 4e-6) < 0.1e-6] = 1.2
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    figures = ml.power_up_figures(waves, sched)
+    assert figures["held_trim_code"] == 45
+    assert figures["vmid_calibration_swing_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["vmid_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["cal_done_before_reset_pct"] == pytest.approx(1.2 / 1.8 * 100, abs=1e-6)

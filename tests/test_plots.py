@@ -194,7 +194,7 @@ def loop_run(tmp_path):
 
 
 def test_loop_plot_is_small_and_names_its_generator_and_run(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     run_folder = loop_run(tmp_path)
     out = tmp_path / "plots"
     assert plots.main([str(run_folder), str(out), "--only", "loop"]) == 0
@@ -204,7 +204,7 @@ def test_loop_plot_is_small_and_names_its_generator_and_run(tmp_path):
 
 
 def test_missing_loop_data_of_the_worst_corner_fails_naming_it(tmp_path, capsys):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     run_folder = loop_run(tmp_path)
     os.remove(run_folder / "spec" / "loop" / "ff_cold" / "loop.dat")
     assert plots.main([str(run_folder), str(tmp_path / "plots"), "--only", "loop"]) == 1
@@ -213,7 +213,7 @@ def test_missing_loop_data_of_the_worst_corner_fails_naming_it(tmp_path, capsys)
 
 
 def test_trim_plot_fails_on_a_sample_without_figures(tmp_path, capsys):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     bench = tmp_path / "spec" / "trim_mismatch"
     for corner in ("ss_hot", "ss_cold", "ff_hot", "ff_cold"):
         for seed in range(1, 21):

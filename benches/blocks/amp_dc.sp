@@ -8,7 +8,7 @@ vb in_b vss 1.6
 vc in_c vss 1.6
 itp trim_p vss 59n
 itn trim_n vss 59n
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn vss vdda vss vdda vdda vss interpolating_amp
 ccmp out vss 10f
 
 * weights come from 10 mV steps, so the operating point must be solved to microvolts

@@ -15,7 +15,7 @@ vss vss 0 0
 bib vdda ibias i=1u*(temper+273.15)/300.15
 itp trim_p vss 59n
 itn trim_n vss 59n
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn vss vdda vss vdda vdda vss interpolating_amp
 xcol out far vss column_load
 ccmp out vss 10f
 

@@ -16,7 +16,7 @@ bib vdda ibias i=1u*(temper+273.15)/300.15
 vin in vss pulse(0.4 2.8 1u 10n 10n 5u 12u)
 itp trim_p vss 59n
 itn trim_n vss 59n
-xamp in in in out out trim_p trim_n ibias vbn vdda vss interpolating_amp
+xamp in in in out out trim_p trim_n ibias vbn vss vdda vss vdda vdda vss interpolating_amp
 xcol out far vss column_load
 ccmp out vss 10f
 

@@ -23,7 +23,7 @@ sc bus in_c hold vss sample
 ca in_a vss 100f
 cb in_b vss 100f
 cc in_c vss 100f
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn vss vdda vss vdda vdda vss interpolating_amp
 itp trim_p vss 59n
 itn trim_n vss 59n
 xcol out far vss column_load

@@ -15,7 +15,7 @@ cb in_b vss 100f
 cc in_c vss 100f
 itp trim_p vss 59n
 itn trim_n vss 59n
-xamp in_a in_b in_c out out trim_p trim_n ibias vbn vdda vss interpolating_amp
+xamp in_a in_b in_c out out trim_p trim_n ibias vbn vss vdda vss vdda vdda vss interpolating_amp
 ccmp out vss 10f
 
 * column line, 7 kohm and 30 pF
