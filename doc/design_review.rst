@@ -6,7 +6,9 @@ specification and the plan in hand. They worked concrete cases through it by rea
 arithmetic and reported only faults they could show. A second reading of the plan later added
 three cases (S1 to S3), each checked here against the circuit or logic as built. A review of the
 first landing, which ran the circuit with mismatch and held-out lines, added R13 to R18, and the
-runs at crossed corners and of the drawn core added R19 to R21. The table keeps
+runs at crossed corners and of the drawn core added R19 to R21. A review of the drawn core and
+its trim study added R22 to R31, with R28 to R30 from a reader of the split-path change. R24,
+R26 and R31 belong to the redrawing of the core and are not in the table yet. The table keeps
 each finding with the test or run that covers it. Where that test belongs to a part that is not
 built yet, the row says so and the part stands in ``signoff/pending``.
 
@@ -236,6 +238,73 @@ Findings
      - The pedestal_span bench now reads 0.4, 1.2, 1.6, 2.0 and 2.8 V on both codes. The drawn
        T-switch then misses (1.01 mV at tt); the cause of the bow is not found yet.
      - signoff/sampling_network.toml, row pedestal_span. It stands in signoff/pending.
+   * - R22
+     - The search ran at 1.6 V on the free split, 44% N at ss_hot and 91% at ff_cold, so an exact
+       trim left (1 - s) d at code 32 and s d at code 224, d being the N-to-P offset difference
+       (sigma 6.8 to 8.1 mV on the drawn amplifier, commit 430f81e).
+     - serious
+     - Split-path calibration: the first pass runs with the tail forced into the N pairs, the
+       second, with the comparator inputs exchanged, into the P pairs, so the mean lands near
+       midway at every corner. The worst trimmed error fell from 14.28 to 8.36 mV. Three seeds a
+       corner still miss 6 mV because half of their d is over 6 mV, so d itself must shrink.
+     - trim_mismatch, rows trimmed_error and trim_midway (doc/notes/split-path-calibration.md).
+       Both stand in signoff/pending.
+   * - R23
+     - vmid, from four 0.42/20 PMOS diodes in subthreshold on 0.1 pF, was 0.59 V at the release of
+       rst_n and 1.03 V at 21 us at ss_cold (final 1.57 V), so the search ran on a split that
+       lines never see.
+     - serious
+     - The search no longer depends on vmid (R22), and vmid comes from two of those diodes, each
+       at half the supply and above threshold (0.11 to 0.26 uA). It follows the supply ramp to
+       within 0.4 mV at the release on the schematic at every corner.
+     - patterns, row vmid_settle (vmid at the release of rst_n and at cal_done against its final
+       value), with the largest move during the search printed as vmid_calibration_swing_mv.
+   * - R25
+     - The planted faults did not follow the specification's mix: one circuit fault, a model
+       fault that was a layout patch the amplifier's LVS would catch, and a trim DAC fault written
+       as a commented override.
+     - moderate
+     - Five faults: the weight-2 selector on the LSB (circuit, quarter_steps); the tails of the
+       weight-1 N pairs at 1.5 units in the amplifier's schematic and drawing alike (circuit, the
+       model's dnl at every corner); an in_a unit gated by in_b's follower in the drawing (layout,
+       LVS of the amplifier); a pair of the trim DAC's table typed b2 for b3 (layout, LVS of the
+       trim DAC); the held trim without its half step (logic, ctrl_bench).
+     - The faults check of signoff run on signoff/camstair.toml, signoff/interpolating_amp.toml
+       and signoff/trim_dac.toml.
+   * - R27
+     - CI took 217 CPU-minutes in the run of commit bd97b13, 81 of them in trim_mismatch.
+     - moderate
+     - trim_mismatch runs 14 operating points a sample with the paths forced and 6 with free
+       steering at the held and reset trims, instead of 24, with KLU. The model fault that reran
+       linearity at every corner is now the amplifier's LVS fault.
+     - The per-bench times of the CI run in the README.
+   * - R28
+     - The codes average trim currents, so unequal trim gains of the forced paths and the idle
+       path's keep-warm put the end error near 0.6 d and leave part of the comparator offset.
+     - serious
+     - The idle path's keep-warm is switched off during a forced pass. The gains are measured
+       and printed (path_gain_ratio), not yet equal: 0.96 to 1.23 over the corners without
+       mismatch, because the N pairs run in moderate inversion and the P path loses a quarter of
+       its gain in the NMOS followers' body effect. The landing moves by about (r - 1) d / 4.
+     - trim_mismatch, row trim_midway, which stands in signoff/pending with the sweep that shows
+       the way to equal gains (doc/notes/split-path-calibration.md).
+   * - R29
+     - Forcing the steering through MSR's gate would discharge vmid, which then takes 0.1 to 10 ms
+       to recover.
+     - moderate
+     - The forcing switches sit on the steering pair's drains and on the keep-warm sources, and
+       free steering follows cal_en low, which the level shifters give at power-up.
+     - ctrl, whose testbench checks force_n and force_p on every edge of the search, after
+       cal_done and after rst_n in the middle of a search; patterns, row vmid_settle.
+   * - R30
+     - The free-steering corrections at 1.6 V are about 19% stronger than either forced path's,
+       so a search on forced offsets with free corrections lands off.
+     - moderate
+     - The trim study and the model's parameter decks take the offset and every trim cell in both
+       forced states at 1.6 V, and the model has force_n and force_p inputs. patterns prints the
+       trim it held (held_trim_code) and linearity the trim the model holds on the same corner's
+       figures (held_state).
+     - patterns and linearity at every corner; the README compares the two.
 
 Runs for R2
 -----------
