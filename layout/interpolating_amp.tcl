@@ -313,7 +313,6 @@ row 0 vdda [subst {
     {p MOP 1 $fingers(MOP) {[alternate vdda out $fingers(MOP)]} {[lrepeat $fingers(MOP) gp]}}
     {p MFLP 1 2 {hl ll hl} {vabp vabp}}
     {p MABP 1 2 {gp gn gp} {vabp vabp}}
-    {p MV 1 1 {vdda vmid} {vmid}}
 }]
 
 # P input pairs, one well per unit pair on its tail, each unit as two 4 um fingers
@@ -331,19 +330,21 @@ row 0 ring {
     {p MPI 1 2 {vdda vdda vdda} {vdda vdda} ring0}
 }
 
-# lower midpoint diode and steering pair, each in its own well
+# midpoint diodes around the steering pair, each in its own well
 row 0 ring {
     {p MV 1 1 {vmid vss} {vss} ring0}
     {p MSF 2 4 {df st dr st df} {fb vmid vmid fb} ring1}
+    {p MV 1 1 {vdda vmid} {vmid} ring0}
 }
 
 # MIM capacitors over the rows: size key, bottom-plate net and the channel under the
-# plate's contact edge, top-plate net and the channel that it drops to, left edge, and
-# the lowest and highest channel that the plates may cover
+# plate's contact edge, top-plate net and the channel that it drops to (- where the top
+# plate is joined by hand), left edge, and the lowest and highest channel that the plates
+# may cover
 set caps {
     {cc1 CC trim_p 18 out 18 34 14 19}
     {cc2 CC gr 9 out 9 34 7 11}
-    {cv CV vss 21 vmid 21 36 20 22}
+    {cv CV vss 21 vmid - 66 20 22}
 }
 
 # The follower rows (2 and 3) are placed on the P followers' pitch, so that each N
@@ -467,8 +468,12 @@ foreach cap $caps {
     set half [expr {[dict get $size($key) w] / 2.0}]
     set cap_origin($cap_name) [expr {$cap_left + $half + 3.3}]
     lappend legs [list $bottom_net [expr {$cap_origin($cap_name) + $half + 0.6}] 0 0 $bottom_channel cap]
+    if {$top_channel eq "-"} continue
     lappend legs [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] 0 0 $top_channel cap]
 }
+
+# vmid is drawn by hand at the top edge, so its legs stay out of the channels
+set legs [lsearch -all -inline -not -index 0 $legs vmid]
 
 # nets in each channel, by the side they reach it from
 for {set c 0} {$c <= $row_count} {incr c} {
@@ -511,6 +516,7 @@ set spines {}
 foreach cap $caps {
     lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
     set half [expr {[dict get $size($key) w] / 2.0}]
+    if {$top_channel eq "-"} continue
     lappend spines [list $top_net [expr {$cap_origin($cap_name) - $half - 2.5}] $top_channel $top_channel]
 }
 foreach x $risers {lappend spines [list fb $x $column_channel [expr {$column_channel + 1}]]}
@@ -854,6 +860,7 @@ foreach cap $caps {
     set half [expr {[dict get $size($key) w] / 2.0}]
     place amp_$cap_name $cap_origin($cap_name) $cap_y($cap_name)
     via2 [expr {$cap_origin($cap_name) + $half + 0.6}] $cap_y($cap_name)
+    if {$top_channel eq "-"} continue
     set x [expr {$cap_origin($cap_name) - $half - 2.5}]
     set y $track_y($top_channel,$top_net)
     via2 $x $y
@@ -861,6 +868,113 @@ foreach cap $caps {
     via3 $x $y
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$cap_origin($cap_name) - $half + 0.2}] [expr {$y + 0.2}]
 }
+
+# Midpoint node. Every vmid terminal sits in the top row, and they join on one metal4
+# line above the top track, over a vss metal3 shield, so that vmid runs beside no moving
+# net. The lower diode's body and source are on its guard ring, which is tapped on its top
+# side, and the upper diode's drain is strapped to its own gate bar.
+set top_row [expr {$row_count - 1}]
+set mid_y [expr {$block_top - $margin - $track_half + 0.7}]
+proc via_stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
+}
+set mid_xs {}
+set stack_xs {}
+foreach item $placed {
+    lassign $item row name ox oy entry dx gx diff gate
+    lassign $entry type key units nf diffs gates
+    if {$row != $top_row || "vmid" ni [concat $diffs $gates]} continue
+    set y0 [expr {$row_y($row) + $oy}]
+    set gate_low [expr {$y0 + [lindex $gate 0]}]
+    set gate_high [expr {$y0 + [lindex $gate 1]}]
+    if {"vmid" ni $gates} {
+        lassign $cellbox($name) bx1 by1 bx2 by2
+        set x [expr {$ox + $bx2 / 2}]
+        set y [expr {$y0 + $by2 - 0.475}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$mid_y + 0.18}]
+        via_stack $x $mid_y
+        lappend stack_xs $x
+    } elseif {"vmid" in $diffs} {
+        set xd [expr {$ox + [lindex $dx [lsearch $diffs vmid]]}]
+        set side [expr {$xd > $ox ? -1 : 1}]
+        rect m1 [expr {$xd - $leg_half}] [expr {$y0 + [lindex $diff 1] - 0.1}] [expr {$xd + $leg_half}] $gate_high
+        rect m1 [expr {min($xd, $xd + $side * 0.5)}] $gate_low [expr {max($xd, $xd + $side * 0.5)}] $gate_high
+        set x $ox
+        rect m1 [expr {$x - $leg_half}] [expr {$gate_high - 0.1}] [expr {$x + $leg_half}] [expr {$mid_y + 0.18}]
+        via_stack $x $mid_y
+        lappend stack_xs $x
+    } else {
+        # Steering gates, joined across their pads. The stack sits on the pad farther from
+        # the feedback spine and rises past the feedback track on metal4.
+        set xs [lmap net $gates xg $gx {if {$net ne "vmid"} continue; expr {$ox + $xg}}]
+        set x [lindex $xs end]
+        set y [expr {$gate_low + 0.18}]
+        rect m1 [expr {[lindex $xs 0] - 0.23}] $gate_low [expr {$x + 0.23}] $gate_high
+        rect m1 [expr {$x - 0.23}] $gate_low [expr {$x + 0.23}] [expr {$y + 0.18}]
+        via_stack $x $y
+        rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $mid_y
+        set shield_low [expr {$y + 0.55}]
+        set shield_tie [expr {$ox + [lindex $cellbox($name) 0] - $ring_gap / 2}]
+    }
+    lappend mid_xs $x
+}
+
+# top plate of the midpoint capacitor, straight down from the line at its far side
+foreach cap $caps {
+    lassign $cap cap_name key bottom_net bottom_channel top_net top_channel
+    if {$top_net ne "vmid"} continue
+    set half [expr {[dict get $size($key) w] / 2.0}]
+    set x [expr {$cap_origin($cap_name) + $half - 1}]
+    rect m4 [expr {$x - 0.2}] [expr {$cap_y($cap_name) + $half - 0.4}] [expr {$x + 0.2}] $mid_y
+    lappend mid_xs $x
+}
+set mid_xs [lsort -real $mid_xs]
+rect m4 [expr {[lindex $mid_xs 0] - 0.2}] [expr {$mid_y - 0.2}] [expr {[lindex $mid_xs end] + 0.2}] [expr {$mid_y + 0.2}]
+
+# vss under the top row: li and metal2 along the row, metal1 between the legs
+set y [expr {$row_y($top_row) + [lindex $row_extent($top_row) 0]}]
+rect li $row_left($top_row) [expr {$y - 0.085}] $row_right($top_row) [expr {$y + 0.085}]
+rect m2 $row_left($top_row) [expr {$y - 0.15}] $row_right($top_row) [expr {$y + 0.15}]
+set cuts {}
+foreach leg $legs {
+    lassign $leg net x edge dir channel row
+    if {$row ne $top_row || $dir >= 0 || $net eq "vss"} continue
+    lappend cuts $x
+}
+set start $row_left($top_row)
+foreach x [concat [lsort -real $cuts] [expr {$row_right($top_row) + 0.43}]] {
+    set end [expr {$x - 0.43}]
+    if {$end - $start > 1} {
+        rect m1 $start [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        set xm [expr {($start + $end) / 2}]
+        rect mcon [expr {$xm - 0.085}] [expr {$y - 0.085}] [expr {$xm + 0.085}] [expr {$y + 0.085}]
+        via1 $xm $y
+    }
+    set start [expr {$x + 0.43}]
+}
+
+# Between the diode taps, vss metal3 lies under the line and reaches down over the top
+# track and the steering pair, except around the feedback spine. It drops to the strip in
+# the well gap left of the steering pair, where a vss li fence parts the two wells.
+set x1 [expr {[lindex [lsort -real $stack_xs] 0] + 0.55}]
+set x2 [expr {[lindex [lsort -real $stack_xs] end] - 0.55}]
+rect m3 $x1 [expr {$mid_y - 0.2}] $x2 [expr {$mid_y + 0.2}]
+set start $x1
+foreach spine $spines {
+    lassign $spine net x - high
+    if {$high != $row_count || $x < $x1 || $x > $x2} continue
+    rect m3 $start $shield_low [expr {$x - $spine_half - 0.3}] $mid_y
+    set start [expr {$x + $spine_half + 0.3}]
+}
+rect m3 $start $shield_low $x2 $mid_y
+rect m3 [expr {$shield_tie - 0.2}] [expr {$y - 0.2}] [expr {$shield_tie + 0.2}] $mid_y
+via2 $shield_tie $y
+rect li [expr {$shield_tie - 0.085}] $y [expr {$shield_tie + 0.085}] \
+    [expr {$row_y($top_row) + [lindex $row_extent($top_row) 1]}]
 
 # one nwell over the vdda rows
 set low 1e9
