@@ -53,11 +53,13 @@ cl3 far vss 5p"""
 
 
 def weight_lines(vddd):
-    """Each input's gain at 1 Hz at each level, with the trim at its reset state.
+    """Each input's gain at 1 Hz at each level, with the trim at its reset state and free steering,
+    which the settling run that follows keeps.
 
     A variable keeps six digits, so each gain is printed as its departure from 0.5 or 0.25 in ppm.
     """
     lines = [f"alter v{cell} dc = {vddd if cell == 'trim4' else 0}" for cell in tf.CELLS]
+    lines += [f"alter vforce_{side} dc = 0" for side in tf.FORCED]
     for level, name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
         lines += [f"alter va dc = {level}", f"alter vb dc = {level}", f"alter vc dc = {level}"]
         for path, nominal in zip(PATHS, (0.5, 0.25, 0.25)):

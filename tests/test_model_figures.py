@@ -224,3 +224,12 @@ def test_temperature_goes_after_the_header_once():
     assert set_deck.splitlines()[2] == ".temp -40"
     with pytest.raises(tf.TrimError):
         tt.at_temperature(set_deck, 100)
+
+
+def test_weights_and_settling_run_with_free_steering():
+    # the operating points before them end on a forced path, which the weights must not inherit
+    lines = parameters.weight_lines(1.8)
+    first_ac = lines.index("ac lin 1 1 1")
+    for side in tf.FORCED:
+        assert f"alter vforce_{side} dc = 0" in lines[:first_ac]
+    assert not any(line.startswith("alter vforce_") and not line.endswith("dc = 0") for line in lines)
