@@ -12,7 +12,9 @@ broadcast count equals the six MSBs of its code. The two LSBs choose which bus f
 capacitor, and the amplifier weights its three inputs 2:1:1, so the output lands on one of four
 quarter steps (9.375 mV) between the buses. At power-up a successive-approximation search over
 a 5-bit trim DAC, run twice with the comparator inputs exchanged, cancels the amplifier offset
-at the code-128 level.
+at the code-128 level. The first pass forces the amplifier's tail into its N input pairs and the
+second into its P pairs, so the mean of the two codes lands midway between the offsets of the
+two input paths, which serve the bottom and the top of the range.
 
 ```
  di[7:0] load dco[5:0] qck rst_n                    vrn  vrp   (ramp buses)
@@ -29,8 +31,9 @@ at the code-128 level.
  | trim_dac |  | comparator   |<-strobe,   | constant-gm pairs,    |
  +--+-------+  | (calibration)|  swap      | folded cascode,       |
     |          +--^-------^---+            | class-AB output       |
-    |             out     vrn              +---^-------------------+
-    +---------------- trim currents -----------+
+    |             out     vrn              +---^--------------^----+
+    +---------------- trim currents -----------+              |
+                   force_n, force_p (through level shifters) -+
 ```
 
 ## Ports
