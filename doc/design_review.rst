@@ -245,8 +245,9 @@ Findings
      - serious
      - Split-path calibration: the first pass runs with the tail forced into the N pairs, the
        second, with the comparator inputs exchanged, into the P pairs, so the mean lands near
-       midway at every corner. The worst trimmed error fell from 14.28 to 8.36 mV. Three seeds a
-       corner still miss 6 mV because half of their d is over 6 mV, so d itself must shrink.
+       midway at every corner. The worst trimmed error fell from 14.28 to 9.34 mV (CI run of
+       commit 673146a). 4 or 5 seeds a corner still miss 6 mV, and on 3 or 4 of them half of d
+       is itself over 6 mV, so d must shrink.
      - trim_mismatch, rows trimmed_error and trim_midway (doc/notes/split-path-calibration.md).
        Both stand in signoff/pending.
    * - R23
@@ -255,8 +256,9 @@ Findings
        lines never see.
      - serious
      - The search no longer depends on vmid (R22), and vmid comes from two of those diodes, each
-       at half the supply and above threshold (0.11 to 0.26 uA). It follows the supply ramp to
-       within 0.4 mV at the release on the schematic at every corner.
+       at half the supply and above threshold (0.11 to 0.26 uA), routed over a vss plane. It is
+       0.04 to 3.59 mV from its final value at the release of rst_n and at cal_done (CI run of
+       commit 673146a).
      - patterns, row vmid_settle (vmid at the release of rst_n and at cal_done against its final
        value), with the largest move during the search printed as vmid_calibration_swing_mv.
    * - R25
@@ -275,8 +277,10 @@ Findings
      - CI took 217 CPU-minutes in the run of commit bd97b13, 81 of them in trim_mismatch.
      - moderate
      - trim_mismatch runs 14 operating points a sample with the paths forced and 6 with free
-       steering at the held and reset trims, instead of 24, with KLU. The model fault that reran
-       linearity at every corner is now the amplifier's LVS fault.
+       steering at the held and reset trims, instead of 24, with KLU. The layout fault that reran
+       linearity at every corner is now caught by the amplifier's LVS, but the new circuit fault
+       reruns linearity instead, and the CI run of commit 673146a took 222 CPU-minutes. It stands
+       in signoff/pending (ci_cpu_time) with the next cuts.
      - The per-bench times of the CI run in the README.
    * - R28
      - The codes average trim currents, so unequal trim gains of the forced paths and the idle
@@ -304,7 +308,8 @@ Findings
        forced states at 1.6 V, and the model has force_n and force_p inputs. patterns prints the
        trim it held (held_trim_code) and linearity the trim the model holds on the same corner's
        figures (held_state).
-     - patterns and linearity at every corner; the README compares the two.
+     - patterns and linearity at every corner: both hold 32 at four corners, and at ff_hot the
+       model holds 34 (signoff/pending, held_trim_agreement).
 
 Runs for R2
 -----------

@@ -406,7 +406,7 @@ def plot_trim(plt, run_folder, out_folder):
     for axis in axes[-1, :]:
         axis.set_xlabel("seed")
     axes[0, 0].legend(loc="upper left")
-    fig.suptitle("Worst error at codes 32, 128 and 224 (model on extracted offsets)", fontsize=10)
+    fig.suptitle("Worst error at codes 32, 128 and 224 (search on the model, error on the extracted blocks)", fontsize=10)
     save(plt, fig, out_folder, "trim", run_folder)
 
 

@@ -59,7 +59,7 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit bd97b13 (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 673146a (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -68,47 +68,60 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
-| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.08 mV | tt | extracted core | met |
-| function: the same at every corner | at most 6 mV | 2.42 mV | ff_hot | extracted core | met |
-| static_current: vdda with both bias currents, tt | at most 18 uA | 17.42 uA | tt | extracted core | met |
-| static_current_stretch | at most 9 uA | 17.42 uA | tt | extracted core | missed (stretch) |
-| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.55 mV | ff_hot | extracted core | met |
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.76 mV | tt | extracted core | met |
+| function: the same at every corner | at most 6 mV | 3.14 mV | ff_hot | extracted core | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 16.71 uA | tt | extracted core | met |
+| static_current_stretch | at most 9 uA | 16.71 uA | tt | extracted core | missed (stretch) |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core | met |
 | quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.26 mV | ff_hot | extracted core | met |
 | calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic | met |
 | phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core | met |
-| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 14.28 mV | ff_cold, seed 19 | model on extracted offsets | missed, pending |
-| pretrim_error (stretch, printed) | | 13.97 mV | ss_cold | model on extracted offsets | printed |
-| inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.224 LSB | ff_hot | model on extracted blocks | met |
-| dnl: every code | at most 0.3 LSB | 0.0076 LSB | ss_cold | model on extracted blocks | met |
-| dnl_stretch | at most 0.15 LSB | 0.0076 LSB | ss_cold | model on extracted blocks | met (stretch) |
-| model_agreement: line-end level at codes 32, 128, 224, trim state 32 | at most 1.5 mV | 0.81 mV | ff_hot | model against extracted core | met |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 9.34 mV | ff_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
+| pretrim_error (stretch, printed) | | 25.72 mV | ff_cold, seed 7 | extracted blocks | printed |
+| inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks | met |
+| dnl: every code | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met |
+| dnl_stretch | at most 0.15 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met (stretch) |
+| model_agreement: line-end level at codes 32, 128, 224, trim state 32 | at most 1.5 mV | 0.76 mV | ff_cold | model against extracted core | met |
 | ctrl_bench: channel_ctrl's self-checking testbench on the model | 0 failures | 0 | | RTL and model | met |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
 | flow_routing: channel_ctrl routed by the stock flow, sky130hd | 0 violations | 0 | | routed netlist | met |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.57 ns | slow | routed netlist | met |
-| flow_hold: worst hold slack, the same | at least 0 ns | 0.22 ns | fast | routed netlist | met |
-| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.24 mV | ff_hot | extracted core | missed, pending |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.66 ns | slow | routed netlist | met |
+| flow_hold: worst hold slack, the same | at least 0 ns | 0.24 ns | fast | routed netlist | met |
+| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.26 mV | ff_hot | extracted core | missed, pending |
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
-| trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.78 mV | ff_hot (ff process) | model on extracted offsets at both temperatures | met |
+| trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C | met |
+| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.92 mV | ss_cold, seed 7 | search on the model, error on the extracted blocks | missed, pending |
 | decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
+| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 3.59 mV | ss_cold | extracted core with logic | met |
+| cal_done_power_up (own row): cal_done before rst_n is released, share of vddd | at most 10% | 0.58% | ss_cold | extracted core with logic | met |
 
-trimmed_error misses at every corner it names: 3 of 20 seeds over 6 mV at ss_hot (8.25 mV), 4 at
-ss_cold (7.71 mV), 7 at ff_hot (12.21 mV) and 12 at ff_cold (14.28 mV). The search holds the error
-at 1.6 V within half a step, and what is left at 0.7 and 2.5 V is the change of offset between
-levels (doc/notes/trimmed-error.md, doc/notes/amp-input-stage.md). The drawn amplifier adds to it
-(3 of 20 seeds at ff_cold on the schematic amplifier). kickback and level_span are met or nearly
-so on schematics (0.75 mV at ss_hot and 0.81 to 1.44 mV); the drawn sampling network's held nodes
-follow the climbing buses by about 1 mV, and the drawn amplifier's follower sources add about
-1.3 mV more (signoff/pending says what each needs).
+The search runs each pass on one input path (doc/notes/split-path-calibration.md), and lands near
+midway between them at every corner. What is left at codes 32 and 224 is then about half of d,
+the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 5 of 20
+seeds over 6 mV at ss_hot (8.26 mV), 5 at ss_cold (9.23 mV), 4 at ff_hot (8.75 mV) and 5 at
+ff_cold (9.34 mV). On 3 or 4 of those seeds a corner, half of d is itself over 6 mV (up to
+8.41 mV), so no trim code meets the row there and d must shrink (sigma 7.8 to 8.1 mV in this
+run). trim_midway misses by up to 1.4 mV, because the two paths' trim gains differ (path_gain_ratio
+0.97 at ss_hot to 1.23 at ff_cold without mismatch, 0.91 to 1.35 with it), and on seed 7 the P
+path's offset, 25 mV at 2.5 V before trim, is beyond the trim range, so its pass ends at code 0.
+kickback and level_span are met or nearly so on schematics (0.75 mV at ss_hot and 0.81 to
+1.44 mV). The drawn sampling network's held nodes follow the climbing buses by about 1 mV, and
+the drawn amplifier's follower sources add about 1.3 mV more (signoff/pending says what each
+needs).
 
-The model's INL is a bow with its peak at code 128 (0.14 to 0.22 LSB), where the offset's change
+patterns holds trim state 32 (twice the code plus the half cell) at every corner. The model, run
+by linearity on the same corner's block figures, holds 32 at tt, ss_hot, ss_cold and ff_cold and
+34 at ff_hot, one code apart, which stands in signoff/pending (held_trim_agreement). vmid is
+0.04 to 3.59 mV from its final value at the release of rst_n and at cal_done, and moves by up to
+6.4 mV during the search, which runs on a forced path and does not use it.
+
+The model's INL is a bow with its peak at code 127 (0.13 to 0.17 LSB), where the offset's change
 with level and the pedestal's bow meet. The model's offset is straight between 0.7, 1.6 and
 2.5 V, so the peak sits on one of its corners (doc/model.md). Its DNL is small because the pairs
 are built from equal units, and no mismatch is drawn for linearity. At the worst of the three
-codes the model's line-end level is 0.46 to 0.81 mV from the transistors' across the corners,
-mostly below them (doc/notes/model-agreement.md). The flow runs channel_ctrl at the
-kit's ss 1.60 V, 100 C and ff 1.95 V, -40 C Liberty, the nearest to vddd's range that the kit
-has (doc/notes/flow.md).
+codes the model's line-end level is 0.45 to 0.76 mV from the transistors' across the corners
+(doc/notes/model-agreement.md). The flow runs channel_ctrl at the kit's ss 1.60 V, 100 C and
+ff 1.95 V, -40 C Liberty, the nearest to vddd's range that the kit has (doc/notes/flow.md).
 
 The drawn blocks have configurations of their own, run in the same CI run:
 
@@ -116,56 +129,56 @@ The drawn blocks have configurations of their own, run in the same CI run:
 |---|---|---|---|---|
 | trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
 | sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
-| interpolating_amp | 11931 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
+| interpolating_amp | 11592 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
-channel_ctrl takes 3127 um2 of sky130hd cells (taps included) in a 6314 um2 core. With the three
-drawn blocks that comes to about 20,200 um2 a channel, before the comparator and the level
+channel_ctrl takes 3154 um2 of sky130hd cells (taps included) in a 6350 um2 core. With the three
+drawn blocks that comes to about 19,900 um2 a channel, before the comparator and the level
 shifters are drawn.
 
-Four planted faults are each caught, every one a patch that the faults check applies to a copy:
+Five planted faults are each caught, every one a patch that the faults check applies to a copy:
 
 | Fault | Where | Caught by |
 |---|---|---|
-| one unit of bit 3 drawn as a dummy | layout/trim_dac.tcl | LVS of trim_dac |
-| the weight-2 selector driven by the LSB | spice/channel.spice | quarter_steps on the extracted core, every corner |
-| an in_a unit of the N pairs gated by in_b's follower | layout/interpolating_amp.tcl | dnl of the model, every corner |
-| the held trim state without its added half step | rtl/channel_ctrl.sv | ctrl_bench |
+| the weight-2 selector driven by the LSB | spice/channel.spice | quarter_steps on the extracted core, every corner (9.55 to 9.65 mV) |
+| the tails of the weight-1 N pairs at 1.5 units, in the schematic and the drawing alike | xschem/interpolating_amp.sch and layout/interpolating_amp.tcl | dnl of the model, every corner (0.38 to 0.50 LSB) |
+| an in_a unit of the N pairs gated by in_b's follower | layout/interpolating_amp.tcl | LVS of interpolating_amp |
+| a pair of the trim DAC's unit table typed b2 for b3 | layout/trim_dac.tcl | LVS of trim_dac |
+| the held trim state without its added half step | rtl/channel_ctrl.sv | ctrl_bench (438 failures) |
 
 Each block's shortest deck also ran once outside CI at eight crossed corners (`make crossed` on
-commit 6cdc562, doc/notes/crossed-corners.md). Nothing stopped working. The amplifier misses its
-slew when cold, its loop gain at slow PMOS with a low analog supply, its gm spread and the kick
-case there, and each stands in signoff/pending.
+commit 6cdc562, doc/notes/crossed-corners.md), before the steering switches and the new vmid
+divider. Nothing stopped working. The amplifier misses its slew when cold, its loop gain at slow
+PMOS with a low analog supply, its gm spread and the kick case there, and each stands in
+signoff/pending.
 
 The datasheet (doc/datasheet.md) has the pins, operating conditions and the main curves.
 
 ### Run time
 
-The CI run took 33 min 52 s on 8 cores and 217 CPU-minutes (user and system time of
-`.ci/run`), with up to eight simulations at once. That is over the 200 CPU-minutes that a
+The CI run took 34 min 41 s on 8 cores and 222 CPU-minutes (13,168 s user and 157 s system time
+of `.ci/run`), with up to eight simulations at once. That is over the 200 CPU-minutes that a
 2-core CI machine can afford within 120 minutes, and it stands in signoff/pending (ci_cpu_time).
-The machine ran slower than in earlier runs: patterns at tt took 386 s here and 256 s in the CI
-run of commit 7a526d5 for the same 14,400 time points. The wall times of each run (one ngspice
-thread each, so CPU time is close to wall time):
+The wall times of each run (one ngspice thread each, so CPU time is close to wall time):
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 386 s | 366 s | 373 s | 387 s | 403 s | 31.9 |
-| idle | 211 s | | | | | 3.5 |
-| loop | 177 s | 162 s | 201 s | 160 s | 225 s | 15.4 |
-| levels | 164 s | 165 s | 183 s | 174 s | 180 s | 14.4 |
-| span | 224 s | 232 s | 219 s | 207 s | 202 s | 18.1 |
-| agreement | 220 s | 229 s | 243 s | 203 s | 244 s | 19.0 |
-| linearity | 125 s | 133 s | 151 s | 129 s | 146 s | 11.4 |
-| trim_temperature | 115 s | 103 s | | 84 s | | 5.0 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 61 s each on average | | | | 80.7 |
-| ctrl | 6 s | | | | | 0.1 |
-| flow (up to 3 threads) | 297 s | | | | | about 6 |
+| patterns | 383 s | 378 s | 390 s | 378 s | 392 s | 32.0 |
+| idle | 227 s | | | | | 3.8 |
+| loop | 206 s | 190 s | 256 s | 213 s | 239 s | 18.4 |
+| levels | 181 s | 184 s | 177 s | 152 s | 187 s | 14.7 |
+| span | 208 s | 218 s | 203 s | 178 s | 190 s | 16.6 |
+| agreement | 215 s | 199 s | 233 s | 214 s | 231 s | 18.2 |
+| linearity | 143 s | 149 s | 142 s | 132 s | 164 s | 12.2 |
+| trim_temperature | 70 s | 84 s | | 58 s | | 3.5 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 55 s each on average | | | | 73.4 |
+| ctrl | 5 s | | | | | 0.1 |
+| flow (up to 3 threads) | 233 s | | | | | about 6 |
 
-The planted faults reran levels and linearity at every corner, and ctrl, in 386 s of wall time
-(about 26 CPU-minutes). The drawn blocks' own benches took 5 CPU-minutes in all, after the
-sampling network's pedestal and climb decks were given a 1 ns maximum step: they had taken 45
-CPU-minutes in the run of commit 725b8a1 (doc/notes/simulation-time.md). trim_mismatch is the
-longest bench, and its 24 operating points a sample are the next place to cut.
+The planted faults reran levels and linearity at every corner, and ctrl, in 449 s of wall time
+(about 27 CPU-minutes). trim_mismatch now runs 14 operating points a sample with the paths forced
+and 6 with free steering, where it ran 24, but with eight runs at once each sample took 55 s, so
+it gained only 7 CPU-minutes; its three ngspice runs a sample each spend about 4 s reading the
+models, and the comparator's trip search about 12 s.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.

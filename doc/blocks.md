@@ -85,8 +85,10 @@ a redraw. doc/notes/sampling-hold-climb.md gives the breakdown and the first tri
 
 Each held capacitor drives a PMOS follower into the N pairs and an NMOS follower into the P
 pairs, and `fb` drives an equal pair of followers, so the level shifts cancel. The pairs are four
-units per polarity (in_a two, in_b and in_c one each). A steering pair compares `fb` with a
-half-supply divider and moves the tail current between the polarities. The pairs fold into a
+units per polarity (in_a two, in_b and in_c one each). A steering pair compares `fb` with vmid,
+half the supply from two PMOS diodes above threshold, and moves the tail current between the
+polarities. During the search, switches on the steering pair's drains and on the keep-warm
+sources force the whole tail into one polarity (doc/notes/split-path-calibration.md). The pairs fold into a
 cascode summing stage with a class-AB output, compensated by two 0.45 pF MIM capacitors. The trim
 currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 

@@ -2,8 +2,8 @@
 
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
-trims its own amplifier offset at power-up. It draws 17.4 uA from the 3.3 V supply at tt (idle
-bench, extracted core, CI run of commit bd97b13) and nothing from the 1.8 V logic supply
+trims its own amplifier offset at power-up. It draws 16.7 uA from the 3.3 V supply at tt (idle
+bench, extracted core, CI run of commit 673146a) and nothing from the 1.8 V logic supply
 between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
@@ -83,14 +83,17 @@ yet. The last possible hold is 2.45 us into the line, and the output is valid 1 
 After rst_n rises the die holds the buses at the code-128 level. channel_ctrl enables the
 comparator and runs five successive-approximation steps, each tracking for 315 ns, holding,
 waiting 1.0 us and strobing the comparator once, so each decision sees the pedestal and droop of
-a line at its judging instant. A second pass runs with the comparator inputs exchanged, and the
-mean of the two codes is held, the half-step cell carrying its half. A pass that ends at either
-end of the range is repeated once. cal_done then rises, 21.04 us after the supplies start to
+a line at its judging instant. The amplifier's tail is forced into its N input pairs, which serve
+the bottom of the range, for this first pass. A second pass runs with the comparator inputs
+exchanged and the tail forced into the P pairs, which serve the top, and the mean of the two
+codes is held, the half-step cell carrying its half, so the trim lands near midway between the
+two input paths' offsets. A pass that ends at either end of the range is repeated once on the
+same path. cal_done then rises, 21.04 us after the supplies start to
 ramp, and loads are taken from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit bd97b13 (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit 673146a (`.ci/run` on a clean clone, which
 runs `signoff run` on every configuration in signoff/). The source column says what was
 simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
 level shifters, the comparator and the kit's logic cells as schematics. The model is
@@ -99,36 +102,40 @@ same corner and seed (doc/model.md).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.08 mV | tt | extracted core |
-| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 2.42 mV | ff_hot | extracted core |
-| Static vdda current, both bias currents included, tt | at most 18 uA | 17.42 uA | tt | extracted core |
-| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.55 mV | ff_hot | extracted core |
+| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.76 mV | tt | extracted core |
+| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 3.14 mV | ff_hot | extracted core |
+| Static vdda current, both bias currents included, tt | at most 18 uA | 16.71 uA | tt | extracted core |
+| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core |
 | Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.26 mV | ff_hot | extracted core |
 | Calibration, cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic |
 | Phase margin with the column load, worst of 0.4, 1.6 and 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core |
-| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 14.28 mV (missed) | ff_cold, seed 19 | model on extracted offsets |
-| Error before trim, the same (printed) | | 13.97 mV | ss_cold | model on extracted offsets |
-| INL over all codes | at most 0.5 LSB | 0.224 LSB | ff_hot | model on extracted blocks |
-| DNL over all codes | at most 0.3 LSB | 0.0076 LSB | ss_cold | model on extracted blocks |
-| Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.81 mV | ff_hot | model and extracted core |
-| Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.78 mV | ff_hot (ff process) | model on extracted offsets at both temperatures |
-| Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.24 mV (missed) | ff_hot | extracted core |
+| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 9.34 mV (missed) | ff_cold, seed 17 | search on the model, error on the extracted blocks |
+| Error before trim, the same (printed) | | 25.72 mV | ff_cold, seed 7 | extracted blocks |
+| INL over all codes | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks |
+| DNL over all codes | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks |
+| Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.76 mV | ff_cold | model and extracted core |
+| Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C |
+| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.92 mV (missed) | ss_cold, seed 7 | search on the model, error on the extracted blocks |
+| Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.26 mV (missed) | ff_hot | extracted core |
 | Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.57 mV (missed) | ff_hot | extracted core |
 | Comparator decision level into the logic (own row) | at most 103% of vddd | 100.1% | ss_hot | extracted core |
+| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 3.59 mV | ss_cold | extracted core with logic |
+| cal_done before rst_n is released, share of vddd (own row) | at most 10% | 0.58% | ss_cold | extracted core with logic |
 | channel_ctrl testbench failures, and unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
-| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.57 ns, 0.22 ns | slow, fast | routed netlist |
+| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.66 ns, 0.24 ns | slow, fast | routed netlist |
 
-Three rows are not met. The error after trim is left by the amplifier's offset changing with
-level: the search cancels the offset at 1.6 V, within half a step, but not its difference at
-0.7 and 2.5 V, which reaches up to 14 mV at ff_cold (12 of 20 seeds over 6 mV there, 3 to 7 at
-the other corners). A panel design with this channel today must expect up to that much error at
-codes near 32 and 224. Kickback and level span are the held level's movement after a hold,
-about 2 to 3.6 mV on the extracted core against 0.5 and 2 mV. The line-end error of the
-patterns bench, which includes both, stays within 2.4 mV at every corner without mismatch.
+Four rows are not met. The error after trim is what the split-path search leaves at codes 32 and
+224, about half of the N-to-P offset difference d of each seed, which reaches 8.4 mV (4 or 5 of
+20 seeds over 6 mV at each corner). A panel design with this channel today must expect up to
+9.3 mV of error at codes near 32 and 224. The search lands up to 1.9 mV off midway, because the
+two input paths' trim gains differ by up to a third when cold and one seed's offset on the P path
+is beyond the trim range. Kickback and level span are the held level's movement after a hold,
+about 2 to 3.6 mV on the extracted core against 0.5 and 2 mV. The line-end error of the patterns
+bench, which includes both, stays within 3.2 mV at every corner without mismatch.
 
 ## Typical curves
 
-The curves below come from the sign-off run of commit bd97b13. The whole-channel benches
+The curves below come from the CI run of commit 673146a. The whole-channel benches
 simulate the extracted core, which is the three drawn blocks (sampling_network,
 interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
 comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
@@ -141,8 +148,8 @@ in Icarus whose parameters are measured on the same blocks at the same corner.
 
 The linearity bench runs one line per code on the model and reads the output 1 us after the last
 hold. INL is taken against the straight line through codes 0 and 255, so the zero and gain
-errors are left out of it. The worst INL is 0.224 LSB at code 128 (ff_hot)
-and the worst DNL is 0.0076 LSB (ss_cold). Because the model carries no noise and no
+errors are left out of it. The worst INL is 0.175 LSB at code 127 (ff_hot)
+and the worst DNL is 0.0069 LSB (ss_cold). Because the model carries no noise and no
 mismatch, these curves show the systematic shape of the interpolation and the amplifier gain.
 The model's offset is straight between 0.7, 1.6 and 2.5 V and its pedestal between five levels,
 so the INL curve has corners at those levels, and the peak at code 128 is one of them.
@@ -154,8 +161,8 @@ so the INL curve has corners at those levels, and the peak at code 128 is one of
 The patterns bench drives codes 0, 255, 0 and 255 on the extracted core at tt, each line after
 the first lengthened so that the output can be seen to settle. The grey trace is the Vr(n) bus,
 which the output follows until its capacitors are held, and the crosses mark where each line is
-judged against its ideal level (dashed). The largest line-end error at tt is 2.08 mV,
-and the output moves 0.55 mV between the judging instant and the end of a long line at
+judged against its ideal level (dashed). The largest line-end error at tt is 2.76 mV,
+and the output moves 0.57 mV between the judging instant and the end of a long line at
 the worst corner (ff_hot).
 
 ### H-bar line ends
@@ -165,21 +172,23 @@ the worst corner (ff_hot).
 The same bench then runs codes 126 to 129, which cross the middle of the range in single LSB
 steps. Each panel shows the output less its ideal level from 1.2 us before the last hold to the
 end of the line, at every corner, with the panel height set to the 6 mV limit. The worst
-line-end error over all lines and corners is 2.42 mV at ff_hot.
+line-end error over all lines and corners is 3.14 mV at ff_hot.
 
 ### Calibration from power-up
 
 ![Supply, output, cal_done and trim state after power-up at tt](plots/calibration.png)
 
 vddd ramps over the first 5 us and rst_n is released at 6 us. A successive-approximation search
-then sets the five trim bits one at a time, runs again with the comparator inputs exchanged, and
-holds the mean of the two codes, with the half bit carrying its half step. The lower panel shows
-the trim state as 2 x code + half, read from the trim registers of the extracted core at tt.
-cal_done rises at 21.04 us with the trim at 31 half steps, and the first line starts soon after.
+then sets the five trim bits one at a time on the N path, runs again on the P path with the
+comparator inputs exchanged, and holds the mean of the two codes, with the half bit carrying its
+half step. The lower panel shows the trim state as 2 x code + half, read from the trim registers
+of the extracted core at tt. cal_done rises at 21.04 us with the trim at 32 half steps, and the
+first line starts soon after. The output's swing between 5 and 7 us is the amplifier settling
+after its supply ramp and then taking the forced path. The search's first strobe comes at
+about 8.3 us, after it has settled.
 
-Note the bump on cal_done in the first 1.5 us. While vddd is still below about 0.8 V, cal_done
-rises to 0.31 V at tt and to 0.46 V (60% of vddd at that instant) at ss_cold before it settles
-low. A die controller must ignore cal_done until both supplies are good
+cal_done stays below 0.6% of vddd until the search ends, at every corner. Its kit buffer cannot
+hold the pin low while vddd is below the NMOS threshold, so a 50 fF MIM capacitor on the pin does
 (doc/notes/cal-done-power-up.md).
 
 ### Error after trim over 20 seeds
@@ -187,11 +196,11 @@ low. A die controller must ignore cal_done until both supplies are good
 ![Trimmed and untrimmed error for 20 seeds at four corners](plots/trim.png)
 
 The trim_mismatch bench draws 20 mismatch seeds at ss_hot, ss_cold, ff_hot and ff_cold. For each
-seed it measures the amplifier offsets and the trim steps on the extracted blocks, then runs
-channel_ctrl's search on the model and reads the output at codes 32, 128 and 224. Each point is
-the worst of the three codes, before trim (open squares) and after (filled). 26 of the 80
-seeds end above 6 mV, the worst at 14.28 mV (ff_cold, seed 19). Before trim the worst is
-13.97 mV (ss_cold).
+seed it measures each forced path's offset and trim steps on the extracted blocks, runs
+channel_ctrl's search on the model, and then sets the held trim on the extracted blocks and reads
+the error at codes 32, 128 and 224. Each point is the worst of the three codes, before trim (open
+squares) and after (filled). 19 of the 80 seeds end above 6 mV, the worst at 9.34 mV (ff_cold,
+seed 17). Before trim the worst is 25.72 mV (ff_cold, seed 7).
 
 ### Loop gain and phase
 
@@ -222,7 +231,7 @@ capacitors are noiseless in the deck, to avoid counting that noise twice.
 | ff_cold | 367 | 1.6 | 179 | 408 |
 
 These come from `signoff sim benches/blocks/blocks.toml amp_noise` at each corner on commit
-1959ae8. The worst total, 562 uV rms, is 0.06 LSB. At 1.6 V and tt the output noise density stays
+1959ae8, before the steering switches and the two-diode vmid divider, which carry no signal. The worst total, 562 uV rms, is 0.06 LSB. At 1.6 V and tt the output noise density stays
 between 110 and 170 nV/rtHz from 10 kHz to about 5 MHz, so starting the integral at 100 Hz
 instead of 1 Hz lowers the tt figure by less than 1 uV (both checked on a copy of the deck).
 
@@ -244,5 +253,5 @@ doc/plots.py and its run folder in a Comment text chunk.
 | hstripe.png | patterns | tt | extracted core |
 | hbar.png | patterns | every corner run | extracted core |
 | calibration.png | patterns | tt | extracted core |
-| trim.png | trim_mismatch | ss_hot, ss_cold, ff_hot, ff_cold, 20 seeds each | model on extracted offsets |
+| trim.png | trim_mismatch | ss_hot, ss_cold, ff_hot, ff_cold, 20 seeds each | search on the model, error on the extracted blocks |
 | loop.png | loop | tt and the worst phase margin | extracted core |

@@ -20,6 +20,11 @@ enabled trim cells, all taken at the summed level V:
     V      = w_a(V) held_a + w_b(V) held_b + w_c(V) held_c
     target = V + offset(V) + sum over enabled cells of correction_cell(V)
 
+While channel_ctrl forces an input path (force_n in the first pass of the search, force_p in the
+second), the offset and the cells are that path's, measured at 1.6 V, where the search runs:
+
+    target = V + offset_path + sum over enabled cells of correction_cell,path
+
 The output moves toward the target in 1 ns steps, each step a first-order step of time constant
 tau and never faster than the slew rate. The comparator latches the sign of out - vrn at each
 strobe, inverted with swap high, plus its own offset for that swap state.
@@ -31,11 +36,13 @@ pedestal through 0.4, 1.0, 1.6, 2.2 and 2.725 V.
 
 Every parameter is measured in the same CI run at the same corner (and seed) on the blocks that
 the channel benches use, extracted where they are drawn. model/parameters.py writes the decks and
-two parameter files, and no figure is typed in.
+three parameter files (forced paths and comparator, free steering, line terms), and no figure is
+typed in.
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
-| offset(V), correction_cell(V) | amplifier with the trim DAC, unity follower | an operating point for every trim state at each level |
+| offset(V), correction_cell(V) | amplifier with the trim DAC, unity follower | an operating point for every trim state at each level, free steering |
+| offset_path, correction_cell,path | the same | an operating point for every trim state at 1.6 V with the tail forced into each path |
 | w_a, w_b, w_c | the same | each input's gain at 1 Hz, normalised to a sum of one |
 | tau, slew rate | the same, with the column load | a 0.8 V input step (20 to 80%) and a 10 mV step (63%) |
 | comparator offsets | comparator with its level shifters | a binary search on the input at each swap state |
@@ -47,18 +54,20 @@ output that lags a climbing ramp, as in a line that follows one of a nearby code
 distant code, where the output is still slewing at the hold, kicks further; the model does not
 hold that case, and span judges it on the transistors.
 
-Without the second parameter file (pedestal, weights, settling) the model uses ideal weights, no
-pedestal and instant settling, and says so. trim_mismatch runs it that way, since its figures
-are the offset and trim residuals alone.
+Without the line terms the model uses ideal weights, no pedestal and instant settling, and says
+so. Without the free-steering file it stops at any hold or strobe that is not in a forced pass.
+trim_mismatch and trim_temperature give it the forced-path file alone, since the search is all
+they run on it. They then set the held trim on the transistors and read the error at 0.7, 1.6
+and 2.5 V there, so the trimmed error is not built from the cells.
 
 ## Benches on the model
 
 | Bench | Parameters | What runs on the model | Figures |
 |---|---|---|---|
-| trim_mismatch | offset, trim, comparator, per seed | the search | trimmed_error_mv, pretrim_error_mv |
+| trim_mismatch | forced-path offsets and trim, comparator, per seed | the search; the held and reset trims are then judged on the transistors | trimmed_error_mv, pretrim_error_mv, midway_excess_mv |
 | linearity | all, nominal seed | the search, then lines of codes 0 to 255 | inl_lsb, dnl_lsb |
 | agreement | all, nominal seed | lines of codes 32, 128 and 224 at trim state 32, against the same lines on the analog core's transistors | error_mv |
-| trim_temperature | offset, trim, comparator at -40 C and 100 C | the search on the cold figures, then the held state on the hot ones | drift_error_mv |
+| trim_temperature | forced-path offsets and trim, comparator, at -40 C | the search on the cold figures; the held trim is then judged on the transistors at 100 C | drift_error_mv |
 | ctrl | test stimuli, not measured figures | channel_ctrl's cases | failures, unknown_outputs |
 
 INL is taken against the straight line through the outputs at codes 0 and 255, and DNL as each

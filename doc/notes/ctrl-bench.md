@@ -100,8 +100,8 @@ the run.
 
 ## Results
 
-The work tree after the split-path change (commit to be filled in) prints, from
-`signoff sim signoff/camstair.toml ctrl --corner tt` after `make rtl` (RTL and model in Icarus):
+The work tree of commit fe688f6 printed, from `signoff sim signoff/camstair.toml ctrl --corner
+tt` after `make rtl` (RTL and model in Icarus), the same figures as the CI run of commit 673146a:
 
 | Figure | Value | Row |
 |---|---|---|
@@ -149,8 +149,9 @@ Fix: DECIDE now lowers hold as it hands over to TRACK, so every step tracks for 
 ## Planted fault
 
 tests/faults/mean_without_half_step.patch drops the `+ 6'd1` from mean_sum, so the held state is
-c1 + c2, half a trim step low. On a copy of the work tree after the split-path change with the
-patch applied, the same command prints failures = 438 (unknown_outputs = 0). The failures come
+c1 + c2, half a trim step low. On a copy of the work tree of commit fe688f6 with the patch
+applied, the same command printed failures = 438 (unknown_outputs = 0), as did the faults check
+of the CI run of commit 673146a. The failures come
 from the held state against the bench's pass codes and against the expected state (38, two for
 each of the 19 completed calibrations), the calibrated error (9, for example -0.25 mV in the
 lines suite and -0.45 mV in fraction_plus_0p1) and every judged line (391).

@@ -35,30 +35,42 @@ within 0.4 mV by 6 us at every corner (the divider alone, simulated outside the 
 divider of two stacked pairs, for half the current, lagged 10 to 19 mV at 6 us, and a larger CV
 of 0.2 pF lagged 7 mV at ss_hot, so neither was kept.
 
+In the channel the output swings by a few hundred millivolts while the amplifier powers up and
+while calibration starts, and vmid takes part of that through its wiring. The first drawing ran
+vmid on the channel router's tracks and a metal3 spine, with 10 fF to signal nets (3.3 fF to st,
+1.1 fF to fb), and vmid was 7.3 mV (tt) and 7.7 mV (ss_cold) off at the release of rst_n
+(patterns on the work tree of commit fe688f6, extracted). It now runs on one metal4 line along
+the block's top edge over a vss plane, with 0.7 fF of wiring to signal nets. patterns prints
+vmid's distance from its final value at the release of rst_n and at cal_done, the larger, as
+row vmid_settle (at most 5 mV). In the CI run of commit 673146a it is 0.04 to 3.59 mV, worst at
+ss_cold, and vmid moves by up to 6.4 mV during the search, which does not use it.
+
 ## Trim gains of the two paths
 
 The codes average trim currents, so the mean lands midway only if the two forced paths have the
 same trim gain. We print their ratio r (P over N, both at 1.6 V) as `path_gain_ratio`. Without
-mismatch, on the schematic with the PTAT bias:
+mismatch, from linearity on the extracted blocks in the CI run of commit 673146a:
 
 | Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| r | 1.08 | 0.96 | 1.18 | 1.02 | 1.23 |
+| r | 1.086 | 0.967 | 1.183 | 1.024 | 1.233 |
 
 The P path reaches its pairs through NMOS followers whose body effect leaves a gain of 0.75 at
-1.6 V (0.79 at 2.5 V), while the PMOS followers in their own wells give 0.99. The N pairs (1.5/6)
+1.6 V (0.79 at 2.5 V), while the PMOS followers in their own wells give 0.99 (small-signal gains
+at tt from a scratch deck of the schematic, not kept). The N pairs (1.5/6)
 run in moderate inversion, so their gm per current rises more when cold than the P pairs' (8/3),
 and r follows temperature. With mismatch r spreads further, about 0.07 sigma, mostly from the
 weak-inversion tail mirrors (MDN/MTN, MDP1/MDP2, MDQ/MTP, each unit near 8% of current
 mismatch).
 
 The landing error then follows r. With a trim gain ratio r, the midpoint of the errors at codes
-32 and 224 moves by about -(r - 1) d / 4. On the 80 samples of the trim study below a fit of the
-measured midpoint against that estimate has a slope of -0.86 and a correlation of 0.65, and what
-is left has a sigma of 0.32 mV, from the half-step resolution of the held mean and from each
-path's offset changing between 1.6 V forced and its end of the range.
+32 and 224 moves by about -(r - 1) d / 4 (results below). What is left comes from the half-step
+resolution of the held mean and from each path's offset changing between 1.6 V forced and its
+end of the range.
 
-A sweep of the N pairs' geometry (schematic, no mismatch) shows the way to a flat r. At equal
+A sweep of the N pairs' geometry shows the way to a flat r. It ran in a scratch deck outside the
+project (the schematic netlist with the pair sizes edited, a unity follower on the trim DAC, the
+paths forced by ideal sources, no mismatch), which is not kept. At equal
 area, 3/3 pairs give r from 1.49 to 1.71 over the corners and 6/1.5 pairs 1.71 to 1.83, because
 the N pairs move into weak inversion like the P pairs. Their gm then rises by about 60%, so the
 N tails would have to drop to about 0.6 of today's current to bring r near 1 without moving the
@@ -67,24 +79,36 @@ with the input stage's redesign for d, and has not been done.
 
 ## Results
 
-The trim study at 20 seeds and four corners, on the drawn amplifier and trim DAC extracted, the
-work tree of commit fe688f6 (`signoff sim signoff/camstair.toml trim_mismatch --corner
-ss_hot,ss_cold,ff_hot,ff_cold -j 4`):
+The trim study at 20 seeds and four corners in the CI run of commit 673146a, on the drawn
+amplifier and trim DAC extracted:
 
 | Corner | trimmed_error, worst (seeds over 6 mV) | half of abs(d), worst (seeds over 6 mV) | d, mean and sigma | midway_excess, worst (seeds over 0.5 mV) | r, range |
 |---|---|---|---|---|---|
-| ss_hot | 6.64 mV (3) | 6.47 mV (3) | +3.98, 7.18 mV | 1.16 mV (4) | 0.91 to 1.03 |
-| ss_cold | 7.23 mV (3) | 6.91 mV (3) | +3.71, 7.44 mV | 0.86 mV (7) | 1.06 to 1.31 |
-| ff_hot | 7.30 mV (3) | 7.03 mV (3) | +4.91, 7.13 mV | 0.88 mV (2) | 0.96 to 1.09 |
-| ff_cold | 8.36 mV (3) | 7.20 mV (3) | +4.07, 7.52 mV | 1.20 mV (8) | 1.11 to 1.36 |
+| ss_hot | 8.26 mV (5) | 8.08 mV (4) | +4.64, 7.84 mV | 1.41 mV (4) | 0.91 to 1.03 |
+| ss_cold | 9.23 mV (5) | 8.08 mV (3) | +4.26, 7.98 mV | 1.92 mV (9) | 1.08 to 1.30 |
+| ff_hot | 8.75 mV (4) | 8.41 mV (4) | +5.53, 7.92 mV | 0.93 mV (5) | 0.96 to 1.09 |
+| ff_cold | 9.34 mV (5) | 8.08 mV (4) | +4.62, 8.14 mV | 1.42 mV (10) | 1.12 to 1.35 |
 
-The worst trimmed error fell from 14.28 to 8.36 mV, and the seeds over 6 mV from 3 to 12 a corner
-to 3 at every corner. Those three are the seeds whose half of abs(d) is itself over 6 mV, so no
-single trim code can meet the row on them, and d must shrink. The mean of d moved from about +1
-to about +4 mV. The extracted amplifier has new devices, so its mismatch draws are new, and the
-mean of 20 draws has a sigma of 1.6 mV. Without mismatch d is +0.3 to +1.5 mV (trim_temperature
-at tt and ff_hot, cold and hot). midway_excess, the trimmed error less half of abs(d), misses its
-0.5 mV at every corner, most at the cold corners where r is largest.
+The worst trimmed error fell from 14.28 mV (CI run of commit bd97b13, free split) to 9.34 mV, and
+the seeds over 6 mV from 3 to 12 a corner to 4 or 5. On 3 or 4 of them a corner half of abs(d)
+is itself over 6 mV, so no single trim code can meet the row there, and d must shrink. Over the
+80 samples the midpoint of the errors at codes 32 and 224 follows -(r - 1) d / 4 with a slope of
+-1.09 and a correlation of 0.62, and what is left has a sigma of 0.45 mV. midway_excess, the
+trimmed error less half of abs(d), misses its 0.5 mV at every corner, most when cold, where r is
+largest.
+
+Seed 7 shows a second limit of forcing. With one path forced, a pass must reach that path's
+whole offset, not the mix that free steering gave at 1.6 V. Its P path errs by 26.2 mV at 1.6 V
+with the trim at midscale at ss_cold, while its cells reach 24.0 mV below midscale, so the second
+pass ends at code 0 with 2.2 mV left, and the held mean lands 1.9 mV off midway. The pretrim error
+of that seed is 25 mV at 2.5 V.
+
+The mean of d is +4.3 to +5.5 mV here, against about +1 mV in the run of commit 430f81e. The
+drawn amplifier has new devices, so its mismatch draws are new, and the mean of 20 draws has a
+sigma near 1.8 mV. Without mismatch d is +0.3 to +1.5 mV (trim_temperature at tt and ff_hot, cold
+and hot, on the work tree of commit fe688f6). A first study on that work tree, before vmid's
+route was redrawn (which moved the draws again), gave 6.64 to 8.36 mV and 3 seeds over 6 mV at
+each corner, with midway_excess up to 1.20 mV; 20 seeds are a small sample of d.
 
 The old study ran 24 operating points a sample with free steering. The new one runs 14 with the
 paths forced, the comparator's trip search, the search on the model, and then 6 with free
