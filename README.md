@@ -111,7 +111,9 @@ needs).
 
 patterns holds trim state 32 (twice the code plus the half cell) at every corner. The model, run
 by linearity on the same corner's block figures, holds 32 at tt, ss_hot, ss_cold and ff_cold and
-34 at ff_hot, one code apart, which stands in signoff/pending (held_trim_agreement). vmid is
+34 at ff_hot, one code apart. There both of the model's passes end on decisions within 0.05 mV
+of the trip point, closer than the model's agreement with the transistors, and the case stands in
+signoff/pending (held_trim_agreement). vmid is
 0.04 to 3.59 mV from its final value at the release of rst_n and at cal_done, and moves by up to
 6.4 mV during the search, which runs on a forced path and does not use it.
 
