@@ -70,12 +70,15 @@ end of the range.
 
 A sweep of the N pairs' geometry shows the way to a flat r. It ran in a scratch deck outside the
 project (the schematic netlist with the pair sizes edited, a unity follower on the trim DAC, the
-paths forced by ideal sources, no mismatch), which is not kept. At equal
-area, 3/3 pairs give r from 1.49 to 1.71 over the corners and 6/1.5 pairs 1.71 to 1.83, because
-the N pairs move into weak inversion like the P pairs. Their gm then rises by about 60%, so the
-N tails would have to drop to about 0.6 of today's current to bring r near 1 without moving the
-loop's crossover, which changes slew, phase margin and the kick on the held nodes. That belongs
-with the input stage's redesign for d, and has not been done.
+paths forced by ideal sources, no mismatch), which is not kept. At equal area, 3/3 pairs give r
+from 1.49 to 1.71 over the corners and 6/1.5 pairs 1.71 to 1.83, because the N pairs move into
+weak inversion like the P pairs. Making the P pairs more strongly inverted instead (4/6) spreads
+r further, 1.36 to 1.65. With 6/1.5 N pairs the N path's gm rises by about 60%, so the N tails
+would have to drop to about 0.57 of today's current to bring r to 1.00 +-0.03 without moving the
+loop's crossover at the bottom of the range. The N tails also set the slew there, and the slew
+is already short of its 1.6 V/us target when cold (crossed_slew_cold in signoff/pending), so
+this trades the calibration's landing against settling. It belongs with the input stage's
+redesign for d, and has not been done.
 
 ## Results
 
