@@ -74,7 +74,8 @@ paths forced by ideal sources, no mismatch), which is not kept. At equal area, 3
 from 1.49 to 1.71 over the corners and 6/1.5 pairs 1.71 to 1.83, because the N pairs move into
 weak inversion like the P pairs. Making the P pairs more strongly inverted instead (4/6) spreads
 r further, 1.36 to 1.65. With 6/1.5 N pairs the N path's gm rises by about 60%, so the N tails
-would have to drop to about 0.57 of today's current to bring r to 1.00 +-0.03 without moving the
+would have to drop to about 0.57 of today's current to bring r to about 1.00 +-0.03 (scaling the
+sweep's figures, since weak-inversion gm follows current) without moving the
 loop's crossover at the bottom of the range. The N tails also set the slew there, and the slew
 is already short of its 1.6 V/us target when cold (crossed_slew_cold in signoff/pending), so
 this trades the calibration's landing against settling. It belongs with the input stage's
