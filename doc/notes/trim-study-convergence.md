@@ -11,6 +11,6 @@ about 10 mV between the two modes, so only runs under sign-off's own start-up fi
 
 The deck now sets `.option rshunt=1e12`, 1 Tohm from every node to ground, in trim_mismatch's
 sweep deck and in the model's amplifier deck. Under sign-off's start-up file every seed
-converges, and on ss_cold seed 1 the offset moved by 7 uV and the trim cells by under 1 uV
-against the run without it. KLU replaced the default sparse solver in the same decks, giving the
+converges. On ss_cold seed 1, which converged without it, the two paths' offsets moved by 7 and
+8 uV and the largest cell (trim4, about 20 mV) by 9 uV, under 0.05%, against the run without it. KLU replaced the default sparse solver in the same decks, giving the
 same figures to the microvolt on 24 operating points about a tenth sooner.
