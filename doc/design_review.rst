@@ -287,8 +287,8 @@ Findings
        path's keep-warm put the end error near 0.6 d and leave part of the comparator offset.
      - serious
      - The idle path's keep-warm is switched off during a forced pass. The gains are measured
-       and printed (path_gain_ratio), not yet equal: 0.96 to 1.23 over the corners without
-       mismatch, because the N pairs run in moderate inversion and the P path loses a quarter of
+       and printed (path_gain_ratio), not yet equal: 0.97 to 1.23 over the corners without
+       mismatch on the extracted blocks (linearity, CI run of commit 673146a), because the N pairs run in moderate inversion and the P path loses a quarter of
        its gain in the NMOS followers' body effect. The landing moves by about (r - 1) d / 4.
      - trim_mismatch, row trim_midway, which stands in signoff/pending with the sweep that shows
        the way to equal gains (doc/notes/split-path-calibration.md).

@@ -12,6 +12,7 @@ xbuf_sel_b  sel_b  vss vss vddd vddd sel_b_d  sky130_fd_sc_hd__buf_2
 xbuf_cal_en cal_en vss vss vddd vddd cal_en_d sky130_fd_sc_hd__buf_2
 xbuf_strobe strobe vss vss vddd vddd strobe_d sky130_fd_sc_hd__buf_2
 xbuf_swap   swap   vss vss vddd vddd swap_d   sky130_fd_sc_hd__buf_2
+* path controls change once a pass and drive one shifter each, so buf_1 as the trim bits
 xbuf_force_n force_n vss vss vddd vddd force_n_d sky130_fd_sc_hd__buf_1
 xbuf_force_p force_p vss vss vddd vddd force_p_d sky130_fd_sc_hd__buf_1
 xbuf_trim4  trim4  vss vss vddd vddd trim4_d  sky130_fd_sc_hd__buf_1
@@ -70,7 +71,8 @@ aout [hold_l sel_a_l sel_b_l cal_en_l strobe_l swap_l force_n_l force_p_l trim4_
 
 * cal_done pin driver. Below the NMOS threshold the buffer's output is held by nothing, and its
 * PMOS drains in the vddd well lift the pin to about 0.6 of the ramping vddd. The capacitor to
-* vss holds the pin low until the NMOS turns on.
+* vss holds the pin low until the NMOS turns on. 50 fF is far above the drains' capacitance to
+* the well, so the lift stays near 10 mV, and costs the rising edge 0.3 ns.
 xbuf_done cal_done_q vss vss vddd vddd cal_done sky130_fd_sc_hd__buf_2
 xcap_done cal_done vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 

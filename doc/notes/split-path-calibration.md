@@ -19,8 +19,10 @@ on vmid:
 | MXKN | N keep-warm (kn) to sn | force_pb | P is forced |
 | MXKP | P keep-warm (kp) to sp | force_nb | N is forced |
 
-The switches are 1/1 NMOS devices on the diode nodes of the tail mirrors (near 0.7 V), so they
-carry the steering currents with a few millivolts of drop. With the tail forced into one path and
+The switches are 1/1 NMOS devices on the diode nodes of the tail mirrors (near 0.7 V). They drop
+4 to 14 mV with the steering current and under 1 mV with a keep-warm current (schematic at tt and
+ss_cold, in a scratch deck of the amplifier and trim DAC, not kept), and each feeds the saturated
+drain of a current source, so the drop moves no current. With the tail forced into one path and
 the idle path's keep-warm off, the passes find -(Vos_N + c)/k_N and -(Vos_P - c)/k_P for a
 comparator offset c, and with equal trim gains k their mean cancels c and lands midway: +d/2 at
 code 32 and -d/2 at code 224, whatever the corner and whatever vmid does during the search.
@@ -31,7 +33,8 @@ vmid used to come from four 0.42/20 PMOS diodes in subthreshold, which took mill
 settle at -40 C. It now comes from two of them between vdda and vss, each with its body on its
 source, so each diode sits at half the supply, above threshold. It draws 0.11 uA at ss_cold,
 0.18 uA at tt and 0.25 uA at ff_hot, and on the 0.1 pF of CV it follows the 5 us supply ramp to
-within 0.4 mV by 6 us at every corner (the divider alone, simulated outside the project). A
+within 0.4 mV by 6 us at every corner. These figures, and those of the two variants below, come
+from the divider alone on the kit's models in a scratch deck outside the project, not kept. A
 divider of two stacked pairs, for half the current, lagged 10 to 19 mV at 6 us, and a larger CV
 of 0.2 pF lagged 7 mV at ss_hot, so neither was kept.
 
