@@ -43,12 +43,10 @@ xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 nf=1 ad=4.06 
 + ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0
 
 .control
-save out1 fb1 out2 fb2 out3 fb3 outg1 outg2 outg3 i(edrain)
-op
-let quiescent = abs(i(edrain))*1e6
-set out_quiescent = "$&quiescent"
-* The gm copies are closed and driven at trim_p in the same sweep as the broken loops, since
-* every ac analysis repeats the slow operating point.
+save out1 fb1 out2 fb2 out3 fb3 outg1 outg2 outg3
+* Every ac analysis solves the slow operating point again, so there is one: the gm copies are
+* closed and driven at trim_p in the same sweep as the broken loops, and the probe's quiescent
+* current is read from that operating point afterwards.
 alter @v.xg1.vinject[acmag] = 0
 alter @v.xg2.vinject[acmag] = 0
 alter @v.xg3.vinject[acmag] = 0
@@ -56,6 +54,8 @@ alter @ig1[acmag] = 1
 alter @ig2[acmag] = 1
 alter @ig3[acmag] = 1
 ac dec 40 1 100meg
+let quiescent = abs(@m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+set out_quiescent = "$&quiescent"
 
 let t1 = -v(out1)/v(fb1)
 let t2 = -v(out2)/v(fb2)

@@ -123,10 +123,10 @@ def operating_points(vddd, sources=("vlevel",), marker=MARK, columns=FREE_COLUMN
 def held_points(vddd, states, sources=("vlevel",), marker=MARK):
     """Free steering at each level with each named trim state (code, half)."""
     lines = []
-    for name, (code, half) in states.items():
-        bits = tf.state_bits(code, half)
-        cells_on = {cell for cell, bit in zip(tf.CELLS, bits) if bit}
-        for level, level_name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
+    for level, level_name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
+        for name, (code, half) in states.items():
+            bits = tf.state_bits(code, half)
+            cells_on = {cell for cell, bit in zip(tf.CELLS, bits) if bit}
             lines += operating_point(vddd, sources, marker, level, "free", cells_on, f"{level_name}_{name}")
     return lines
 
@@ -178,8 +178,9 @@ cout out 0 10f
 * KLU gives the same figures as the default solver here, about a tenth sooner. A forced path
 * leaves the other path's mirrors with no current, and without rshunt some seeds' operating
 * points fail every stepping method at ss_cold; 1 Tohm to ground moved ss_cold seed 1's offset
-* by 7 uV.
-.option klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
+* by 7 uV. Each operating point fails its direct Newton solve and needs gmin stepping anyway, so
+* noopiter starts there, which gave the same figures to the microvolt about a tenth sooner.
+.option noopiter klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1

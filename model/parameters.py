@@ -57,16 +57,23 @@ def weight_lines(vddd):
     which the settling run that follows keeps.
 
     A variable keeps six digits, so each gain is printed as its departure from 0.5 or 0.25 in ppm.
+    Every ac analysis solves the operating point again, so in_a and in_b share one, in_b driven
+    90 degrees out of phase: in_a's gain reads as the real part and in_b's as the imaginary part.
+    At 1 Hz each gain's own phase is near half a microradian, and sharing the analysis moved the
+    gains by at most 0.28 ppm (linearity's amplifier deck at tt from the CI run of commit 673146a).
     """
+    def echo(path, name, part, nominal):
+        return [f"let gain_ppm = ({part}(v(out)) - {nominal})*1e6",
+                f'echo "{MARK} gain_{path}_{name}_ppm = $&gain_ppm"']
+
     lines = [f"alter v{cell} dc = {vddd if cell == 'trim4' else 0}" for cell in tf.CELLS]
     lines += [f"alter vforce_{side} dc = 0" for side in tf.FORCED]
     for level, name in zip(tf.LEVELS_V, tf.LEVEL_NAMES):
         lines += [f"alter va dc = {level}", f"alter vb dc = {level}", f"alter vc dc = {level}"]
-        for path, nominal in zip(PATHS, (0.5, 0.25, 0.25)):
-            lines += [f"alter v{path} acmag = 1", "ac lin 1 1 1",
-                      f"let gain_ppm = (real(v(out)) - {nominal})*1e6",
-                      f'echo "{MARK} gain_{path}_{name}_ppm = $&gain_ppm"',
-                      f"alter v{path} acmag = 0"]
+        lines += ["alter va acmag = 1", "alter vb acmag = 1", "alter vb acphase = 90", "ac lin 1 1 1"]
+        lines += echo("a", name, "real", 0.5) + echo("b", name, "imag", 0.25)
+        lines += ["alter va acmag = 0", "alter vb acmag = 0", "alter vb acphase = 0"]
+        lines += ["alter vc acmag = 1", "ac lin 1 1 1"] + echo("c", name, "real", 0.25) + ["alter vc acmag = 0"]
     return lines
 
 
@@ -126,8 +133,9 @@ ccmp out 0 10f
 * KLU gives the same figures as the default solver here, about a tenth sooner. A forced path
 * leaves the other path's mirrors with no current, and without rshunt some seeds' operating
 * points fail every stepping method at ss_cold; 1 Tohm to ground moved ss_cold seed 1's offset
-* by 7 uV.
-.option klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
+* by 7 uV. Each operating point fails its direct Newton solve and needs gmin stepping anyway, so
+* noopiter starts there, which gave the same figures to the microvolt about a tenth sooner.
+.option noopiter klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1

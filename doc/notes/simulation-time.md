@@ -55,3 +55,33 @@ about 9 minutes to 45 s (`signoff sim signoff/sampling_network.toml pedestal cli
 on the tree committed as ffe7d59, extracted), with pedestal_span 1.005 mV against 1.008 and
 held_move 1.0335 mV against 1.0336. In the CI run of commit bd97b13 the two decks took 3.5
 CPU-minutes over the five corners.
+
+## Operating points and the faults
+
+The CI run of commit 673146a took 222 CPU-minutes, against 200. Most of the channel's model and
+trim decks are strings of DC operating points, and every one of them fails its direct Newton
+solve and falls back on gmin stepping, about 1.5 s each on the extracted amplifier and trim DAC
+(2.5 s with free steering at 0.7 and 2.5 V). Neither looser tolerances, more iterations, the
+level shifters replaced by ideal switches nor ideal trim currents changed that (each tried by
+hand on the ss_cold sample 3 decks of that run, under sign-off's start-up file). These cuts
+were kept, each giving the same figures:
+
+| Change | Saving |
+|---|---|
+| loop: one operating point, the output probe's quiescent current read from the ac analysis's | 66 s a corner (1 min 58 s against 3 min 4 s at tt, same figures) |
+| trim study and model decks: `.option noopiter`, so each point starts at gmin stepping | about a tenth of each string of points |
+| trim study: the judged points ordered by level, so that each starts near the last | about 0.7 s a sample |
+| model amplifier deck: in_a's and in_b's gains from one ac analysis, in_b 90 degrees out of phase | 4.7 s a run, gains within 0.28 ppm |
+| the weight-2-on-LSB fault aimed at function_typical (patterns at tt) instead of quarter_steps (levels at five corners) | about 8 CPU-minutes |
+
+trim_mismatch at ss_cold over 20 samples (`signoff sim signoff/camstair.toml trim_mismatch
+--corner ss_cold --samples 20 -j 8`) then took 15.9 CPU-minutes, 47.8 s a sample, and printed
+the same trimmed error, midway excess and held code on every seed as the CI run.
+
+These were tried and not kept. A 10 ns maximum step in levels moved quarter_33 by 0.17 mV and
+kickback by 0.15 mV (tt). The comparator search at a reltol of
+3e-4 instead of 1e-4 saved a quarter of its time, but moved one seed's trip point by 63 uV
+(ff_cold sample 17), twice the search's resolution. Neither its period (250 instead of 400 ns)
+nor its maximum step changed its time, which goes into the strobes. A transient through the 14
+forced states in place of operating points took longer, and the P path had not settled to
+127 uV after 3 us. A DC sweep through the states falls back on gmin stepping at every point.

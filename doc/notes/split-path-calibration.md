@@ -121,3 +121,62 @@ The old study ran 24 operating points a sample with free steering. The new one r
 paths forced, the comparator's trip search, the search on the model, and then 6 with free
 steering at the held and the reset trim only, so the trimmed and pretrim errors are read on the
 transistors rather than built from the cells.
+
+## Where the landing error comes from
+
+We split each seed's landing error m, the mean of the trimmed errors at codes 32 and 224 (so
+that the trimmed error is half of abs(d) plus abs(m)), into three parts, from the run folders of
+the CI run of commit 673146a (79 of the 80 samples, one of which held the reset state and gives
+no slope). The forced tables give each path's continuous trip state and the state where the two
+forced errors cancel, and the held and reset states' end errors give the state where the end
+errors cancel. All figures are in mV:
+
+| Corner | sigma of m | rounding of the passes | gain ratio | level shift | worst abs(m) |
+|---|---|---|---|---|---|
+| ss_hot | 0.46 | 0.45 | 0.09 | 0.13 | 1.41 |
+| ss_cold | 0.66 | 0.46 | 0.34 | 0.21 | 1.92 |
+| ff_hot | 0.39 | 0.33 | 0.10 | 0.18 | 0.93 |
+| ff_cold | 0.65 | 0.35 | 0.43 | 0.23 | 1.42 |
+
+The gain-ratio part follows -(r - 1) d / 4 with a correlation of 0.996. The level shift, each
+path's offset moving between 1.6 V forced and its end of the range, is the smallest part. The
+largest is the rounding of the passes, which also carries the comparator's offset (about 1 mV
+each way) wherever r is not 1.
+
+The rounding sets a floor of its own. Each pass ends on a whole trim code, half a code either
+side of its trip, and the held mean of two such codes can sit up to one state (half a code) off.
+A state is 0.61 to 0.76 mV at 1.6 V forced here, so even with r = 1 and no level shift the
+landing error spreads over +-0.7 mV with a sigma near 0.29 mV, and 3 to 14% of seeds land more
+than 0.5 mV off (a Monte Carlo of two uniform roundings, for states of 0.6 to 0.8 mV). Over 80
+seeds some always do. In the run, 13 seeds had a rounding part over 0.5 mV, 8 a gain-ratio part
+and 2 a level shift. A landing within 0.5 mV at every seed needs passes that resolve a state,
+and a held state finer than the trim DAC's 5 bits and half step, so trim_midway stays open.
+
+## Equal trim gains by sizing
+
+The plan asks for the two forced paths' trim gains to agree within a few percent at every
+corner. A sweep of the pairs' sizes found no such point at equal tail currents. It ran in a
+scratch deck outside the project (the schematic netlist of commit e71f706 with sizes edited,
+the schematic trim DAC with all five binary cells switched, paths forced by ideal sources at
+1.6 V, no mismatch), and it reproduces the r of the extracted blocks in the CI run to within
+0.007.
+
+| N pairs | P pairs | PMOS followers' body | r over the five corners | spread |
+|---|---|---|---|---|
+| 1.5/6 | 8/3 | source (as built) | 0.963 to 1.227 | +-12% |
+| 1.5/8 | 8/3 | source | 0.850 to 1.105 | +-13% |
+| 1.5/6 | 16/3 | source | 0.892 to 1.141 | +-12% |
+| 2/4 | 8/3 | source | 1.252 to 1.508 | +-9% |
+| 1.5/6 | 8/3 | vdda | 0.753 to 0.977 | +-13% |
+| 2/4 | 8/3 | vdda | 0.980 to 1.200 | +-10% |
+| 3/3 | 2/6 | vdda | 2.232 to 2.346 | +-2.5% |
+
+r falls when hot and rises when cold because, with the PTAT bias, the N pairs' gm per current
+(9.2 to 17.3 /V from hot to cold at 1.6 V forced) moves differently from the P pairs' (14.2 to
+21.4 /V). Only with the N pairs wide and in weak inversion and the P pairs long and nearer
+strong inversion does r stop moving with temperature, and then it is 2.3: the N tails would
+need 0.43 of the P tails' current, which cuts the slew at the bottom of the range to less than
+half, and it is already short of its target when cold. Moving the PMOS followers' bodies to vdda gives them the NMOS
+followers' body effect (the N path's trim correction rises by 27% at tt, as their gain falls)
+and recentres r, but does not flatten it. Centring r alone (N pairs 1.5/8) would halve the gain-ratio part when cold and double it
+when hot, so it was not drawn. The gain ratio goes with the input stage's redesign for d.
