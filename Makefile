@@ -11,7 +11,7 @@ VECTORS := build/vectors/patterns.vec build/vectors/idle.vec build/vectors/level
 LAYOUTS := build/layout/trim_dac.mag build/layout/sampling_network.mag build/layout/interpolating_amp.mag \
     build/drawn/interpolating_amp.spice
 
-.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed flow plots clean
+.PHONY: all deps netlists layout rtl vectors typical test pytest signoff skew blocks crossed budget flow plots clean
 
 all: deps netlists layout rtl vectors
 
@@ -117,6 +117,16 @@ crossed: all
 	        signoff sim benches/blocks/crossed.toml $$0 --corner $$corner || failed=1; done \
 	        > build/crossed/$$0.log 2>&1; exit $$failed' || status=1; \
 	grep -h '^[a-z_]* [a-z_]*: ' build/crossed/*.log; exit $$status
+
+# each amplifier device's share of the N-to-P offset difference, on the drawn blocks and on
+# their schematics, at one corner; the tables are build/budget/*/spec/mismatch_budget/*/budget.md
+BUDGET_CORNER ?= ff_cold
+
+budget: all
+	mkdir -p build/budget
+	signoff sim benches/blocks/budget.toml mismatch_budget --corner $(BUDGET_CORNER) --out build/budget/drawn
+	signoff sim benches/blocks/budget.toml mismatch_budget --corner $(BUDGET_CORNER) --schematic \
+	    --out build/budget/schematic
 
 # channel_ctrl through the stock OpenROAD flow, in build/flow
 flow: | build

@@ -119,6 +119,50 @@ tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover at 1.6 V of 2.02, 1.90, 1.85,
 (ff_cold) to 3.79 uA (ss_hot), 2.86 uA at tt. The offsets above are with the trim DAC's midscale
 currents and no mismatch.
 
+### Mismatch budget
+
+The kit's mismatch model moves only each device's threshold, by 8.2 mV um (5 V nfet) or
+12 mV um (5 V pfet) over sqrt(W L mult), so a linear budget of d, the N-to-P offset difference,
+takes one gate step per device. `make budget` runs benches/mismatch_budget.py through
+benches/blocks/budget.toml: it puts a 0 V source in series with every working gate of the
+amplifier, steps each by 1 mV in turn with the amplifier as a unity follower (free steering, the
+trim DAC at its reset state) at 0.7 and 2.5 V, and weights each step by the device's sigma. It
+prints sigma_d_mv, the sigmas at both levels and their correlation, and each device's share of d,
+and writes the table to budget.md in its run folder. A device drawn as fingers counts each
+finger as its own draw, as the extracted netlist does, and its share is the root sum of squares.
+
+At ff_cold (`make budget`, on the work tree of commit d5173f1) the drawn blocks and the
+schematics give the same budget: sigma_d 6.39 mV on both, 6.76 and 7.78 mV at 0.7 and 2.5 V,
+and a correlation of 0.62 between the two. The largest shares:
+
+| Device | Role | sigma(Vth) (mV) | d per mV of threshold, 0.7 / 2.5 V | Share of d (mV) |
+|---|---|---|---|---|
+| MFPf | PMOS follower on fb, 4 x 1.5/3 | 2.83 | -1.00 / 0.00 | 2.80 |
+| MFPa | PMOS follower on in_a, 2 x 1.5/3 | 4.00 | +0.50 / 0.00 | 1.99 |
+| MSNf | sink of the fb NMOS follower, 8 x 0.5/4 | 2.05 | 0.00 / +0.72 | 1.49 |
+| MFNf | NMOS follower on fb, 4 x 2/4 | 1.45 | 0.00 / -1.00 | 1.45 |
+| MFPb, MFPc | PMOS followers on in_b, in_c | 5.66 | +0.25 / 0.00 | 1.41 each |
+| MN1, MN2 | summing-stage sinks, 4/4 | 2.05 | -1.06 / -1.74 | 1.40 each |
+| MNC1, MNC2 | summing-stage cascodes, 4/1 | 4.10 | -0.04 / -0.31 | 1.12 each |
+| MSNa | sink of the in_a NMOS follower, 4 x 0.5/4 | 2.90 | 0.00 / -0.36 | 1.05 |
+| MFNa | NMOS follower on in_a, 2 x 2/4 | 2.05 | 0.00 / +0.50 | 1.02 |
+| MSPf | source of the fb PMOS follower, 8 x 2/8 | 1.06 | +0.96 / 0.00 | 1.01 |
+| MPI, MPF | P pair units, 8/3, eight together | 2.45 | about -0.01 / -0.31 | 2.09 together |
+| MNI, MNF | N pair units, 1.5/6, eight together | 2.73 | +-0.25 / +-0.01 | 1.84 together |
+
+The followers and their bias devices make up 26 of the 41 mV^2. The summing stage's sinks and
+cascodes sit in both paths, but the trim gain at 2.5 V is 1.6 times that at 0.7 V here, so
+their offsets do not cancel in d; equal gains at the two ends would remove their 6.6 mV^2.
+
+Sixty seeds of trim_mismatch at ff_cold (`signoff sim signoff/camstair.toml trim_mismatch
+--corner ff_cold --samples 60`, with and without `--schematic`, same work tree) agree with the
+budget. Before trim, the errors at 0.7 and 2.5 V correlate by 0.67 (drawn) and 0.68
+(schematic), and d has a sigma of 7.17 and 6.13 mV. So the drawing does not decorrelate the two
+paths. The correlation of 0.15 that twenty seeds of the drawing of commit 430f81e gave was a
+small sample. The drawn blocks' d has a mean of +2.5 mV over the 60 seeds against +0.3 mV
+without mismatch, and their error at 2.5 V a sigma of 9.5 mV against 7.8 in the budget, each
+about two standard errors off, and not explained yet.
+
 ### Layout
 
 `layout/interpolating_amp.tcl` draws the amplifier in Magic from the kit's device generators,
