@@ -266,7 +266,7 @@ Findings
        fault that was a layout patch the amplifier's LVS would catch, and a trim DAC fault written
        as a commented override.
      - moderate
-     - Five faults: the weight-2 selector on the LSB (circuit, quarter_steps); the tails of the
+     - Five faults: the weight-2 selector on the LSB (circuit, function_typical); the tails of the
        weight-1 N pairs at 1.5 units in the amplifier's schematic and drawing alike (circuit, the
        model's dnl at every corner); an in_a unit gated by in_b's follower in the drawing (layout,
        LVS of the amplifier); a pair of the trim DAC's table typed b2 for b3 (layout, LVS of the
