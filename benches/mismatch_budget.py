@@ -134,14 +134,13 @@ def label_devices(devices, schematic_devices):
     return devices
 
 
-def deck(env, netlist_path, level, count):
-    vddd = float(env["SIGNOFF_VDDD"])
+def deck(env, netlist_path, level, indices, step_mv):
     steps = []
-    for index in range(count):
-        steps += [f"alter v.xamp.vgate_step_{index} dc = {STEP_MV * 1e-3}", "op",
+    for index in indices:
+        steps += [f"alter v.xamp.vgate_step_{index} dc = {step_mv * 1e-3}", "op",
                   f"let error_uv = (v(out) - {level})*1e6", f'echo "{MARK} error_{index}_uv = $&error_uv"',
                   f"alter v.xamp.vgate_step_{index} dc = 0"]
-    return f"""mismatch budget: the follower at {level} V, each gate stepped by {STEP_MV} mV in turn
+    return f"""mismatch budget: the follower at {level} V, each gate stepped by {step_mv} mV in turn
 .include {env['SIGNOFF_HEADER']}
 .include {netlist_path}
 
@@ -170,10 +169,35 @@ echo "{MARK} error_base_uv = $&error_uv"
 """
 
 
-def sensitivities(figures, count):
-    """Each device's error change per mV of gate step."""
+FAILED_POINT = re.compile(rf"^{MARK} (error_\d+_uv) =\s*$")
+
+
+def read_points(text, indices):
+    """Each index's error change per mV of step, and the indices whose operating point failed (ngspice
+    then prints the point with no value). Error lines are let through only beside a failed point."""
+    failed = {match.group(1) for match in map(FAILED_POINT.match, text.splitlines()) if match}
+    errors = [line for line in text.splitlines() if tm.ERROR_LINE.search(line) and not line.startswith(MARK)]
+    if errors and not failed:
+        raise tf.TrimError(f"ngspice: {errors[0].strip()}")
+    figures = tf.parse_figures("\n".join(line for line in text.splitlines() if not FAILED_POINT.match(line)), MARK)
+    if "error_base_uv" in failed:
+        raise tf.TrimError("the operating point without a step failed")
     base = tf.need(figures, "error_base_uv")
-    return np.array([(tf.need(figures, f"error_{index}_uv") - base) * 1e-3 / STEP_MV for index in range(count)])
+    points, missing = {}, []
+    for index in indices:
+        name = f"error_{index}_uv"
+        if name in failed:
+            missing.append(index)
+        else:
+            points[index] = (tf.need(figures, name) - base) * 1e-3
+    return base * 1e-3, points, missing
+
+
+def in_order(per_mv, count):
+    """Each device's error change per mV of gate step, in device order."""
+    if sorted(per_mv) != list(range(count)):
+        raise tf.TrimError("a device has no operating point")
+    return np.array([per_mv[index] for index in range(count)])
 
 
 def budget(devices, low, high):
@@ -211,6 +235,32 @@ def table(ranked, devices, low, high):
     return "\n".join(rows) + "\n"
 
 
+def start(folder, name, text):
+    path = tm.write(folder, name + ".sp", text)
+    out = open(os.path.join(folder, name + ".log"), "w")
+    err = open(os.path.join(folder, name + ".err"), "w")
+    process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=err,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return path, out, err, process
+
+
+def finish(path, out, err, process):
+    try:
+        code = process.wait(timeout=tm.NGSPICE_SECONDS * 4)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise tf.TrimError(f"ngspice on {path} ran too long") from None
+    out.close()
+    err.close()
+    with open(out.name) as handle:
+        text = handle.read()
+    with open(err.name) as handle:
+        text += handle.read()
+    if code != 0:
+        raise tf.TrimError(f"ngspice exited {code}, see {out.name}")
+    return text
+
+
 def main():
     env = tm.environment()
     folder = env["SIGNOFF_DIR"]
@@ -221,34 +271,21 @@ def main():
     label_devices(devices, schematic_devices)
     netlist_path = tm.write(folder, "stepped.spice", text)
 
-    runs = []
-    for name, level in LEVELS:
-        path = tm.write(folder, f"budget_{name}.sp", deck(env, netlist_path, level, len(devices)))
-        out = open(os.path.join(folder, f"budget_{name}.log"), "w")
-        err = open(os.path.join(folder, f"budget_{name}.err"), "w")
-        runs.append((name, path, out, err, subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=out,
-                                                             stderr=err, env=dict(os.environ, OMP_NUM_THREADS="1"))))
+    indices = range(len(devices))
+    runs = [(name, level, start(folder, f"budget_{name}", deck(env, netlist_path, level, indices, STEP_MV)))
+            for name, level in LEVELS]
     results, nominal = {}, {}
-    for name, path, out, err, process in runs:
-        try:
-            code = process.wait(timeout=tm.NGSPICE_SECONDS * 4)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise tf.TrimError(f"ngspice on {path} ran too long") from None
-        out.close()
-        err.close()
-        with open(out.name) as handle:
-            text = handle.read()
-        with open(err.name) as handle:
-            text += handle.read()
-        if code != 0:
-            raise tf.TrimError(f"ngspice exited {code}, see {out.name}")
-        for line in text.splitlines():
-            if tm.ERROR_LINE.search(line) and not line.startswith(MARK):
-                raise tf.TrimError(f"ngspice, {name}: {line.strip()}")
-        figures = tf.parse_figures(text, MARK)
-        results[name] = sensitivities(figures, len(devices))
-        nominal[name] = tf.need(figures, "error_base_uv") * 1e-3
+    for name, level, process in runs:
+        nominal[name], points, missing = read_points(finish(*process), indices)
+        per_mv = {index: change / STEP_MV for index, change in points.items()}
+        if missing:
+            # a point whose operating point failed is stepped the other way in a run of its own
+            retry = start(folder, f"budget_{name}_retry", deck(env, netlist_path, level, missing, -STEP_MV))
+            _, points, still = read_points(finish(*retry), missing)
+            if still:
+                raise tf.TrimError(f"no operating point at {level} V for steps {still} in either direction")
+            per_mv.update({index: change / -STEP_MV for index, change in points.items()})
+        results[name] = in_order(per_mv, len(devices))
 
     figures, ranked = budget(devices, results["low"], results["high"])
     figures["d_nominal_mv"] = nominal["low"] - nominal["high"]

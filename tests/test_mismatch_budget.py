@@ -54,20 +54,38 @@ def test_broken_netlists_fail(broken):
 
 def printed(base_uv, values_uv):
     lines = [f"{mb.MARK} error_base_uv = {base_uv}"]
-    lines += [f"{mb.MARK} error_{index}_uv = {value}" for index, value in enumerate(values_uv)]
-    return tf.parse_figures("\n".join(lines), mb.MARK)
+    lines += [f"{mb.MARK} error_{index}_uv = {'' if value is None else value}" for index, value in enumerate(values_uv)]
+    return "\n".join(lines)
 
 
-def test_sensitivities_per_mv():
-    figures = printed(100.0, [350.0, 100.0, -400.0])
-    assert np.allclose(mb.sensitivities(figures, 3), [0.25, 0.0, -0.5])
+def test_points_per_mv():
+    base, points, missing = mb.read_points(printed(100.0, [350.0, 100.0, -400.0]), range(3))
+    assert base == pytest.approx(0.1)
+    assert missing == []
+    assert np.allclose(mb.in_order(points, 3), [0.25, 0.0, -0.5])
+
+
+def test_failed_point_is_listed():
+    text = printed(100.0, [350.0, None, -400.0]) + "\nError: The operating point could not be simulated successfully."
+    _, points, missing = mb.read_points(text, range(3))
+    assert missing == [1]
+    assert sorted(points) == [0, 2]
+    with pytest.raises(tf.TrimError):
+        mb.in_order(points, 3)
+
+
+def test_error_without_failed_point_fails():
+    with pytest.raises(tf.TrimError):
+        mb.read_points(printed(100.0, [350.0]) + "\nWarning: singular matrix", range(1))
 
 
 def test_missing_or_garbled_point_fails():
     with pytest.raises(tf.TrimError):
-        mb.sensitivities(printed(100.0, [350.0]), 2)
+        mb.read_points(printed(100.0, [350.0]), range(2))
     with pytest.raises(tf.TrimError):
-        tf.parse_figures(f"{mb.MARK} error_0_uv = 1.2.3", mb.MARK)
+        mb.read_points(printed(100.0, [350.0]).replace("350.0", "3.5.0"), range(1))
+    with pytest.raises(tf.TrimError):
+        mb.read_points(f"{mb.MARK} error_base_uv = \n{mb.MARK} error_0_uv = 1.0", range(1))
 
 
 def devices_of(sigmas, labels):

@@ -202,7 +202,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 the ramp, `make blocks` runs every block deck at every corner (doc/blocks.md holds the
 results), and `make crossed` runs each block's shortest deck at eight crossed corners that the
 locked corners leave out, such as split supplies and the skewed sf and fs processes
-(doc/notes/crossed-corners.md holds the results). `make flow` routes channel_ctrl with the stock OpenROAD flow in build/flow
+(doc/notes/crossed-corners.md holds the results). `make budget` prints each amplifier device's share of
+the N-to-P offset difference at one corner (BUDGET_CORNER, ff_cold unless set), on the drawn blocks
+and on their schematics (doc/blocks.md, section Mismatch budget). `make flow` routes channel_ctrl with the stock OpenROAD flow in build/flow
 and prints its figures, and `make plots` draws the datasheet's curves in doc/plots from the
 folder that `make test` leaves. `.ci/run` installs what is missing and runs `make test` from a clean build. The
 Python packages (numpy, pytest) are installed by make when they are missing.

@@ -131,9 +131,21 @@ prints sigma_d_mv, the sigmas at both levels and their correlation, and each dev
 and writes the table to budget.md in its run folder. A device drawn as fingers counts each
 finger as its own draw, as the extracted netlist does, and its share is the root sum of squares.
 
-At ff_cold (`make budget`, on the work tree of commit d5173f1) the drawn blocks and the
-schematics give the same budget: sigma_d 6.39 mV on both, 6.76 and 7.78 mV at 0.7 and 2.5 V,
-and a correlation of 0.62 between the two. The largest shares:
+A point whose operating point fails (five of the 171 at 2.5 V at ss_cold) is stepped by -1 mV
+in a run of its own, and the bench fails if that fails too. On the drawn blocks, one corner at a
+time (`signoff sim benches/blocks/budget.toml mismatch_budget --corner C`, on the work trees of
+commits d5173f1 and 39fe404):
+
+| Corner | sigma_d (mV) | sigma at 0.7 / 2.5 V (mV) | correlation | d without mismatch (mV) |
+|---|---|---|---|---|
+| tt | 6.12 | 7.05 / 7.34 | 0.64 | +0.47 |
+| ss_hot | 5.97 | 7.28 / 7.00 | 0.65 | +0.71 |
+| ss_cold | 6.40 | 6.85 / 7.97 | 0.64 | +0.15 |
+| ff_hot | 5.93 | 7.17 / 6.94 | 0.65 | +1.49 |
+| ff_cold | 6.39 | 6.76 / 7.78 | 0.62 | +0.32 |
+
+At ff_cold the schematics give the same budget as the drawn blocks, sigma_d 6.39 mV, with the
+same shares to 0.02 mV. The largest shares there:
 
 | Device | Role | sigma(Vth) (mV) | d per mV of threshold, 0.7 / 2.5 V | Share of d (mV) |
 |---|---|---|---|---|
