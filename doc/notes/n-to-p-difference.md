@@ -31,6 +31,16 @@ unit of each series pair has its source above the upper one's, and with its body
 source or on vss its threshold rises. Without mismatch d was -3.7 mV at tt, -4.8 mV at ss_hot and
 -2.9 mV at ff_cold, against +0.3 to +0.7 mV as built. Neither variant was kept.
 
+## Second attempt: the summing stage's mirror alone
+
+MN1 and MN2 are the mirror that folds the P pairs' currents, and MNC1 and MNC2 its cascodes, so
+scaling each pair together keeps the mirror balanced. At 8/8 and 8/2 (four times the area) the
+paths without mismatch barely moved (d of +0.09 to +0.30 mV at ff_cold, tt and ss_hot, in the
+scratch deck above), and sigma_d fell from 6.39 to 6.02 mV at ff_cold. But the mirror's gates
+load its pole four times as much, and the phase margin at ff_cold fell from 53.2 to 43.1 degrees
+(`signoff sim signoff/camstair.toml loop --corner ff_cold --schematic`, on a scratch copy of the
+work tree of commit b1186bc and on the tree itself), worst at 0.4 V. It was not kept.
+
 ## What is left
 
 With the feedback side and the summing stage out of the way, 26 mV^2 stays on the input side:
