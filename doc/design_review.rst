@@ -279,8 +279,10 @@ Findings
      - trim_mismatch runs 14 operating points a sample with the paths forced and 6 with free
        steering at the held and reset trims, instead of 24, with KLU. The layout fault that reran
        linearity at every corner is now caught by the amplifier's LVS, but the new circuit fault
-       reruns linearity instead, and the CI run of commit 673146a took 222 CPU-minutes. It stands
-       in signoff/pending (ci_cpu_time) with the next cuts.
+       reruns linearity instead, and the CI run of commit 673146a took 222 CPU-minutes. The loop
+       bench now solves one operating point, the trim and model decks start at gmin stepping,
+       and the weight-2 fault is caught by patterns at tt, and the CI run of commit 8a69c52 took
+       179 CPU-minutes with the same figures.
      - The per-bench times of the CI run in the README.
    * - R28
      - The codes average trim currents, so unequal trim gains of the forced paths and the idle

@@ -59,7 +59,7 @@ cold power-up calibration.
 
 ## Results
 
-Every figure below comes from the CI run of commit 673146a (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 8a69c52 (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -101,9 +101,11 @@ the N-to-P offset difference of each seed. trimmed_error misses at every corner 
 seeds over 6 mV at ss_hot (8.26 mV), 5 at ss_cold (9.23 mV), 4 at ff_hot (8.75 mV) and 5 at
 ff_cold (9.34 mV). On 3 or 4 of those seeds a corner, half of d is itself over 6 mV (up to
 8.41 mV), so no trim code meets the row there and d must shrink (sigma 7.8 to 8.1 mV in this
-run). trim_midway misses by up to 1.4 mV, because the two paths' trim gains differ (path_gain_ratio
-0.97 at ss_hot to 1.23 at ff_cold without mismatch, 0.91 to 1.35 with it), and on seed 7 the P
-path's offset, 25 mV at 2.5 V before trim, is beyond the trim range, so its pass ends at code 0.
+run). trim_midway misses by up to 1.4 mV. The held mean of two whole pass codes can land up to
+one state (0.61 to 0.76 mV) from midway, so a few seeds in each corner miss 0.5 mV on rounding
+alone, and the two paths' trim gains differ (path_gain_ratio 0.97 at ss_hot to 1.23 at ff_cold
+without mismatch, 0.91 to 1.35 with it), which adds most when cold. On seed 7 the P path's
+offset, 25 mV at 2.5 V before trim, is beyond the trim range, so its pass ends at code 0.
 kickback and level_span are met or nearly so on schematics (0.75 mV at ss_hot and 0.81 to
 1.44 mV). The drawn sampling network's held nodes follow the climbing buses by about 1 mV, and
 the drawn amplifier's follower sources add about 1.3 mV more (signoff/pending says what each
@@ -141,7 +143,7 @@ Five planted faults are each caught, every one a patch that the faults check app
 
 | Fault | Where | Caught by |
 |---|---|---|
-| the weight-2 selector driven by the LSB | spice/channel.spice | quarter_steps on the extracted core, every corner (9.55 to 9.65 mV) |
+| the weight-2 selector driven by the LSB | spice/channel.spice | function_typical, the H-bar lines at tt on the extracted core (12.05 mV) |
 | the tails of the weight-1 N pairs at 1.5 units, in the schematic and the drawing alike | xschem/interpolating_amp.sch and layout/interpolating_amp.tcl | dnl of the model, every corner (0.38 to 0.50 LSB) |
 | an in_a unit of the N pairs gated by in_b's follower | layout/interpolating_amp.tcl | LVS of interpolating_amp |
 | a pair of the trim DAC's unit table typed b2 for b3 | layout/trim_dac.tcl | LVS of trim_dac |
@@ -157,30 +159,31 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 ### Run time
 
-The CI run took 34 min 41 s on 8 cores and 222 CPU-minutes (13,168 s user and 157 s system time
-of `.ci/run`), with up to eight simulations at once. That is over the 200 CPU-minutes that a
-2-core CI machine can afford within 120 minutes, and it stands in signoff/pending (ci_cpu_time).
-The wall times of each run (one ngspice thread each, so CPU time is close to wall time):
+The CI run took 28 min 4 s on 8 cores and 179 CPU-minutes (10,606 s user and 144 s system time
+of `.ci/run`), with up to eight simulations at once. The wall times of each run (one ngspice
+thread each, so CPU time is close to wall time):
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 383 s | 378 s | 390 s | 378 s | 392 s | 32.0 |
-| idle | 227 s | | | | | 3.8 |
-| loop | 206 s | 190 s | 256 s | 213 s | 239 s | 18.4 |
-| levels | 181 s | 184 s | 177 s | 152 s | 187 s | 14.7 |
-| span | 208 s | 218 s | 203 s | 178 s | 190 s | 16.6 |
-| agreement | 215 s | 199 s | 233 s | 214 s | 231 s | 18.2 |
-| linearity | 143 s | 149 s | 142 s | 132 s | 164 s | 12.2 |
-| trim_temperature | 70 s | 84 s | | 58 s | | 3.5 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 55 s each on average | | | | 73.4 |
-| ctrl | 5 s | | | | | 0.1 |
-| flow (up to 3 threads) | 233 s | | | | | about 6 |
+| patterns | 314 s | 317 s | 318 s | 307 s | 325 s | 26.4 |
+| idle | 191 s | | | | | 3.2 |
+| loop | 117 s | 105 s | 149 s | 127 s | 141 s | 10.6 |
+| levels | 156 s | 159 s | 152 s | 136 s | 141 s | 12.4 |
+| span | 195 s | 193 s | 178 s | 169 s | 161 s | 14.9 |
+| agreement | 199 s | 192 s | 211 s | 204 s | 214 s | 17.0 |
+| linearity | 137 s | 123 s | 139 s | 117 s | 132 s | 10.8 |
+| trim_temperature | 56 s | 60 s | | 42 s | | 2.6 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 43.5 s each on average | | | | 58.0 |
+| ctrl | 7 s | | | | | 0.1 |
+| flow (up to 3 threads) | 251 s | | | | | about 4 |
 
-The planted faults reran levels and linearity at every corner, and ctrl, in 449 s of wall time
-(about 27 CPU-minutes). trim_mismatch now runs 14 operating points a sample with the paths forced
-and 6 with free steering, where it ran 24, but with eight runs at once each sample took 55 s, so
-it gained only 7 CPU-minutes; its three ngspice runs a sample each spend about 4 s reading the
-models, and the comparator's trip search about 12 s.
+The planted faults reran patterns at tt, linearity at every corner and ctrl, in 342 s of wall
+time (about 17 CPU-minutes). The run took 222 CPU-minutes before (commit 673146a). Since then the
+loop bench solves one operating point instead of two, the trim study's and the model's strings
+of operating points start at gmin stepping (each fails its direct solve anyway), two of the
+model's three weight analyses share one operating point, and the weight-2 fault is caught by
+patterns at tt rather than by levels at five corners (doc/notes/simulation-time.md, section
+Operating points and the faults). Every figure of the run is the same as before.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.

@@ -3,7 +3,7 @@
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
 trims its own amplifier offset at power-up. It draws 16.7 uA from the 3.3 V supply at tt (idle
-bench, extracted core, CI run of commit 673146a) and nothing from the 1.8 V logic supply
+bench, extracted core, CI run of commit 8a69c52) and nothing from the 1.8 V logic supply
 between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
@@ -93,8 +93,9 @@ ramp, and loads are taken from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit 673146a (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration in signoff/). The source column says what was
+Every figure below comes from the CI run of commit 8a69c52 (`.ci/run` on a clean clone, which
+runs `signoff run` on every configuration in signoff/), and the run of commit 673146a gave the
+same. The source column says what was
 simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
 level shifters, the comparator and the kit's logic cells as schematics. The model is
 channel_model.sv, each of whose parameters the same run measures on the extracted blocks at the

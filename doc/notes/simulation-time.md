@@ -85,3 +85,7 @@ kickback by 0.15 mV (tt). The comparator search at a reltol of
 nor its maximum step changed its time, which goes into the strobes. A transient through the 14
 forced states in place of operating points took longer, and the P path had not settled to
 127 uV after 3 us. A DC sweep through the states falls back on gmin stepping at every point.
+
+The CI run of commit 8a69c52, with these cuts, took 179 CPU-minutes (28 min 4 s on 8 cores),
+and every figure of its rows was the same as in the run of commit 673146a. trim_mismatch took
+58 CPU-minutes (43.5 s a sample), loop 10.6 and the faults about 17.
