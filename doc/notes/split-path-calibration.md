@@ -149,8 +149,10 @@ A state is 0.61 to 0.76 mV at 1.6 V forced here, so even with r = 1 and no level
 landing error spreads over +-0.7 mV with a sigma near 0.29 mV, and 3 to 14% of seeds land more
 than 0.5 mV off (a Monte Carlo of two uniform roundings, for states of 0.6 to 0.8 mV). Over 80
 seeds some always do. In the run, 13 seeds had a rounding part over 0.5 mV, 8 a gain-ratio part
-and 2 a level shift. A landing within 0.5 mV at every seed needs passes that resolve a state,
-and a held state finer than the trim DAC's 5 bits and half step, so trim_midway stays open.
+and 2 a level shift. Passes of six steps that resolve a state would not help: the held state
+then rounds their mean instead, and the same Monte Carlo gives the same share of seeds over
+0.5 mV. A landing within 0.5 mV at every seed needs a held state finer than the trim DAC's 5 bits
+and half step give over the range that the offsets need, so trim_midway stays open.
 
 ## Equal trim gains by sizing
 
