@@ -131,10 +131,13 @@ prints sigma_d_mv, the sigmas at both levels and their correlation, and each dev
 and writes the table to budget.md in its run folder. A device drawn as fingers counts each
 finger as its own draw, as the extracted netlist does, and its share is the root sum of squares.
 
-A point whose operating point fails (five of the 171 at 2.5 V at ss_cold) is stepped by -1 mV
-in a run of its own, and the bench fails if that fails too. On the drawn blocks, one corner at a
-time (`signoff sim benches/blocks/budget.toml mismatch_budget --corner C`, on the work trees of
-commits d5173f1 and 39fe404):
+At 2.5 V at ss_cold five of the 171 operating points failed every stepping method, and the
+first version of the bench stopped there. A point whose operating point fails is now stepped by
+-1 mV in a run of its own, and the bench fails if that fails too. On the drawn blocks as
+extracted, one corner at a time (`signoff sim benches/blocks/budget.toml mismatch_budget --corner
+C`; ff_cold on the work tree of commit d5173f1, the other corners on that of commit 39fe404, and
+ss_cold and ff_cold again with the retry, which commit b1186bc holds, ff_cold giving the same
+figures):
 
 | Corner | sigma_d (mV) | sigma at 0.7 / 2.5 V (mV) | correlation | d without mismatch (mV) |
 |---|---|---|---|---|

@@ -79,7 +79,8 @@ trim_mismatch at ss_cold over 20 samples (`signoff sim signoff/camstair.toml tri
 the same trimmed error, midway excess and held code on every seed as the CI run.
 
 These were tried and not kept. A 10 ns maximum step in levels moved quarter_33 by 0.17 mV and
-kickback by 0.15 mV (tt). The comparator search at a reltol of
+kickback by 0.15 mV (the levels deck at tt of the CI run of commit 673146a, extracted core, rerun
+by hand). The comparator search at a reltol of
 3e-4 instead of 1e-4 saved a quarter of its time, but moved one seed's trip point by 63 uV
 (ff_cold sample 17), twice the search's resolution. Neither its period (250 instead of 400 ns)
 nor its maximum step changed its time, which goes into the strobes. A transient through the 14
