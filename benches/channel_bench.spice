@@ -1,10 +1,10 @@
 * Whole channel on the outermost ramp taps, driving its column line
 
-* supplies and references, 5 us ramp
+* supplies and references, 5 us ramp; the references rise with vdda
 vdda vdda 0 pwl(0 0 5u {vdd})
 vddd vddd 0 pwl(0 0 5u {vddd})
 bibias vdda ibias i=1u*(temper+273.15)/300.15*min(v(vdda)/3, 1)
-ibias_trim vdda ibias_trim 30n
+bibias_trim vdda ibias_trim i=30n*min(v(vdda)/3, 1)
 
 * the die's digital side
 asrc [qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0

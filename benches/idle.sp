@@ -13,7 +13,8 @@
 save i(vdda) v(cal_done) v(vddd) v(xch.xcore.cal_en_h)
 set wr_singlescale
 set wr_vecnames
-tran 5n 25.6u
+* every node starts at 0 V, as at power-up
+tran 5n 25.6u uic
 wrdata idle.dat i(vdda) v(cal_done) v(vddd) v(xch.xcore.cal_en_h)
 .endc
 .end

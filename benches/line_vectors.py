@@ -9,7 +9,9 @@ PERIOD_NS = 35.0
 ARM_EDGES = 6
 RAMP_DELAY_NS = 8.0
 CAL_INDEX = 32
-RESET_RELEASE_NS = 6000.0
+RESET_RELEASE_NS = 5750.0
+RESET_LOW_NS = 1000.0
+RECALIBRATION_NS = 15600.0
 LINE_CYCLES = 100
 EXTRA_CYCLES = 57
 
@@ -34,6 +36,8 @@ PROGRAMS = {
                  (128, False), (129, False)],
     "idle": [(128, False)],
 }
+# programs that pull rst_n low after their lines and calibrate a second time
+RECALIBRATE = {"patterns"}
 
 
 @dataclass
@@ -60,13 +64,18 @@ class Schedule:
     first_load_cycle: int
     lines: list = field(default_factory=list)
     events: dict = field(default_factory=dict)
+    releases: list = field(default_factory=list)
 
     def set(self, time_ns, name, value):
         self.events.setdefault(round(time_ns, 3), {})[name] = int(value)
 
 
-def build(program, first_load_cycle=630, qck_skew_ns=0.0, stop_ns=None):
-    """Lines of (code, extended) from a qck rising edge onwards; qck_skew_ns moves qck alone."""
+def build(program, first_load_cycle=630, qck_skew_ns=0.0, stop_ns=None, recalibrate=False):
+    """Lines of (code, extended) from a qck rising edge onwards; qck_skew_ns moves qck alone.
+
+    With recalibrate, rst_n falls a quarter period after the last line and rises again
+    RESET_LOW_NS later, with the buses back at the code-128 level, and the run ends
+    RECALIBRATION_NS after that release."""
     sched = Schedule(first_load_cycle)
     cycle = first_load_cycle
     for code, extended in program:
@@ -75,13 +84,25 @@ def build(program, first_load_cycle=630, qck_skew_ns=0.0, stop_ns=None):
         length = LINE_CYCLES + (EXTRA_CYCLES if extended else 0)
         sched.lines.append(Line(code, cycle * PERIOD_NS, length))
         cycle += length
-    end_ns = stop_ns if stop_ns is not None else cycle * PERIOD_NS + 100.0
+    end_ns = cycle * PERIOD_NS + 100.0
 
     for name in COLUMNS:
         sched.set(0.0, name, 0)
     for bit in range(6):
         sched.set(0.0, f"ramp{bit}", (CAL_INDEX >> bit) & 1)
     sched.set(RESET_RELEASE_NS, "rst_n", 1)
+    sched.releases.append(RESET_RELEASE_NS)
+
+    if recalibrate:
+        low_ns = cycle * PERIOD_NS + PERIOD_NS / 4
+        sched.set(low_ns, "rst_n", 0)
+        for bit in range(6):
+            sched.set(low_ns, f"ramp{bit}", (CAL_INDEX >> bit) & 1)
+        sched.set(low_ns + RESET_LOW_NS, "rst_n", 1)
+        sched.releases.append(low_ns + RESET_LOW_NS)
+        end_ns = low_ns + RESET_LOW_NS + RECALIBRATION_NS
+    if stop_ns is not None:
+        end_ns = stop_ns
 
     edge = 1
     while edge * PERIOD_NS < end_ns:
@@ -251,7 +272,8 @@ def main(argv=None):
         sched, end_ns = build_levels() if args.program == "levels" else build_span()
         text = render(sched, LEVEL_COLUMNS)
     else:
-        sched, end_ns = build(PROGRAMS[args.program], qck_skew_ns=args.qck_skew_ns, stop_ns=args.stop_ns)
+        sched, end_ns = build(PROGRAMS[args.program], qck_skew_ns=args.qck_skew_ns, stop_ns=args.stop_ns,
+                              recalibrate=args.program in RECALIBRATE)
         text = render(sched)
     with open(args.output, "w") as handle:
         handle.write(text)

@@ -135,12 +135,9 @@ TRIM_LINES = ("v(xch.trim4_q)", "v(xch.trim3_q)", "v(xch.trim2_q)", "v(xch.trim1
               "v(xch.half_q)")
 
 
-def trim_figures(waves, lines=TRIM_LINES, vddd_name="v(vddd)"):
-    """The held trim, in half steps, and the decision's level as a share of vddd."""
-    figures = {"trim_half_steps": trim_code_at(waves, waves["time"][-1], lines, vddd_name)}
-    if "v(xch.decision)" in waves:
-        figures.update(level_figures(waves["time"], wave(waves, "v(xch.decision)"), wave(waves, vddd_name)))
-    return figures
+def trim_figures(waves, vddd_name="v(vddd)"):
+    """The decision's level as a share of vddd."""
+    return level_figures(waves["time"], wave(waves, "v(xch.decision)"), wave(waves, vddd_name))
 
 
 def trim_code_at(waves, time_s, lines=TRIM_LINES, vddd_name="v(vddd)"):
@@ -161,19 +158,29 @@ HELD_GUARD_NS = 50.0
 FINAL_WINDOW_NS = 500.0
 
 
-def reset_release_s(sched, pin=RESET_PIN):
-    """Time at which the stimulus first takes the reset pin from low to high."""
+def reset_edges_s(sched, pin=RESET_PIN):
+    """(fall, rise) of every low stretch of the reset pin in the stimulus, the first fall at 0."""
     level = None
+    edges = []
     for time_ns in sorted(sched.events):
         value = sched.events[time_ns].get(pin)
-        if value is None:
+        if value is None or value == level:
             continue
         if level is None and value != 0:
             raise MeasureError(f"{pin} does not start low in the stimulus")
-        if level == 0 and value == 1:
-            return time_ns * 1e-9
+        if value == 0:
+            edges.append([time_ns * 1e-9, None])
+        else:
+            edges[-1][1] = time_ns * 1e-9
         level = value
-    raise MeasureError(f"the stimulus never releases {pin}")
+    if not edges or edges[-1][1] is None:
+        raise MeasureError(f"the stimulus never releases {pin}")
+    return [tuple(edge) for edge in edges]
+
+
+def reset_release_s(sched, pin=RESET_PIN):
+    """Time at which the stimulus first takes the reset pin from low to high."""
+    return reset_edges_s(sched, pin)[0][1]
 
 
 def calibration_end_s(waves, release_s, done_name="v(cal_done)", vddd_name="v(vddd)"):
@@ -183,13 +190,42 @@ def calibration_end_s(waves, release_s, done_name="v(cal_done)", vddd_name="v(vd
     return done_at
 
 
-def held_trim_code(waves, done_s, lines=TRIM_LINES, vddd_name="v(vddd)"):
-    """The trim that calibration held, read just after cal_done rises, and still held at the end."""
+def held_trim_code(waves, done_s, until_s=None, lines=TRIM_LINES, vddd_name="v(vddd)"):
+    """The trim that calibration held, read just after cal_done rises, and still held at until_s
+    (the end of the run unless given)."""
+    if until_s is None:
+        until_s = waves["time"][-1]
     held = trim_code_at(waves, done_s + HELD_GUARD_NS * 1e-9, lines, vddd_name)
-    last = trim_code_at(waves, waves["time"][-1], lines, vddd_name)
+    last = trim_code_at(waves, until_s, lines, vddd_name)
     if held != last:
         raise MeasureError(f"the trim moved from {held} to {last} after cal_done")
     return held
+
+
+def strobe_times_s(waves, start_s, stop_s, strobe_name="v(xch.strobe_q)", vddd_name="v(vddd)"):
+    """Rising edges of the comparator strobe between start_s and stop_s, interpolated."""
+    time, values = waves["time"], wave(waves, strobe_name)
+    threshold = 0.5 * wave(waves, vddd_name)[-1]
+    above = values > threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = time[rises] + (threshold - values[rises]) / (values[rises + 1] - values[rises]) * (time[rises + 1] - time[rises])
+    return [float(edge) for edge in edges if start_s <= edge < stop_s]
+
+
+SEARCH_STROBES = 10
+TRIM_GATE = "v(ibias_trim)"
+
+
+def trim_gate_error_mv(waves, release_s, done_s, name=TRIM_GATE):
+    """Distance of the trim DAC's unit gates from their final mean at each strobe of the search,
+    the largest."""
+    if not waves["time"][0] <= release_s < done_s <= waves["time"][-1]:
+        raise MeasureError(f"no calibration window from {release_s * 1e6:.3f} to {done_s * 1e6:.3f} us")
+    strobes = strobe_times_s(waves, release_s, done_s)
+    if len(strobes) < SEARCH_STROBES:
+        raise MeasureError(f"{len(strobes)} strobes in the search, fewer than {SEARCH_STROBES}")
+    final = final_mean(waves, name)
+    return max(abs(value_at(waves, name, moment) - final) for moment in strobes) * 1e3
 
 
 def final_mean(waves, name, window_ns=FINAL_WINDOW_NS):
@@ -236,12 +272,24 @@ def cal_done_before_reset_pct(waves, release_s, done_name="v(cal_done)", vddd_na
 
 
 def power_up_figures(waves, sched):
-    release_s = reset_release_s(sched)
+    """The calibration from power-up, and a second one after a later reset where the stimulus
+    has it: both held trims, and how far apart they are."""
+    edges = reset_edges_s(sched)
+    release_s = edges[0][1]
     done_s = calibration_end_s(waves, release_s)
-    return {"held_trim_code": held_trim_code(waves, done_s),
-            "vmid_error_mv": vmid_error_mv(waves, release_s, done_s),
-            "vmid_calibration_swing_mv": vmid_swing_mv(waves, release_s, done_s),
-            "cal_done_before_reset_pct": cal_done_before_reset_pct(waves, release_s)}
+    until_s = edges[1][0] - HELD_GUARD_NS * 1e-9 if len(edges) > 1 else None
+    figures = {"held_trim_code": held_trim_code(waves, done_s, until_s),
+               "vmid_error_mv": vmid_error_mv(waves, release_s, done_s),
+               "vmid_calibration_swing_mv": vmid_swing_mv(waves, release_s, done_s),
+               "cal_done_before_reset_pct": cal_done_before_reset_pct(waves, release_s),
+               "trim_gate_error_mv": trim_gate_error_mv(waves, release_s, done_s)}
+    if len(edges) > 2:
+        raise MeasureError("more than one reset after power-up")
+    if len(edges) == 2:
+        again_s = calibration_end_s(waves, edges[1][1])
+        figures["recalibrated_trim_code"] = held_trim_code(waves, again_s)
+        figures["trim_recalibration_shift"] = abs(figures["held_trim_code"] - figures["recalibrated_trim_code"])
+    return figures
 
 
 def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", enable_name="v(xch.xcore.cal_en_h)",
@@ -329,7 +377,8 @@ def main(argv=None):
         elif args.program == "span":
             sched, _ = line_vectors.build_span()
         else:
-            sched, _ = line_vectors.build(line_vectors.PROGRAMS[args.program])
+            sched, _ = line_vectors.build(line_vectors.PROGRAMS[args.program],
+                                          recalibrate=args.program in line_vectors.RECALIBRATE)
         if args.program == "levels":
             figures = levels_figures(waves, sched.lines)
         elif args.program == "span":

@@ -1,4 +1,4 @@
-* camstair patterns: power-up calibration, then H-stripe and H-bar lines
+* camstair patterns: power-up calibration, H-stripe and H-bar lines, then a reset and a second calibration
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/ramp_bus.spice
@@ -11,11 +11,13 @@
 
 .control
 save v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q) v(xch.trim2_q)
-+ v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid)
++ v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid) v(xch.strobe_q) v(ibias_trim)
 set wr_singlescale
 set wr_vecnames
-tran 5n 56.2u
+* every node starts at 0 V, as at power-up, so slow bias nodes show
+tran 5n 72.7u uic
 wrdata patterns.dat v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q)
 + v(xch.trim2_q) v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid)
++ v(xch.strobe_q) v(ibias_trim)
 .endc
 .end

@@ -172,10 +172,11 @@ def test_decision_level_against_vddd(tmp_path):
         columns[name] = np.zeros(time.shape)
     columns["v(xch.trim4_q)"][-1] = 1.8
     columns["v(xch.half_q)"][-1] = 1.8
-    figures = ml.trim_figures(ml.read_waves(write_waves(tmp_path / "w.dat", columns)))
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    figures = ml.trim_figures(waves)
     assert figures["decision_peak_pct"] == pytest.approx(110.0, abs=1e-6)
     assert figures["decision_high_pct"] == pytest.approx(110.0, abs=0.5)
-    assert figures["trim_half_steps"] == 33
+    assert ml.trim_code_at(waves, time[-1]) == 33
 
 
 def test_a_short_spike_is_not_a_held_level():
@@ -206,11 +207,27 @@ def test_reset_release_missing_from_the_stimulus_fails(events):
         ml.reset_release_s(sched)
 
 
+GATE_V = 0.84
+
+
+def strobe_train(time, first_s, count, vddd=1.8, period_s=1.4e-6, width_s=35e-9):
+    """Strobe pulses of width_s every period_s from first_s, at vddd level."""
+    strobe = np.zeros(time.shape)
+    for index in range(count):
+        start = first_s + index * period_s
+        strobe[(time >= start) & (time < start + width_s)] = vddd
+    return strobe
+
+
 def power_up_waves(trim_before=(0, 1, 1, 1, 1, 1), trim_after=(1, 0, 1, 1, 0, 1), bump_v=0.27, vmid_errors_v=(0.003, -0.007),
-                   release_s=6e-6, done_s=21e-6, stop_s=30e-6, vddd=1.8):
-    """Supplies ramp over 5 us; vmid sits at 1.65 V but for two excursions inside the calibration."""
+                   release_s=6e-6, done_s=21e-6, stop_s=30e-6, vddd=1.8, strobes=10):
+    """Supplies ramp over 5 us; vmid sits at 1.65 V but for two excursions inside the calibration.
+    The trim DAC's gates sit at GATE_V from the release on, and the strobe pulses every 1.4 us
+    from 2.3 us after the release."""
     time = np.arange(0.0, stop_s + 1e-12, 5e-9)
     columns = {"time": time, "v(vddd)": np.minimum(time / 5e-6, 1.0) * vddd}
+    columns["v(xch.strobe_q)"] = strobe_train(time, release_s + 2.3e-6, strobes, vddd)
+    columns[ml.TRIM_GATE] = np.where(time < release_s, 0.5 * GATE_V, GATE_V)
 
     done = np.where(time >= done_s, vddd, 0.0)
     done[np.abs(time - 1.5e-6) < 0.2e-6] = bump_v
@@ -333,3 +350,100 @@ def test_power_up_figures_on_the_patterns_stimulus(tmp_path):
     assert figures["vmid_calibration_swing_mv"] == pytest.approx(7.0, abs=1e-6)
     assert figures["vmid_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["cal_done_before_reset_pct"] == pytest.approx(1.2 / 1.8 * 100, abs=1e-6)
+    assert figures["trim_gate_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert "trim_recalibration_shift" not in figures
+
+
+def test_strobe_edges_inside_the_window_only():
+    time = np.arange(0.0, 30e-6, 1e-9)
+    waves = {"time": time, "v(vddd)": np.full(time.shape, 1.8),
+             "v(xch.strobe_q)": strobe_train(time, 8.0e-6, 12)}
+    edges = ml.strobe_times_s(waves, 7.0e-6, 20.0e-6)
+    # pulses at 8.0, 9.4, ... 19.2 us; the ninth, at 19.2 us, is the last inside the window
+    assert len(edges) == 9
+    assert edges[0] == pytest.approx(8.0e-6, abs=1.5e-9)
+    assert edges[-1] == pytest.approx(19.2e-6, abs=1.5e-9)
+    assert ml.strobe_times_s(waves, 8.5e-6, 9.0e-6) == []
+
+
+@pytest.mark.parametrize("early, late", [(0.0006, -0.0002), (-0.0002, 0.0006), (0.0002, -0.0006)])
+def test_trim_gate_error_takes_the_worst_strobe(tmp_path, early, late):
+    columns = power_up_waves()
+    time = columns["time"]
+    gate = columns[ml.TRIM_GATE]
+    # the gates settle during the search; the strobes at 8.3 and 19.5 us see the two errors
+    gate[np.abs(time - 8.3e-6) < 50e-9] = GATE_V + early
+    gate[np.abs(time - 19.5e-6) < 50e-9] = GATE_V + late
+    # an excursion between strobes is not judged
+    gate[np.abs(time - 12.0e-6) < 50e-9] = GATE_V + 0.01
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    assert ml.trim_gate_error_mv(waves, 6e-6, 21e-6) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_trim_gate_error_refuses_a_short_search_or_a_missing_node(tmp_path):
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", power_up_waves(strobes=9)))
+    with pytest.raises(ml.MeasureError):
+        ml.trim_gate_error_mv(waves, 6e-6, 21e-6)
+    columns = power_up_waves()
+    del columns[ml.TRIM_GATE]
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.trim_gate_error_mv(waves, 6e-6, 21e-6)
+
+
+def test_recalibration_stimulus():
+    sched, end_ns = line_vectors.build(line_vectors.PROGRAMS["patterns"], recalibrate=True)
+    edges = ml.reset_edges_s(sched)
+    assert len(edges) == 2
+    fall_s, rise_s = edges[1]
+    assert fall_s > sched.lines[-1].end_ns * 1e-9
+    assert rise_s - fall_s == pytest.approx(line_vectors.RESET_LOW_NS * 1e-9, abs=1e-15)
+    assert end_ns * 1e-9 - rise_s == pytest.approx(line_vectors.RECALIBRATION_NS * 1e-9, abs=1e-15)
+    # the buses are back at the code-128 level through the second calibration
+    state = {}
+    for time_ns in sorted(sched.events):
+        if time_ns > rise_s * 1e9:
+            break
+        state.update(sched.events[time_ns])
+    assert sum(state[f"ramp{bit}"] << bit for bit in range(6)) == line_vectors.CAL_INDEX
+    # the patterns deck runs past the end of the stimulus
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", "patterns.sp")).read()
+    stop_us = float(deck.split("\ntran 5n ")[1].split("u")[0])
+    assert stop_us * 1e3 >= end_ns
+
+
+def recalibration_waves(first_code, second_code, release_s=6e-6, done_s=21e-6, fall_s=30e-6, again_s=31e-6,
+                        done_again_s=46e-6, stop_s=47e-6, vddd=1.8):
+    """A calibration from power-up held until the reset at fall_s, and a second one after again_s."""
+    columns = power_up_waves(release_s=release_s, done_s=done_s, stop_s=stop_s)
+    time = columns["time"]
+    held = (time >= done_s - 35e-9) & (time < fall_s)
+    second = time >= done_again_s - 35e-9
+    for index, name in enumerate(ml.TRIM_LINES):
+        first_bit = (first_code >> (5 - index)) & 1
+        second_bit = (second_code >> (5 - index)) & 1
+        columns[name] = np.where(held, first_bit * vddd, np.where(second, second_bit * vddd, 0.0))
+    columns["v(cal_done)"] = np.where(((time >= done_s) & (time < fall_s)) | (time >= done_again_s), vddd, 0.0)
+    columns["v(xch.strobe_q)"] += strobe_train(time, again_s + 2.3e-6, 10, vddd)
+    return columns
+
+
+@pytest.mark.parametrize("first, second, shift", [(32, 32, 0), (21, 32, 11), (33, 30, 3)])
+def test_recalibration_shift(tmp_path, first, second, shift):
+    sched = line_vectors.Schedule(0, events={0.0: {"rst_n": 0}, 6000.0: {"rst_n": 1}, 30000.0: {"rst_n": 0},
+                                             31000.0: {"rst_n": 1}})
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", recalibration_waves(first, second)))
+    figures = ml.power_up_figures(waves, sched)
+    assert figures["held_trim_code"] == first
+    assert figures["recalibrated_trim_code"] == second
+    assert figures["trim_recalibration_shift"] == shift
+
+
+def test_recalibration_that_never_ends_fails(tmp_path):
+    sched = line_vectors.Schedule(0, events={0.0: {"rst_n": 0}, 6000.0: {"rst_n": 1}, 30000.0: {"rst_n": 0},
+                                             31000.0: {"rst_n": 1}})
+    columns = recalibration_waves(32, 32)
+    columns["v(cal_done)"][columns["time"] >= 30e-6] = 0.0
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.power_up_figures(waves, sched)
