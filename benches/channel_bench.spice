@@ -5,6 +5,8 @@ vdda vdda 0 pwl(0 0 5u {vdd})
 vddd vddd 0 pwl(0 0 5u {vddd})
 bibias vdda ibias i=1u*(temper+273.15)/300.15*min(v(vdda)/3, 1)
 bibias_trim vdda ibias_trim i=30n*min(v(vdda)/3, 1)
+* the die's wiring on ibias_trim, the most that the datasheet allows
+cwire_trim ibias_trim 0 50f
 
 * the die's digital side
 asrc [qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0

@@ -13,7 +13,7 @@ bibias vdda ibias i=1u*(temper+273.15)/300.15
 ibias_trim vdda ibias_trim 30n
 vinject out fb dc 0 ac 1
 xcore vdda vddd vss ibias ibias_trim level level out fb
-+ vss vss vss vss vss vss vss vss vddd vss vss vss vss vss decision channel_core
++ vss vss vss vss vss vss vss vss vddd vss vss vss vss vss vddd decision channel_core
 xdecision decision vss vss vddd vddd decision_r sky130_fd_sc_hd__buf_1
 xcol out far vss column_line
 .ends

@@ -213,19 +213,22 @@ def strobe_times_s(waves, start_s, stop_s, strobe_name="v(xch.strobe_q)", vddd_n
 
 
 SEARCH_STROBES = 10
-TRIM_GATE = "v(ibias_trim)"
+TRIM_GATE = "v(xch.xcore.xtrim.unit_gate)"
 
 
 def trim_gate_error_mv(waves, release_s, done_s, name=TRIM_GATE):
-    """Distance of the trim DAC's unit gates from their final mean at each strobe of the search,
-    the largest."""
+    """Distance of the trim DAC's unit gates from their final mean at each strobe of the search
+    but the first, the largest.
+
+    The first strobe tests mid-scale, where the DAC's two sides differ by half a unit, so the
+    scale of its current cannot move that decision."""
     if not waves["time"][0] <= release_s < done_s <= waves["time"][-1]:
         raise MeasureError(f"no calibration window from {release_s * 1e6:.3f} to {done_s * 1e6:.3f} us")
     strobes = strobe_times_s(waves, release_s, done_s)
     if len(strobes) < SEARCH_STROBES:
         raise MeasureError(f"{len(strobes)} strobes in the search, fewer than {SEARCH_STROBES}")
     final = final_mean(waves, name)
-    return max(abs(value_at(waves, name, moment) - final) for moment in strobes) * 1e3
+    return max(abs(value_at(waves, name, moment) - final) for moment in strobes[1:]) * 1e3
 
 
 def final_mean(waves, name, window_ns=FINAL_WINDOW_NS):

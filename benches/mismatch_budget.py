@@ -147,12 +147,12 @@ def deck(env, netlist_path, level, indices, step_mv):
 vsa vdda 0 {{vdd}}
 vsd vddd 0 {{vddd}}
 bib vdda ibias i=1u*(temper+273.15)/300.15
-iref vddd ibias_trim 30n
+iref vdda ibias_trim 30n
 
 * unity follower with free steering, the trim at its reset state
 vlevel level 0 {level}
 xamp level level level out out trim_p trim_n ibias vbn 0 vdda 0 vdda vdda 0 interpolating_amp
-xtrim vddd 0 0 0 0 0 trim_p trim_n ibias_trim vddd 0 trim_dac
+xtrim vddd 0 0 0 0 0 0 trim_p trim_n ibias_trim vbn vdda vddd 0 trim_dac
 cout out 0 10f
 
 .option noopiter klu rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15

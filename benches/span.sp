@@ -20,7 +20,7 @@ aramp [r5_v r4_v r3_v r2_v r1_v r0_v] [r5 r4 r3 r2 r1 r0] ramp_index
 xramp r5 r4 r3 r2 r1 r0 vrn vrp 0 ramp_buses
 
 xcore vdda vddd 0 ibias ibias_trim vrn vrp out out
-+ hold sel_a sel_b cal_en strobe swap 0 0 trim4 trim3 trim2 trim1 trim0 half decision channel_core
++ hold sel_a sel_b cal_en strobe swap 0 0 trim4 trim3 trim2 trim1 trim0 half vddd decision channel_core
 xdecision decision 0 0 vddd vddd decision_r sky130_fd_sc_hd__buf_1
 xcol out col_far 0 column_line
 

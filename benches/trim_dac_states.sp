@@ -2,11 +2,12 @@ trim_dac: differential output over the 64 (code, half) states, outputs at the fo
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
+vdd_analog vdda 0 {vdd}
 vdd_logic vddd 0 {vddd}
 vdd_kit vddk 0 {vddd}
 
 * reference current
-iref vddk ibias_trim 30n
+iref vdda ibias_trim 30n
 
 * state index s = 2*code + half, decoded into logic levels
 vstate state 0 0
@@ -30,7 +31,8 @@ xb4 bit4 0 0 vddk vddk trim4 sky130_fd_sc_hd__buf_2
 voutp outp 0 {vdd - 0.3}
 voutn outn 0 {vdd - 0.3}
 
-xdut trim4 trim3 trim2 trim1 trim0 half outp outn ibias_trim vddd 0 trim_dac
+* precharge off, as after reset
+xdut trim4 trim3 trim2 trim1 trim0 half 0 outp outn ibias_trim 0 vdda vddd 0 trim_dac
 
 .control
 dc vstate 0 63 1

@@ -165,11 +165,11 @@ vsd vddd 0 {{vddd}}
 
 * amplifier as a unity follower on the trim DAC
 bib vdda ibias i=1u*(temper+273.15)/300.15
-iref vddd ibias_trim 30n
+iref vdda ibias_trim 30n
 vlevel level 0 {COMPARE_LEVEL_V}
 xamp level level level out out trim_p trim_n ibias vbn force_n force_nb force_p force_pb vdda 0
 + interpolating_amp
-xtrim trim4 trim3 trim2 trim1 trim0 half trim_p trim_n ibias_trim vddd 0 trim_dac
+xtrim trim4 trim3 trim2 trim1 trim0 half 0 trim_p trim_n ibias_trim vbn vdda vddd 0 trim_dac
 {chr(10).join(f"v{cell} {cell} 0 0" for cell in tf.CELLS)}
 {force_lines()}
 cout out 0 10f

@@ -312,6 +312,11 @@ Findings
        figures (held_state).
      - patterns and linearity at every corner: both hold 32 at four corners, and at ff_hot the
        model holds 34 (signoff/pending, held_trim_agreement).
+   * - R32
+     - The DAC's gates charged from 30 nA alone, so the power-up search saw no trim current.
+     - serious
+     - A vdda follower drives them, with a precharge during reset and a 2 us wait before the search.
+     - Rows trim_reference_settle, trim_recalibration, reference_start, reference_margin.
 
 Runs for R2
 -----------

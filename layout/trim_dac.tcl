@@ -11,10 +11,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# minimum via1 centred on (x, y)
+# minimum via1 and via2 centred on (x, y)
 proc via1 {x y} {
     box values [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
     sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
+    sky130::via2_draw
 }
 
 proc device {name kind params} {
@@ -43,6 +48,13 @@ device trim_unit $nfet {w 0.42 l 20 guard 0 topc 0 botc 0}
 device trim_switch $nfet {w 2 l 0.5 nf 2 guard 0 topc 1 botc 0}
 device trim_inv_n $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 0 viagate 0}
 device trim_inv_p $pfet {w 0.84 l 0.5 guard 0 topc 1 botc 0 viagate 0}
+device trim_driver $nfet {w 2 l 1 guard 0 topc 1 botc 1}
+device trim_load $nfet {w 0.42 l 1 guard 0 topc 1 botc 1}
+device trim_comp $nfet {w 5 l 5 guard 0 topc 1 botc 1}
+device trim_boost_n $nfet {w 1.2 l 4 guard 0 topc 1 botc 1}
+device trim_boost_switch $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
+device trim_boost_hold $pfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
+device trim_boost_p $pfet {w 1 l 2 guard 0 topc 1 botc 1}
 
 load trim_dac_cells -silent
 box values 0 0 0 0
@@ -51,8 +63,8 @@ box values 0 0 0 0
 # every other group in pairs at rows 21 - d and 21 + d (d = 1 to 20, listed below),
 # and a dummy at each end. Two further pairs are dummies, because four reference units set
 # the 7.5 nA unit. The half cell's two units take one pair, MH1 below the centre.
-# All gates are one poly sheet (ibias_trim), so the dummies have drain and source on
-# ibias_trim as well: they carry no current and LVS drops them as shorted devices.
+# All gates are one poly sheet (unit_gate), so the dummies have drain and source on
+# unit_gate as well: they carry no current and LVS drops them as shorted devices.
 set pitch 0.74
 set centre 21
 set pairs {b4 dummy b3 b4 b2 b4 b1 ref b3 b4 half b3 b4 ref b2 b3 b4 dummy b4 b4}
@@ -77,6 +89,7 @@ set column(b1) 11.55
 set column(b2) 12.15
 set column(b3) 12.75
 set column(b4) 13.35
+set column(gate) 14.0
 
 # Switch slices to the right, each fed from one drain row of its bit (the hop row)
 set switch_x 15.8
@@ -96,25 +109,24 @@ for {set row 0} {$row <= $top_row} {incr row} {
 }
 rect poly -10 -0.34 10 [expr {$gate_top + 0.5}]
 
-# gate contact across the top, to ibias_trim
+# gate contact across the top; unit_gate runs on to the gate driver's load
 set gate_y [expr {$gate_top + 0.33}]
 box values 0um ${gate_y}um 0um ${gate_y}um
 sky130::draw_contact 19.0 0 0.08 0.08 0.17 poly pc li horz
 rect mcon -9.5 [expr {$gate_y - 0.085}] 9.5 [expr {$gate_y + 0.085}]
-rect m1 -9.56 [expr {$gate_y - 0.115}] [expr {$column(ref) + 0.18}] [expr {$gate_y + 0.115}]
-via1 $column(ref) $gate_y
+rect m1 -9.56 [expr {$gate_y - 0.115}] 15.4 [expr {$gate_y + 0.115}]
+via1 $column(gate) $gate_y
 
-# substrate tap on the left, vss on metal1
+# substrate tap on the left, vss on metal1; it runs on up beside the precharge row
 set tap_bottom -1.7
-set tap_top [expr {$gate_top + 0.6}]
+set tap_top [expr {$gate_top + 3.2}]
 box values -10.95um [expr {($tap_bottom + $tap_top) / 2}]um -10.95um [expr {($tap_bottom + $tap_top) / 2}]um
 sky130::draw_contact 0 [expr {$tap_top - $tap_bottom - 0.24}] 0.12 0.08 0.17 mvpsd mvpsc li vert
 rect mcon -11.035 [expr {$tap_bottom + 0.12}] -10.865 [expr {$tap_top - 0.12}]
 rect m1 -11.065 $tap_bottom -10.835 $tap_top
 
 # drains and sources, row by row
-set lowest(ref) $top_row
-set highest(ref) 0
+set lowest(gate) $top_row
 for {set row 0} {$row <= $top_row} {incr row} {
     set y [expr {$row * $pitch}]
     set name $group($row)
@@ -123,9 +135,9 @@ for {set row 0} {$row <= $top_row} {incr row} {
     switch -- $name {
         dummy {
             rect m1 -10.26 [expr {$y - 0.21}] 10.26 [expr {$y + 0.21}]
-            rect m1 10.03 $ylo [expr {$column(ref) + 0.18}] $yhi
-            via1 $column(ref) $y
-            set lowest(ref) [expr {min($lowest(ref), $row)}]
+            rect m1 10.03 $ylo [expr {$column(gate) + 0.18}] $yhi
+            via1 $column(gate) $y
+            set lowest(gate) [expr {min($lowest(gate), $row)}]
         }
         mh1 {
             # MH1: source half_mid on the left, drain cellh straight to its switch
@@ -156,14 +168,20 @@ for {set row 0} {$row <= $top_row} {incr row} {
     }
 }
 
-# drain columns; ibias_trim runs on up to the gate contact
+# Drain columns. ibias_trim runs on up to the metal3 route to the gate driver, and
+# unit_gate from the lowest dummy up to the gate contact.
+set pin_y 28.225
 foreach name {ref b1 b2 b3 b4} {
     set x $column($name)
     set y1 [expr {$lowest($name) * $pitch - 0.18}]
     set y2 [expr {$highest($name) * $pitch + 0.18}]
-    if {$name == "ref"} {set y2 [expr {$gate_y + 0.18}]}
+    if {$name == "ref"} {set y2 [expr {$pin_y + 0.19}]}
     rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
+rect m2 [expr {$column(gate) - 0.15}] [expr {$lowest(gate) * $pitch - 0.18}] \
+    [expr {$column(gate) + 0.15}] [expr {$gate_y + 0.18}]
+box values [expr {$column(gate) - 0.15}]um 12um [expr {$column(gate) + 0.15}]um 12.3um
+label unit_gate c m2
 
 # half_mid: metal2 over the contact columns, joined under the array
 set join_y -0.9
@@ -235,15 +253,121 @@ rect m1 [expr {$ntap_x - 0.115}] [expr {$slice_bottom + 0.14}] [expr {$ntap_x + 
 rect m1 -11.065 -1.63 [expr {$vss_x + 0.18}] -1.37
 via1 $vss_x -1.5
 
+# Gate driver above the top slice: the follower from vdda onto unit_gate, its load and the
+# compensation device on ibias_trim. Their lower gate contacts join ibias_trim on metal1,
+# which reaches the reference column on metal3.
+set driver_x 15.4
+set driver_y 29.6
+set load_y 32.1
+set comp_half 2.5
+set comp_x [expr {$vss_x + $comp_half + 0.145}]
+set comp_y [expr {$pin_y + $comp_half + 0.275}]
+place trim_driver $driver_x $driver_y
+place trim_load $driver_x $load_y
+place trim_comp $comp_x $comp_y
+
+# ibias_trim: both lower gate contacts, then up to metal3 and across to the reference column
+set bridge_x 16.6
+rect m1 [expr {$driver_x + 0.1}] [expr {$pin_y - 0.115}] [expr {$comp_x - $comp_half + 0.02}] [expr {$pin_y + 0.115}]
+rect m1 [expr {$driver_x + 0.1}] [expr {$pin_y - 0.115}] [expr {$driver_x + 0.62}] [expr {$driver_y - 1.16}]
+via1 $bridge_x $pin_y
+via2 $bridge_x $pin_y
+via2 $column(ref) $pin_y
+set boost_out_x 7.145
+rect m3 [expr {$boost_out_x - 0.19}] [expr {$pin_y - 0.165}] [expr {$bridge_x + 0.19}] [expr {$pin_y + 0.165}]
+
+# unit_gate: the follower's source to the gate column, the load's drain and gate to the strip
+set source_x [expr {$driver_x - 0.645}]
+rect m1 [expr {$column(gate) - 0.13}] [expr {$driver_y - 0.115}] [expr {$source_x + 0.115}] [expr {$driver_y + 0.115}]
+via1 $column(gate) $driver_y
+rect m1 [expr {$source_x - 0.115}] [expr {$gate_y - 0.115}] [expr {$source_x + 0.115}] [expr {$load_y + 0.21}]
+
+# vdda on metal2 from the follower's drain up to the pin
+set drain_x [expr {$driver_x + 0.645}]
+via1 $drain_x $driver_y
+set vdda_top [expr {$load_y + 1.0}]
+set vdda_row 33.35
+rect m2 [expr {$drain_x - 0.15}] [expr {$driver_y - 0.18}] [expr {$drain_x + 0.15}] [expr {$vdda_row + 0.15}]
+
+# vss: the load's source and both sides of the compensation device, on the slice bus
+set comp_left [expr {$comp_x - $comp_half - 0.145}]
+set comp_right [expr {$comp_x + $comp_half + 0.145}]
+rect m1 [expr {$drain_x - 0.115}] [expr {$load_y - 0.115}] $comp_left [expr {$load_y + 0.115}]
+rect m2 [expr {$vss_x - 0.15}] $slice_top [expr {$vss_x + 0.15}] [expr {$comp_y + 1.5}]
+foreach y [list [expr {$comp_y - 1.2}] [expr {$comp_y + 1.2}]] {
+    via1 $vss_x $y
+    via1 $comp_right $y
+    rect m2 $vss_x [expr {$y - 0.15}] $comp_right [expr {$y + 0.15}]
+}
+
+# Precharge row above the array: the boost current (vbn's mirror, switched by precharge)
+# into ibias_trim, and the pfet that holds the mirror off. MNB and MNS take the array's
+# substrate tap; the pfets share one nwell with an n-tap on vdda.
+set row_y 33.7
+set nb_x -7.0
+set ns_x -3.5
+set ps_x -0.5
+set p1_x 2.5
+set p2_x 6.0
+set ntap_row_x 8.5
+place trim_boost_n $nb_x $row_y
+place trim_boost_switch $ns_x $row_y
+place trim_boost_hold $ps_x $row_y
+place trim_boost_p $p1_x $row_y
+place trim_boost_p $p2_x $row_y
+set rlo [expr {$row_y - 0.115}]
+set rhi [expr {$row_y + 0.115}]
+
+# vss from the tap column, boost_n between the nfets, boost_p on to the hold pfet
+rect m1 -11.065 $rlo [expr {$nb_x - 2.03}] $rhi
+rect m1 [expr {$nb_x + 2.03}] $rlo [expr {$ns_x - 0.28}] $rhi
+rect m1 [expr {$ns_x + 0.28}] $rlo [expr {$ps_x - 0.28}] $rhi
+
+# precharge on the two upper gate contacts
+rect m1 [expr {$ns_x - 0.23}] [expr {$row_y + 0.415}] [expr {$ps_x + 0.23}] [expr {$row_y + 0.6}]
+
+# vdda: hold pfet to the mirror input's source, then metal2 along the row to the vdda column
+rect m1 [expr {$ps_x + 0.28}] $rlo [expr {$p1_x - 1.03}] $rhi
+rect m1 [expr {$p1_x - 1.465}] [expr {$vdda_row - 0.13}] [expr {$p1_x - 0.965}] $rhi
+via1 [expr {$p1_x - 1.145}] $vdda_row
+via1 [expr {$p2_x - 1.145}] $vdda_row
+via1 $ntap_row_x $vdda_row
+rect m2 [expr {$p1_x - 1.145}] [expr {$vdda_row - 0.15}] [expr {$drain_x + 0.15}] [expr {$vdda_row + 0.15}]
+
+# boost_p: the mirror input's drain to its gate, both gates, and across to the hold pfet on metal2
+set gate_top_y [expr {$row_y + 0.82}]
+rect m1 [expr {$p1_x + 0.5}] [expr {$row_y + 0.5}] [expr {$p1_x + 1.26}] [expr {$row_y + 0.935}]
+rect m1 [expr {$p1_x + 0.98}] [expr {$row_y + 0.705}] [expr {$p2_x - 0.98}] [expr {$row_y + 0.935}]
+via1 [expr {$ps_x - 0.395}] $row_y
+via1 $p1_x $gate_top_y
+rect m2 [expr {$ps_x - 0.545}] [expr {$row_y - 0.18}] [expr {$ps_x - 0.245}] [expr {$gate_top_y + 0.15}]
+rect m2 [expr {$ps_x - 0.545}] [expr {$gate_top_y - 0.15}] [expr {$p1_x + 0.18}] [expr {$gate_top_y + 0.15}]
+
+# the mirror output on to ibias_trim on metal3
+set out_y [expr {$row_y + 0.25}]
+via1 $boost_out_x $out_y
+via2 $boost_out_x $out_y
+rect m3 [expr {$boost_out_x - 0.19}] [expr {$pin_y - 0.165}] [expr {$boost_out_x + 0.19}] [expr {$out_y + 0.19}]
+
+# nwell and its tap
+rect nwell [expr {$ps_x - 1.4}] [expr {$row_y - 1.4}] [expr {$ntap_row_x + 0.6}] [expr {$row_y + 1.4}]
+box values ${ntap_row_x}um ${row_y}um ${ntap_row_x}um ${row_y}um
+sky130::draw_contact 0 1.6 0.12 0.08 0.17 mvnsd mvnsc li vert
+rect mcon [expr {$ntap_row_x - 0.085}] [expr {$row_y - 0.7}] [expr {$ntap_row_x + 0.085}] [expr {$row_y + 0.7}]
+rect m1 [expr {$ntap_row_x - 0.115}] [expr {$row_y - 0.76}] [expr {$ntap_row_x + 0.115}] [expr {$row_y + 0.76}]
+
 # ports, in the schematic's order
 set bits {trim4 b4 trim3 b3 trim2 b2 trim1 b1 trim0 b0 half mh1}
 foreach {pin name} $bits {
     set ys $ycell($name)
     pin $pin m1 [expr {$switch_x - 0.625}] [expr {$ys + 1.005}] [expr {$switch_x - 0.165}] [expr {$ys + 1.235}]
 }
+pin precharge m1 [expr {$ns_x + 0.5}] [expr {$row_y + 0.415}] [expr {$ns_x + 0.9}] [expr {$row_y + 0.6}]
 pin outp m2 [expr {$outp_x - 0.15}] $slice_bottom [expr {$outp_x + 0.15}] [expr {$slice_bottom + 0.3}]
 pin outn m2 [expr {$outn_x - 0.15}] $slice_bottom [expr {$outn_x + 0.15}] [expr {$slice_bottom + 0.3}]
-pin ibias_trim m2 [expr {$column(ref) - 0.15}] [expr {$gate_y - 0.15}] [expr {$column(ref) + 0.15}] [expr {$gate_y + 0.15}]
+pin ibias_trim m2 [expr {$column(ref) - 0.15}] [expr {$pin_y - 0.6}] [expr {$column(ref) + 0.15}] [expr {$pin_y - 0.3}]
+pin vbn m1 [expr {$nb_x - 0.2}] [expr {$row_y + 0.76}] [expr {$nb_x + 0.2}] [expr {$row_y + 0.99}]
+pin vdda m2 [expr {$drain_x - 0.15}] [expr {$vdda_row - 0.15}] [expr {$drain_x + 0.15}] [expr {$vdda_row + 0.15}]
 pin vddd m1 [expr {$ntap_x - 0.115}] [expr {$slice_top - 0.44}] [expr {$ntap_x + 0.115}] [expr {$slice_top - 0.14}]
 pin vss m1 -11.065 $tap_bottom -10.835 [expr {$tap_bottom + 0.3}]
 
@@ -257,5 +381,6 @@ set height [magic::i2u [box height]]
 puts [format "trim_dac drawn area: %.2f x %.2f um = %.0f um2" $width $height [expr {$width * $height}]]
 gds write $outdir/trim_dac.gds
 save $outdir/trim_dac
-foreach name {trim_unit trim_switch trim_inv_n trim_inv_p} {file delete $outdir/$name.mag}
+foreach name {trim_unit trim_switch trim_inv_n trim_inv_p trim_driver trim_load trim_comp trim_boost_n \
+    trim_boost_switch trim_boost_hold trim_boost_p} {file delete $outdir/$name.mag}
 quit -noprompt

@@ -106,7 +106,7 @@ vsa vdda 0 {{vdd}}
 vsd vddd 0 {{vddd}}
 vss vss 0 0
 bib vdda ibias i=1u*(temper+273.15)/300.15
-iref vddd ibias_trim 30n
+iref vdda ibias_trim 30n
 
 * each input through a closed selector and sampling switch (about 10 kohm) onto its capacitor,
 * with one step source under all three for the settling run
@@ -123,7 +123,7 @@ cc in_c 0 100f
 
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn force_n force_nb force_p force_pb vdda 0
 + interpolating_amp
-xtrim trim4 trim3 trim2 trim1 trim0 half trim_p trim_n ibias_trim vddd 0 trim_dac
+xtrim trim4 trim3 trim2 trim1 trim0 half 0 trim_p trim_n ibias_trim vbn vdda vddd 0 trim_dac
 {cells}
 {tm.force_lines()}
 ccmp out 0 10f
@@ -219,7 +219,7 @@ vsa vdda 0 {{vdd}}
 vsd vddd 0 {{vddd}}
 vss vss 0 0
 bib vdda ibias i=1u*(temper+273.15)/300.15
-iref vddd ibias_trim 30n
+iref vdda ibias_trim 30n
 
 * ramp buses through 100 ohm, as one channel's tap on the ladder
 vbusn busn 0 pwl(0 1.6 1 1.6)
@@ -235,7 +235,7 @@ xlhold hold_l hold hold_b vddd vdda 0 level_shifter
 xlsel sel_l sel sel_b vddd vdda 0 level_shifter
 xsample vrn vrp hold hold_b sel sel_b sel sel_b in_a in_b in_c vdda 0 sampling_network
 xamp in_a in_b in_c out out trim_p trim_n ibias vbn 0 vdda 0 vdda vdda 0 interpolating_amp
-xtrim vddd 0 0 0 0 0 trim_p trim_n ibias_trim vddd 0 trim_dac
+xtrim vddd 0 0 0 0 0 0 trim_p trim_n ibias_trim vbn vdda vddd 0 trim_dac
 ccmp out 0 10f
 {column_load()}
 

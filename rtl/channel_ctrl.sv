@@ -10,7 +10,9 @@
 `timescale 1ns / 1ps
 
 module channel_ctrl #(
-    parameter int SETTLE_CYCLES = 29,  // 1.0 us at 35 ns
+    // 2.0 us at 35 ns. The trim reference's precharge ends with rst_n and leaves the summing
+    // stage overdriven for about 1.5 us, and the first strobe must see it settled.
+    parameter int SETTLE_CYCLES = 58,
     parameter int TRACK_CYCLES  = 9,   // 0.3 us
     parameter int WAIT_CYCLES   = 29,  // hold to strobe, the instant a line is judged
     parameter int ARM_EDGES     = 6    // T1: rising edges after the load before the match is armed

@@ -3,7 +3,7 @@
 * Analog core. Logic-level controls come in at vddd level and pass through kit buffers,
 * then the level shifters, so the benches see real edges and real source impedance.
 .subckt channel_core vdda vddd vss ibias ibias_trim vrn vrp out fb
-+ hold sel_a sel_b cal_en strobe swap force_n force_p trim4 trim3 trim2 trim1 trim0 half decision
++ hold sel_a sel_b cal_en strobe swap force_n force_p trim4 trim3 trim2 trim1 trim0 half reset_n decision
 
 * logic drivers
 xbuf_hold   hold   vss vss vddd vddd hold_d   sky130_fd_sc_hd__buf_2
@@ -21,6 +21,7 @@ xbuf_trim2  trim2  vss vss vddd vddd trim2_d  sky130_fd_sc_hd__buf_1
 xbuf_trim1  trim1  vss vss vddd vddd trim1_d  sky130_fd_sc_hd__buf_1
 xbuf_trim0  trim0  vss vss vddd vddd trim0_d  sky130_fd_sc_hd__buf_1
 xbuf_half   half   vss vss vddd vddd half_d   sky130_fd_sc_hd__buf_1
+xbuf_reset  reset_n vss vss vddd vddd reset_d sky130_fd_sc_hd__buf_1
 
 * level shifters
 xls_hold   hold_d   hold_h   hold_hb   vddd vdda vss level_shifter
@@ -31,13 +32,17 @@ xls_strobe strobe_d strobe_h strobe_hb vddd vdda vss level_shifter
 xls_swap   swap_d   swap_h   swap_hb   vddd vdda vss level_shifter
 xls_force_n force_n_d force_n_h force_n_hb vddd vdda vss level_shifter
 xls_force_p force_p_d force_p_h force_p_hb vddd vdda vss level_shifter
+* The trim DAC's reference is precharged while reset_n is low. The shifter's outputs sit in
+* their input-low state while vddd ramps, so the precharge runs through the supply ramp too.
+xls_reset  reset_d  reset_h  reset_hb  vddd vdda vss level_shifter
 
 * signal path
 xsample vrn vrp hold_h hold_hb sel_a_h sel_a_hb sel_b_h sel_b_hb in_a in_b in_c vdda vss
 + sampling_network
 xamp in_a in_b in_c fb out trim_p trim_n ibias vbn force_n_h force_n_hb force_p_h force_p_hb vdda vss
 + interpolating_amp
-xtrim trim4_d trim3_d trim2_d trim1_d trim0_d half_d trim_p trim_n ibias_trim vddd vss trim_dac
+xtrim trim4_d trim3_d trim2_d trim1_d trim0_d half_d reset_hb trim_p trim_n ibias_trim vbn vdda vddd vss
++ trim_dac
 xcmp out vrn swap_h swap_hb cal_en_h cal_en_hb strobe_h strobe_hb vbn decision vdda vddd vss
 + comparator
 
@@ -62,7 +67,9 @@ actrl [qck rst_n load di7 di6 di5 di4 di3 di2 di1 di0 dco5 dco4 dco3 dco2 dco1 d
 + [hold_l sel_a_l sel_b_l cal_en_l strobe_l swap_l force_n_l force_p_l trim4_l trim3_l trim2_l
 +  trim1_l trim0_l half_l cal_done_l] null channel_ctrl_rtl
 
-* Register outputs leave through kit buffers; the bridge only sets the edge into them.
+* Register outputs leave through kit buffers; the bridge only sets the edge into them. rst_n
+* also gates the trim reference's precharge, so it leaves the same way into the core.
+arst [rst_n] [rst_q] logic_out
 aout [hold_l sel_a_l sel_b_l cal_en_l strobe_l swap_l force_n_l force_p_l trim4_l trim3_l trim2_l
 +  trim1_l trim0_l half_l cal_done_l]
 + [hold_q sel_a_q sel_b_q cal_en_q strobe_q swap_q force_n_q force_p_q trim4_q trim3_q trim2_q
@@ -78,5 +85,5 @@ xcap_done cal_done vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
 xcore vdda vddd vss ibias ibias_trim vrn vrp out out
 + hold_q sel_a_q sel_b_q cal_en_q strobe_q swap_q force_n_q force_p_q trim4_q trim3_q trim2_q
-+ trim1_q trim0_q half_q decision channel_core
++ trim1_q trim0_q half_q rst_q decision channel_core
 .ends channel

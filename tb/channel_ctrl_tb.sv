@@ -10,7 +10,7 @@ module channel_ctrl_tb;
     localparam real PERIOD_NS = 35.0;
     localparam real RAMP_DELAY_NS = 8.0;
     localparam real JUDGE_NS = 1000.0;
-    localparam real SETTLE_NS = 1000.0;
+    localparam real SETTLE_NS = 2000.0;
     localparam real TRACK_NS = 300.0;
     localparam real WAIT_NS = 1000.0;
     localparam int ARM_EDGES = 6;

@@ -371,11 +371,12 @@ def test_trim_gate_error_takes_the_worst_strobe(tmp_path, early, late):
     columns = power_up_waves()
     time = columns["time"]
     gate = columns[ml.TRIM_GATE]
-    # the gates settle during the search; the strobes at 8.3 and 19.5 us see the two errors
-    gate[np.abs(time - 8.3e-6) < 50e-9] = GATE_V + early
+    # the gates settle during the search; the strobes at 9.7 and 19.5 us see the two errors
+    gate[np.abs(time - 9.7e-6) < 50e-9] = GATE_V + early
     gate[np.abs(time - 19.5e-6) < 50e-9] = GATE_V + late
-    # an excursion between strobes is not judged
+    # neither an excursion between strobes nor one at the first, mid-scale strobe is judged
     gate[np.abs(time - 12.0e-6) < 50e-9] = GATE_V + 0.01
+    gate[np.abs(time - 8.3e-6) < 50e-9] = GATE_V - 0.01
     waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
     assert ml.trim_gate_error_mv(waves, 6e-6, 21e-6) == pytest.approx(0.6, abs=1e-6)
 

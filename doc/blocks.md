@@ -232,10 +232,36 @@ benches simulate the extracted block.
 
 ## trim_dac
 
-A 30 nA reference from `ibias_trim` enters four diode-connected 0.42/20 units, so each binary
-unit mirrors 7.5 nA (eight units and 3.75 nA before commit 7f30c0d, which is what the first table
-below was run on). Bit k is 2^k units, the half-step cell two units in series, and each cell
+A 30 nA reference from `ibias_trim` enters the drains of four 0.42/20 reference units, so each
+binary unit mirrors 7.5 nA (eight units and 3.75 nA before commit 7f30c0d, which is what the first
+table below was run on). Bit k is 2^k units, the half-step cell two units in series, and each cell
 is steered to `outp` or `outn` by an NMOS pair whose complement comes from an inverter on vddd.
+
+The units' gates, unit_gate, are driven from vdda by an NMOS follower (MF, 2/1) whose gate is the
+pin, with a 0.42/1 diode (MB) as its load. The loop forces the reference units to carry the pin's
+current, as a diode would, but the charge for about 360 um2 of gate comes from vdda, so the DAC
+settles in microseconds rather than the 21 to 26 us that the pin's 30 nA alone needs. A 5/5 MOS
+capacitor on the pin (MC, about 75 fF once inverted) sets the loop's dominant pole. While the
+`precharge` input is high (rst_n low, through a level shifter in channel_core), a 1.2/4 mirror of
+the amplifier's `vbn` (MNB, about 0.3 uA) charges the pin through MPB1 and MPB2, and MPS holds the
+mirror's gate at vdda otherwise. The follower's load draws 0.14 to 0.36 uA from vdda, and the pin
+settles at 1.59 V (ff_hot) to 2.17 V (ss_cold). The DAC's own configuration judges the reference
+with 50 fF of wiring on the pin: trim_dac_start ramps vdda in 100 ns with vddd 0.5 us later and
+releases rst_n at 1.6 us, and trim_dac_loop reads the loop gain from an ac current into the pin.
+
+| Figure (extracted, 50 fF on the pin) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| current error at the second and third strobes (%) | 0.06 | 0.16 | 0.01 | 0.27 | 0.01 |
+| share of final current at the first strobe | 1.013 | 1.027 | 1.004 | 1.031 | 1.004 |
+| phase margin (deg) | 80.8 | 77.6 | 80.2 | 81.7 | 83.7 |
+| crossover (kHz) | 265 | 203 | 323 | 222 | 358 |
+| pin voltage (V) | 1.888 | 1.731 | 2.169 | 1.587 | 2.021 |
+| full scale, 31 units (nA) | 231.3 | 231.5 | 230.3 | 232.1 | 231.1 |
+
+These come from `signoff sim signoff/trim_dac.toml trim_dac_start trim_dac_loop` at each corner on
+the tree committed with this table. Without the 50 fF the phase margin at tt is 74.9 deg. The
+first strobe tests mid-scale, where the DAC's two sides differ by half a unit, so its current's
+scale does not move that decision (doc/notes/trim-reference-start.md).
 
 | Figure (outputs at 2.9 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -255,10 +281,10 @@ The amplifier's 0.143 to 0.191 mV/nA are per nA of half the differential change.
 `layout/trim_dac.tcl` draws the block in Magic from the kit's device generators, and
 `make layout` writes it to build/layout/trim_dac.mag. The picture in doc/trim_dac-layout.png is
 written by `layout/png.py trim_dac`. All 43 long units stand in one column at a 0.74 um pitch
-under a single poly sheet, which is the ibias_trim gate. Bit 0 takes the centre row, and every
-other group takes pairs of rows at equal distances d above and below it, so each group's centroid
-is the centre row. The two end rows and the pairs at d = 2 and 18 are dummies, with gate, drain
-and source all on ibias_trim.
+under a single poly sheet, which is unit_gate. Bit 0 takes the centre row, and every other group
+takes pairs of rows at equal distances d above and below it, so each group's centroid is the
+centre row. The two end rows and the pairs at d = 2 and 18 are dummies, with gate, drain and
+source all on unit_gate, whose metal2 column runs beside the drain columns.
 
 | Group | Units | Distances d from the centre row |
 |---|---|---|
@@ -277,16 +303,22 @@ pair (outp on its left contact, the cell node in the middle, outn on the right),
 and the inverter. The six inverters' pfets share one nwell strip, tapped to vddd along its right
 edge. The trim and half ports are labelled on the left gate contact of their switch pair, outp
 and outn on their metal2 buses, ibias_trim on its drain column, and vss and vddd on their taps.
+The follower, its load and the compensation device sit above the top slice, where the units' gate
+strip on metal1 reaches the load and the pin reaches both lower gate contacts on metal3. The
+precharge row runs above the array: its two nfets beside the array's substrate tap, which runs on
+up to them, and its three pfets in an nwell of their own tapped to vdda, whose metal2 line joins
+the follower's drain. precharge and vbn are labelled on metal1 at their gate contacts.
 
-The block measures 33.2 by 33.7 um, 1139 um2 as sign-off counts it (trim_dac.area_um2), against
-a target of 300 um2. The units' gates alone take 361 um2 (43 of 0.42 by 20 um), and the 20 um
+The block measures 34.0 by 36.8 um, 1270 um2 as sign-off counts it (trim_dac.area_um2; 1139 um2
+before the reference driver and precharge), against a target of 300 um2. The units' gates alone take 361 um2 (43 of 0.42 by 20 um), and the 20 um
 length is what keeps the 7.5 nA unit in weak inversion, so the target cannot hold this circuit.
 The drain columns and the switch slices add 11.7 um to the 21.5 um width of the unit column.
-Extraction finds 106 fF of wiring capacitance in all.
+Extraction finds 130 fF of wiring capacitance in all.
 
-`signoff run signoff/trim_dac.toml` on commit 29c2372 passes DRC (KLayout deck and Magic's full
-rules) and LVS (65 devices, 11 ports), and its row, monotonic over the 64 states at every corner,
-on the extracted netlist. Its bench holds outp and outn 0.3 V under the analog supply, where the
+`signoff run signoff/trim_dac.toml` on the tree committed with the reference driver passes DRC
+(KLayout deck and Magic's full rules), LVS (54 devices once netgen merges parallel units, 14
+ports) and its three rows on the extracted netlist: monotonic over the 64 states, reference_start
+and reference_margin, at every corner. Its bench holds outp and outn 0.3 V under the analog supply, where the
 amplifier's folding nodes sit (3.0 V at tt), so the hold follows each corner's vdd.
 
 | Figure (extracted, outputs at vdd - 0.3 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -345,6 +377,6 @@ falling no later than strobe rises.
 | interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |
 | interpolating_amp | area 1800 um2 | 8551 um2 | the gates alone take 1237 um2 |
 | interpolating_amp | weight error at most 2% | 1.7 to 5.1% in 5 mismatch samples at tt | not a row yet; the drawn row is judged without mismatch |
-| trim_dac | area 300 um2 | 1139 um2 | the units' gates alone take 361 um2 |
+| trim_dac | area 300 um2 | 1270 um2 | the units' gates alone take 361 um2 |
 | sampling_network | area 400 um2 | 816 um2 | the outer switches of the T-switch |
 | trim_dac | monotonic at every mismatch seed | 29 of 30 seeds at tt (extracted) | a 0.24 nA reversal, 0.04 mV at the amplifier's input; pending |
