@@ -363,13 +363,15 @@ def plot_calibration(plt, run_folder, out_folder):
     levels.plot(time_us[shown], column(data, "v(vddd)", path)[shown], label="vddd")
     levels.plot(time_us[shown], data["v(out)"][shown], label="out")
     levels.plot(time_us[shown], column(data, "v(cal_done)", path)[shown], label="cal_done")
+    levels.plot(time_us[shown], column(data, "v(ibias_trim)", path)[shown], label="ibias_trim")
+    levels.plot(time_us[shown], column(data, measure_lines.TRIM_GATE, path)[shown], label="trim DAC gates")
     done_s = measure_lines.first_rise(data, "v(cal_done)", 0.5 * data["v(vddd)"][-1])
     if done_s is None:
         raise PlotError(f"{path}: cal_done never rises")
     levels.annotate(f"cal_done at {done_s * 1e6:.2f} us", (done_s * 1e6, 0.9), xytext=(-8, 0),
                     textcoords="offset points", ha="right", fontsize=8)
-    levels.set(ylabel="voltage (V)", title="Calibration from power-up (tt, extracted core)")
-    levels.legend(loc="upper left")
+    levels.set(ylabel="voltage (V)", ylim=(-0.1, 3.0), title="Calibration from power-up (tt, extracted core)")
+    levels.legend(loc="upper right", ncol=5, fontsize=8)
     trim.step(time_us[shown], code[shown], where="post", color="C3")
     trim.set(xlabel="time (us)", ylabel="trim state\n(2 x code + half)", xlim=(0, CALIBRATION_US), ylim=(-2, 65))
     trim.set_yticks([0, 16, 32, 48, 63])

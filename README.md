@@ -43,23 +43,25 @@ two input paths, which serve the bottom and the top of the range.
 | vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
 | vddd | supply | 1.8 V +-5% | logic supply |
 | ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
-| ibias_trim | input | 30 nA, temperature-independent, into the pin | trim DAC reference |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.6 to 2.2 V | trim DAC reference |
 | vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
 | qck | input | 1.8 V, 35 ns period | clock |
 | dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |
 | di[7:0], load | input | 1.8 V | code, latched when load is seen on a qck rising edge |
-| rst_n | input | 1.8 V | released 1 us after both supplies are good, starts calibration |
+| rst_n | input | 1.8 V | released 1 us after both supplies are good, which starts calibration; the trim reference is precharged while it is low |
 | out | output | 0.4 to 2.8 V | column output |
-| cal_done | output | 1.8 V | high once the trim code is final, about 15 us after rst_n |
+| cal_done | output | 1.8 V | high once the trim code is final, about 16 us after rst_n |
 
 ibias_trim is separate from ibias because the offset being trimmed is a threshold mismatch,
 constant over temperature, and the amplifier's gm is held constant by its PTAT bias. A
 temperature-independent trim current then corrects the same offset after the die warms up from a
-cold power-up calibration.
+cold power-up calibration. The pin is the node through which the trim reference settles, so the
+die's 30 nA source must sit at the channel, with at most 50 fF of wiring on the pin, and hold its
+current up to 2.2 V (doc/notes/trim-reference-start.md).
 
 ## Results
 
-Every figure below comes from the CI run of commit 8a69c52 (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 32cd613 (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -69,15 +71,15 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
 | function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.76 mV | tt | extracted core | met |
-| function: the same at every corner | at most 6 mV | 3.14 mV | ff_hot | extracted core | met |
-| static_current: vdda with both bias currents, tt | at most 18 uA | 16.71 uA | tt | extracted core | met |
-| static_current_stretch | at most 9 uA | 16.71 uA | tt | extracted core | missed (stretch) |
+| function: the same at every corner | at most 6 mV | 3.39 mV | ss_cold | extracted core | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 16.93 uA | tt | extracted core | met |
+| static_current_stretch | at most 9 uA | 16.93 uA | tt | extracted core | missed (stretch) |
 | settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core | met |
 | quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.26 mV | ff_hot | extracted core | met |
-| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic | met |
+| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic | met |
 | phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core | met |
-| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 9.34 mV | ff_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
-| pretrim_error (stretch, printed) | | 25.72 mV | ff_cold, seed 7 | extracted blocks | printed |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 9.45 mV | ff_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
+| pretrim_error (stretch, printed) | | 25.90 mV | ff_cold, seed 7 | extracted blocks | printed |
 | inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks | met |
 | dnl: every code | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met |
 | dnl_stretch | at most 0.15 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met (stretch) |
@@ -85,23 +87,25 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 | ctrl_bench: channel_ctrl's self-checking testbench on the model | 0 failures | 0 | | RTL and model | met |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
 | flow_routing: channel_ctrl routed by the stock flow, sky130hd | 0 violations | 0 | | routed netlist | met |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.66 ns | slow | routed netlist | met |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.86 ns | slow | routed netlist | met |
 | flow_hold: worst hold slack, the same | at least 0 ns | 0.24 ns | fast | routed netlist | met |
 | kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.26 mV | ff_hot | extracted core | missed, pending |
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
 | trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C | met |
-| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.92 mV | ss_cold, seed 7 | search on the model, error on the extracted blocks | missed, pending |
-| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_hot | extracted core | met |
-| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 3.59 mV | ss_cold | extracted core with logic | met |
+| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.90 mV | ss_cold, seed 7 | search on the model, error on the extracted blocks | missed, pending |
+| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.2% | ss_cold | extracted core | met |
+| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 4.32 mV | ss_cold | extracted core with logic | met |
 | cal_done_power_up (own row): cal_done before rst_n is released, share of vddd | at most 10% | 0.58% | ss_cold | extracted core with logic | met |
+| trim_reference_settle (own row): trim DAC gates against final at every strobe after the first, from power-up | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic | met |
+| trim_recalibration (own row): trim held from power-up against a second calibration after a reset | at most 0 half steps | 2 half steps | ss_cold | extracted core with logic | missed, pending |
 
 The search runs each pass on one input path (doc/notes/split-path-calibration.md), and lands near
 midway between them at every corner. What is left at codes 32 and 224 is then about half of d,
 the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 5 of 20
-seeds over 6 mV at ss_hot (8.26 mV), 5 at ss_cold (9.23 mV), 4 at ff_hot (8.75 mV) and 5 at
-ff_cold (9.34 mV). On 3 or 4 of those seeds a corner, half of d is itself over 6 mV (up to
-8.41 mV), so no trim code meets the row there and d must shrink (sigma 7.8 to 8.1 mV in this
-run). trim_midway misses by up to 1.4 mV. The held mean of two whole pass codes can land up to
+seeds over 6 mV at ss_hot (8.24 mV), 5 at ss_cold (8.79 mV), 4 at ff_hot (8.80 mV) and 5 at
+ff_cold (9.45 mV). In the CI runs of commits 673146a and 8a69c52, half of d was itself over 6 mV
+on 3 or 4 of those seeds a corner (up to 8.41 mV), so no trim code meets the row there and d must
+shrink (sigma 7.8 to 8.1 mV in those runs). trim_midway misses by up to 1.4 mV. The held mean of two whole pass codes can land up to
 one state (0.61 to 0.76 mV) from midway, so a few seeds in each corner miss 0.5 mV on rounding
 alone, and the two paths' trim gains differ (path_gain_ratio 0.97 at ss_hot to 1.23 at ff_cold
 without mismatch, 0.91 to 1.35 with it), which adds most when cold. On seed 7 the P path's
@@ -111,13 +115,18 @@ kickback and level_span are met or nearly so on schematics (0.75 mV at ss_hot an
 the drawn amplifier's follower sources add about 1.3 mV more (signoff/pending says what each
 needs).
 
-patterns holds trim state 32 (twice the code plus the half cell) at every corner. The model, run
-by linearity on the same corner's block figures, holds 32 at tt, ss_hot, ss_cold and ff_cold and
-34 at ff_hot, one code apart. There both of the model's passes end on decisions within 0.05 mV
-of the trip point, closer than the model's agreement with the transistors, and the case stands in
-signoff/pending (held_trim_agreement). vmid is
-0.04 to 3.59 mV from its final value at the release of rst_n and at cal_done, and moves by up to
-6.4 mV during the search, which runs on a forced path and does not use it.
+patterns runs from every node at 0 V. Its calibration from power-up holds trim state 32 (twice the
+code plus the half cell) at four corners and 33 at ss_cold, and a second calibration after a later
+reset holds the same at four corners and 31 at ss_cold. The trim DAC's gates are within 0.12 mV of
+their final value at every strobe after the first, at every corner, so the trim reference is not
+the cause. At ss_cold the P path has carried no current since power-up when its forced pass
+begins, and that pass's first strobe sees the output about 6 mV from where the later search sees
+it (signoff/pending, trim_recalibration). The model, run by linearity on the same corner's block
+figures, holds 32 at four corners and 34 at ff_hot, one code apart. There both of the model's
+passes end on decisions within 0.05 mV of the trip point, closer than the model's agreement with
+the transistors, and the case stands in signoff/pending (held_trim_agreement). vmid is 0.19 to
+4.32 mV from its final value at the release of rst_n and at cal_done, and moves by up to 9.3 mV
+during the search, which runs on a forced path and does not use it.
 
 The model's INL is a bow with its peak at code 127 (0.13 to 0.17 LSB), where the offset's change
 with level and the pedestal's bow meet. The model's offset is straight between 0.7, 1.6 and
@@ -131,12 +140,12 @@ The drawn blocks have configurations of their own, run in the same CI run:
 
 | Block | Area (sign-off) | DRC, LVS | Own rows (extracted) | Verdict |
 |---|---|---|---|---|
-| trim_dac | 1139.4 um2 | clean, match | monotonic over the 64 states, every corner | SIGNOFF PASS |
+| trim_dac | 1270.1 um2 | clean, match | monotonic over the 64 states; reference_start, the full-scale current at the search's second and third strobes from power-up with 50 fF on the pin, 0.27% at ff_hot (at most 0.5%); reference_margin, the reference loop's phase margin, 77.6 deg at ss_hot (at least 55) | SIGNOFF PASS |
 | sampling_network | 815.93 um2 | clean, match | pedestal_span over five levels 1.76 mV at ff_cold (at most 0.8, missed); held_climb 1.19 mV at ff_cold (at most 0.3, missed) | SIGNOFF OPEN |
 | interpolating_amp | 11592 um2 | clean, match | weight_error below 2e-6% without mismatch (at most 2%); hold_move 0.02 mV at worst (at most 0.5) | SIGNOFF PASS |
 
-channel_ctrl takes 3154 um2 of sky130hd cells (taps included) in a 6350 um2 core. With the three
-drawn blocks that comes to about 19,900 um2 a channel, before the comparator and the level
+channel_ctrl takes 3214 um2 of sky130hd cells (taps included) in a 6459 um2 core. With the three
+drawn blocks that comes to about 20,100 um2 a channel, before the comparator and the level
 shifters are drawn.
 
 Five planted faults are each caught, every one a patch that the faults check applies to a copy:
@@ -159,31 +168,32 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 ### Run time
 
-The CI run took 28 min 4 s on 8 cores and 179 CPU-minutes (10,606 s user and 144 s system time
-of `.ci/run`), with up to eight simulations at once. The wall times of each run (one ngspice
-thread each, so CPU time is close to wall time):
+The CI run of commit 32cd613 took 20 min 12 s on 8 cores and 117 CPU-minutes (6,929 s user and
+80 s system time of `.ci/run`), with up to eight simulations at once. The wall times of each run
+(one ngspice thread each, so CPU time is close to wall time), read from the run folders' file
+times:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 314 s | 317 s | 318 s | 307 s | 325 s | 26.4 |
-| idle | 191 s | | | | | 3.2 |
-| loop | 117 s | 105 s | 149 s | 127 s | 141 s | 10.6 |
-| levels | 156 s | 159 s | 152 s | 136 s | 141 s | 12.4 |
-| span | 195 s | 193 s | 178 s | 169 s | 161 s | 14.9 |
-| agreement | 199 s | 192 s | 211 s | 204 s | 214 s | 17.0 |
-| linearity | 137 s | 123 s | 139 s | 117 s | 132 s | 10.8 |
-| trim_temperature | 56 s | 60 s | | 42 s | | 2.6 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 43.5 s each on average | | | | 58.0 |
-| ctrl | 7 s | | | | | 0.1 |
-| flow (up to 3 threads) | 251 s | | | | | about 4 |
+| patterns | 312 s | 297 s | 304 s | 294 s | 312 s | 25.3 |
+| idle | 119 s | | | | | 2.0 |
+| loop | 75 s | 65 s | 89 s | 78 s | 89 s | 6.6 |
+| levels | 105 s | 105 s | 100 s | 92 s | 98 s | 8.3 |
+| span | 129 s | 116 s | 93 s | 87 s | 92 s | 8.6 |
+| agreement | 133 s | 127 s | 136 s | 122 s | 128 s | 10.8 |
+| linearity | 81 s | 70 s | 85 s | 77 s | 83 s | 6.6 |
+| trim_temperature | 30 s | 25 s | | 23 s | | 1.3 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 21.3 s each on average | | | | 28.4 |
+| ctrl | 2 s | | | | | 0.0 |
+| flow (up to 3 threads) | 135 s | | | | | about 2.5 |
 
-The planted faults reran patterns at tt, linearity at every corner and ctrl, in 342 s of wall
-time (about 17 CPU-minutes). The run took 222 CPU-minutes before (commit 673146a). Since then the
-loop bench solves one operating point instead of two, the trim study's and the model's strings
-of operating points start at gmin stepping (each fails its direct solve anyway), two of the
-model's three weight analyses share one operating point, and the weight-2 fault is caught by
-patterns at tt rather than by levels at five corners (doc/notes/simulation-time.md, section
-Operating points and the faults). Every figure of the run is the same as before.
+The planted faults reran patterns at tt, linearity at every corner and ctrl, in 376 s of wall
+time. The host was faster than the one of the CI run of commit 8a69c52 (179 CPU-minutes): decks
+that did not change ran in about two thirds of the time there (levels at tt 105 s against 156 s,
+a trim_mismatch sample 21.3 s against 43.5 s). patterns now runs 74.7 us instead of 56.2 us,
+because it starts from 0 V and calibrates a second time after a reset, and took 294 to 312 s
+against 307 to 325 s. At the earlier host's speed the run would come to about 175 CPU-minutes,
+which is about 90 minutes on a 2-core machine.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.

@@ -2,8 +2,8 @@
 
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
-trims its own amplifier offset at power-up. It draws 16.7 uA from the 3.3 V supply at tt (idle
-bench, extracted core, CI run of commit 8a69c52) and nothing from the 1.8 V logic supply
+trims its own amplifier offset at power-up. It draws 16.9 uA from the 3.3 V supply at tt (idle
+bench, extracted core, CI run of commit 32cd613) and nothing from the 1.8 V logic supply
 between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
@@ -39,7 +39,7 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 |---|---|---|
 | sampling_network | three paths of a 2:1 selector, a T-switch with dummies and a 100 fF MIM capacitor | 816 um2 (drawn) |
 | interpolating_amp | source followers on each held input and on the feedback, three 2:1:1 complementary pairs with steered tails, folded-cascode summing stage, class-AB output | 11931 um2 (drawn) |
-| trim_dac | 5-bit binary current DAC and a half-step cell, 3.75 nA units, each cell steered to one side of the summing stage | 1139 um2 (drawn) |
+| trim_dac | 5-bit binary current DAC and a half-step cell, 7.5 nA units, each cell steered to one side of the summing stage; the units' gates driven from vdda by a follower on the reference, which is precharged while rst_n is low | 1270 um2 (drawn) |
 | comparator | preamplifier and latch, powered only during calibration | schematic, not drawn |
 | level_shifter (6) | 1.8 V to 3.3 V, both senses, no static current | schematic, not drawn |
 | channel_ctrl | line latches and match, the offset search | 3127 um2 of sky130hd cells (6314 um2 core) |
@@ -51,12 +51,12 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 | vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
 | vddd | supply | 1.8 V +-5% | logic supply |
 | ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
-| ibias_trim | input | 30 nA, temperature-independent, into the pin | trim DAC reference |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V | trim DAC reference |
 | vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
 | qck | input | 1.8 V, 35 ns period | clock |
 | dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |
 | di[7:0], load | input | 1.8 V | code, latched when load is seen on a qck rising edge |
-| rst_n | input | 1.8 V | released 1 us after both supplies are good, starts calibration |
+| rst_n | input | 1.8 V | released 1 us after both supplies are good, which starts calibration; the trim reference is precharged while it is low |
 | out | output | 0.4 to 2.79 V | column output |
 | cal_done | output | 1.8 V | high once the trim state is final |
 
@@ -71,6 +71,7 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 | column load | 7 kohm and 30 pF, as three pi sections |
 | ramp buses | 37.5 mV steps at qck rising edge + 8 ns or later, settled within 27 ns |
 | supply ramp | up to 5 us, rst_n released 1 us after both supplies are within 5% |
+| ibias_trim source | 30 nA held up to 2.2 V on the pin, placed at the channel with at most 50 fF of wiring on the pin |
 
 ## Operation
 
@@ -80,22 +81,24 @@ resets the buses to Vr(0) and Vr(1). From the seventh rising edge on, the channe
 edge after the count equals di[7:2], when every bus has settled for 27 ns and none has moved
 yet. The last possible hold is 2.45 us into the line, and the output is valid 1 us later.
 
-After rst_n rises the die holds the buses at the code-128 level. channel_ctrl enables the
-comparator and runs five successive-approximation steps, each tracking for 315 ns, holding,
+While rst_n is low, a mirror of the amplifier's bias charges the ibias_trim pin, through which the
+trim DAC's reference settles, so the reference is near its final value when rst_n rises. The die
+then holds the buses at the code-128 level. channel_ctrl enables the comparator, waits 2.0 us for
+the amplifier to settle from that precharge, and runs five successive-approximation steps, each
+tracking for 315 ns, holding,
 waiting 1.0 us and strobing the comparator once, so each decision sees the pedestal and droop of
 a line at its judging instant. The amplifier's tail is forced into its N input pairs, which serve
 the bottom of the range, for this first pass. A second pass runs with the comparator inputs
 exchanged and the tail forced into the P pairs, which serve the top, and the mean of the two
 codes is held, the half-step cell carrying its half, so the trim lands near midway between the
 two input paths' offsets. A pass that ends at either end of the range is repeated once on the
-same path. cal_done then rises, 21.04 us after the supplies start to
-ramp, and loads are taken from then on.
+same path. cal_done then rises, 22.05 us after the supplies start to ramp, and loads are taken
+from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit 8a69c52 (`.ci/run` on a clean clone, which
-runs `signoff run` on every configuration in signoff/), and the run of commit 673146a gave the
-same. The source column says what was
+Every figure below comes from the CI run of commit 32cd613 (`.ci/run` on a clean clone, which
+runs `signoff run` on every configuration in signoff/). The source column says what was
 simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
 level shifters, the comparator and the kit's logic cells as schematics. The model is
 channel_model.sv, each of whose parameters the same run measures on the extracted blocks at the
@@ -104,39 +107,44 @@ same corner and seed (doc/model.md).
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.76 mV | tt | extracted core |
-| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 3.14 mV | ff_hot | extracted core |
-| Static vdda current, both bias currents included, tt | at most 18 uA | 16.71 uA | tt | extracted core |
+| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 3.39 mV | ss_cold | extracted core |
+| Static vdda current, both bias currents included, tt | at most 18 uA | 16.93 uA | tt | extracted core |
 | Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core |
 | Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.26 mV | ff_hot | extracted core |
-| Calibration, cal_done after the start of the supply ramp | at most 40 us | 21.04 us | every corner | extracted core with logic |
+| Calibration, cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic |
 | Phase margin with the column load, worst of 0.4, 1.6 and 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core |
-| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 9.34 mV (missed) | ff_cold, seed 17 | search on the model, error on the extracted blocks |
-| Error before trim, the same (printed) | | 25.72 mV | ff_cold, seed 7 | extracted blocks |
+| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 9.45 mV (missed) | ff_cold, seed 17 | search on the model, error on the extracted blocks |
+| Error before trim, the same (printed) | | 25.90 mV | ff_cold, seed 7 | extracted blocks |
 | INL over all codes | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks |
 | DNL over all codes | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks |
 | Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.76 mV | ff_cold | model and extracted core |
 | Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C |
-| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.92 mV (missed) | ss_cold, seed 7 | search on the model, error on the extracted blocks |
+| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.90 mV (missed) | ss_cold, seed 7 | search on the model, error on the extracted blocks |
 | Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.26 mV (missed) | ff_hot | extracted core |
 | Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.57 mV (missed) | ff_hot | extracted core |
-| Comparator decision level into the logic (own row) | at most 103% of vddd | 100.1% | ss_hot | extracted core |
-| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 3.59 mV | ss_cold | extracted core with logic |
+| Comparator decision level into the logic (own row) | at most 103% of vddd | 100.2% | ss_cold | extracted core |
+| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 4.32 mV | ss_cold | extracted core with logic |
 | cal_done before rst_n is released, share of vddd (own row) | at most 10% | 0.58% | ss_cold | extracted core with logic |
+| Trim DAC gates against final at every strobe after the first, from power-up (own row) | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic |
+| Trim held from power-up against a second calibration after a reset (own row) | at most 0 half steps | 2 half steps (missed) | ss_cold | extracted core with logic |
 | channel_ctrl testbench failures, and unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
-| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.66 ns, 0.24 ns | slow, fast | routed netlist |
+| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.86 ns, 0.24 ns | slow, fast | routed netlist |
 
-Four rows are not met. The error after trim is what the split-path search leaves at codes 32 and
-224, about half of the N-to-P offset difference d of each seed, which reaches 8.4 mV (4 or 5 of
-20 seeds over 6 mV at each corner). A panel design with this channel today must expect up to
-9.3 mV of error at codes near 32 and 224. The search lands up to 1.9 mV off midway, because the
+Five rows are not met. The error after trim is what the split-path search leaves at codes 32 and
+224, about half of the N-to-P offset difference d of each seed, which reached 8.4 mV in earlier
+runs (4 or 5 of 20 seeds over 6 mV at each corner). A panel design with this channel today must
+expect up to 9.5 mV of error at codes near 32 and 224. The search lands up to 1.9 mV off midway, because the
 two input paths' trim gains differ by up to a third when cold and one seed's offset on the P path
 is beyond the trim range. Kickback and level span are the held level's movement after a hold,
 about 2 to 3.6 mV on the extracted core against 0.5 and 2 mV. The line-end error of the patterns
-bench, which includes both, stays within 3.2 mV at every corner without mismatch.
+bench, which includes both, stays within 3.4 mV at every corner without mismatch. At ss_cold the
+search from power-up holds a trim two half steps (1.3 mV) from the one that a second calibration
+after a reset holds, because the amplifier's P path has carried no current since power-up when
+its pass begins. The trim DAC itself is settled at every strobe after the first, at every corner.
 
 ## Typical curves
 
-The curves below come from the CI run of commit 673146a. The whole-channel benches
+The curves below come from the CI run of commit 32cd613. The whole-channel benches
 simulate the extracted core, which is the three drawn blocks (sampling_network,
 interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
 comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
@@ -173,20 +181,24 @@ the worst corner (ff_hot).
 The same bench then runs codes 126 to 129, which cross the middle of the range in single LSB
 steps. Each panel shows the output less its ideal level from 1.2 us before the last hold to the
 end of the line, at every corner, with the panel height set to the 6 mV limit. The worst
-line-end error over all lines and corners is 3.14 mV at ff_hot.
+line-end error over all lines and corners is 3.39 mV at ss_cold.
 
 ### Calibration from power-up
 
 ![Supply, output, cal_done and trim state after power-up at tt](plots/calibration.png)
 
-vddd ramps over the first 5 us and rst_n is released at 6 us. A successive-approximation search
-then sets the five trim bits one at a time on the N path, runs again on the P path with the
-comparator inputs exchanged, and holds the mean of the two codes, with the half bit carrying its
-half step. The lower panel shows the trim state as 2 x code + half, read from the trim registers
-of the extracted core at tt. cal_done rises at 21.04 us with the trim at 32 half steps, and the
-first line starts soon after. The output's swing between 5 and 7 us is the amplifier settling
-after its supply ramp and then taking the forced path. The search's first strobe comes at
-about 8.3 us, after it has settled.
+The bench starts every node at 0 V. vdda and vddd ramp over the first 5 us, with ibias_trim
+rising with vdda, and rst_n is released at 6 us. Until then the precharge lifts the ibias_trim pin
+to 2.3 V and the trim DAC's gates to 1.07 V, about ten times their final current. Both fall back
+to 1.89 V and 0.84 V after the release, the gates within 5 mV after 1.5 us, and the amplifier's
+output swings while the summing stage recovers from the precharge's current, which is why the
+search waits 2 us before its first step. A successive-approximation search then sets the five trim bits one at a time on the
+N path, runs again on the P path with the comparator inputs exchanged, and holds the mean of the
+two codes, with the half bit carrying its half step. The lower panel shows the trim state as
+2 x code + half, read from the trim registers of the extracted core at tt. cal_done rises at
+22.05 us with the trim at 32 half steps, and the first line starts at 23.1 us. The search's
+first strobe comes at 9.35 us, and the gates are within 0.12 mV of their final value at every
+strobe after it, at every corner.
 
 cal_done stays below 0.6% of vddd until the search ends, at every corner. Its kit buffer cannot
 hold the pin low while vddd is below the NMOS threshold, so a 50 fF MIM capacitor on the pin does
@@ -200,8 +212,8 @@ The trim_mismatch bench draws 20 mismatch seeds at ss_hot, ss_cold, ff_hot and f
 seed it measures each forced path's offset and trim steps on the extracted blocks, runs
 channel_ctrl's search on the model, and then sets the held trim on the extracted blocks and reads
 the error at codes 32, 128 and 224. Each point is the worst of the three codes, before trim (open
-squares) and after (filled). 19 of the 80 seeds end above 6 mV, the worst at 9.34 mV (ff_cold,
-seed 17). Before trim the worst is 25.72 mV (ff_cold, seed 7).
+squares) and after (filled). 19 of the 80 seeds end above 6 mV, the worst at 9.45 mV (ff_cold,
+seed 17). Before trim the worst is 25.90 mV (ff_cold, seed 7).
 
 ### Loop gain and phase
 

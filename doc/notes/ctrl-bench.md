@@ -39,7 +39,7 @@ sit at Vr(32) (1.6 V).
 Every calibration is followed edge by edge against the bench's own successive approximation.
 At each step's hold the trim must equal the bench's trial code and swap must show the pass. Each
 held step strobes exactly once, at least 1.0 us after the hold, with the trim unchanged. The first
-hold must come at least 1.3 us after rst_n rises, and each later step must track for at least
+hold must come at least 2.3 us after rst_n rises, and each later step must track for at least
 0.3 us. cal_en stays high, the selector and the half cell stay off, and loads pulsed every fifth
 edge for the first 300 edges (with di at 0xff) must change nothing.
 
