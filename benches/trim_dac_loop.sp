@@ -12,9 +12,10 @@ xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 ad=0.58 as=0.58 pd=4.58 
 * The pin is the loop's integrating node. With an ac current into it, gm of the reference
 * units times v(unit_gate)/i is T/(1 + T), and gm is i/v(unit_gate) at the lowest frequency.
 iref vdda ibias_trim dc 30n ac 1
+* code 16, the outputs held where the amplifier's folding nodes sit
 xb4 vddd 0 0 vddd vddd trim4 sky130_fd_sc_hd__buf_2
-voutp outp 0 2.2
-voutn outn 0 2.2
+voutp outp 0 {vdd - 0.3}
+voutn outn 0 {vdd - 0.3}
 xdut trim4 0 0 0 0 0 0 outp outn ibias_trim vbn vdda vddd 0 trim_dac
 
 .control

@@ -18,14 +18,15 @@ xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 ad=0.58 as=0.58 pd=4.58 
 * precharge at vdda level until rst_n rises at 1.6 us, as the level shifter gives it
 bprecharge precharge 0 v = time < 1.6u ? v(vdda) : 0
 
-* every cell to outp, the summing nodes held at mid-range
+* every cell to outp; the outputs held where the amplifier's folding nodes sit, 0.3 V under
+* vdda, as the amplifier's cascodes hold them
 xb4 vddd 0 0 vddd vddd trim4 sky130_fd_sc_hd__buf_2
 xb3 vddd 0 0 vddd vddd trim3 sky130_fd_sc_hd__buf_2
 xb2 vddd 0 0 vddd vddd trim2 sky130_fd_sc_hd__buf_2
 xb1 vddd 0 0 vddd vddd trim1 sky130_fd_sc_hd__buf_2
 xb0 vddd 0 0 vddd vddd trim0 sky130_fd_sc_hd__buf_2
-voutp outp 0 2.2
-voutn outn 0 2.2
+voutp outp 0 {vdd - 0.3}
+voutn outn 0 {vdd - 0.3}
 
 xdut trim4 trim3 trim2 trim1 trim0 0 precharge outp outn ibias_trim vbn vdda vddd 0 trim_dac
 

@@ -430,15 +430,19 @@ C {lab_pin.sym} 420 2970 0 1 {name=l265 lab=unit_gate}
 C {lab_pin.sym} 380 3000 0 0 {name=l266 lab=unit_gate}
 C {lab_pin.sym} 420 3030 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 420 3000 0 1 {name=l268 lab=vss}
-T {driver load, sets its current and
-damps the loop} 340 3050 0 0 0.2 0.2 {}
+T {driver load, 0.14 to 0.36 uA at the units'
+gate voltage; L 1 gives the gm that damps
+the loop, L 2 halves the current and
+leaves ringing} 340 3050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3000 0 0 {name=MB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 2970 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 1180 3000 0 0 {name=l274 lab=ibias_trim}
 C {lab_pin.sym} 1220 3030 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 1220 3000 0 1 {name=l276 lab=vss}
-T {loop compensation, about 75 fF; inverted
-once settled, smaller while the pin rises} 1140 3050 0 0 0.2 0.2 {}
+T {loop compensation, about 75 fF once
+inverted, smaller while the pin rises;
+5/5 gives 77 deg or more with 50 fF on the
+pin, 4/4 left 57 deg at ss_hot without it} 1140 3050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MC W=5 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 1 {name=l277 lab=boost_n}
 C {lab_pin.sym} -20 3300 0 0 {name=l278 lab=vbn}
@@ -451,25 +455,30 @@ C {lab_pin.sym} 420 3270 0 1 {name=l281 lab=boost_p}
 C {lab_pin.sym} 380 3300 0 0 {name=l282 lab=precharge}
 C {lab_pin.sym} 420 3330 0 1 {name=l283 lab=boost_n}
 C {lab_pin.sym} 420 3300 0 1 {name=l284 lab=vss}
-T {on only while precharge is high} 340 3350 0 0 0.2 0.2 {}
+T {switch, minimum: it carries 0.3 uA
+and sees no precision} 340 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3300 0 0 {name=MNS W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 3270 0 1 {name=l285 lab=vdda}
 C {lab_pin.sym} 780 3300 0 0 {name=l286 lab=boost_p}
 C {lab_pin.sym} 820 3330 0 1 {name=l287 lab=boost_p}
 C {lab_pin.sym} 820 3300 0 1 {name=l288 lab=vdda}
-T {mirror input} 740 3350 0 0 0.2 0.2 {}
+T {mirror input, 1:1 with MPB2; at 1/2 the
+overdrive stays near 0.1 V, so MPB2 still
+sources with the pin at 2.4 V (ss_cold)} 740 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3300 0 0 {name=MPB1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 1 {name=l289 lab=vdda}
 C {lab_pin.sym} 1180 3300 0 0 {name=l290 lab=boost_p}
 C {lab_pin.sym} 1220 3330 0 1 {name=l291 lab=ibias_trim}
 C {lab_pin.sym} 1220 3300 0 1 {name=l292 lab=vdda}
 T {charges the pin and its wiring while
-rst_n is low, so the loop starts near its end} 1140 3350 0 0 0.2 0.2 {}
+rst_n is low, so the loop starts near its
+end; as MPB1} 1140 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3300 0 0 {name=MPB2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 3270 0 1 {name=l293 lab=vdda}
 C {lab_pin.sym} 1580 3300 0 0 {name=l294 lab=precharge}
 C {lab_pin.sym} 1620 3330 0 1 {name=l295 lab=boost_p}
 C {lab_pin.sym} 1620 3300 0 1 {name=l296 lab=vdda}
 T {Holds the mirror off. Left to itself its gate
-drifts up for microseconds and leaks into the pin.} 1540 3350 0 0 0.2 0.2 {}
+drifts up for microseconds and leaks into the
+pin. Minimum, it only pulls a gate to vdda.} 1540 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -43,7 +43,7 @@ two input paths, which serve the bottom and the top of the range.
 | vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
 | vddd | supply | 1.8 V +-5% | logic supply |
 | ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
-| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.6 to 2.2 V | trim DAC reference |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V (extracted, trim_dac_start in the CI run of commit 32cd613) | trim DAC reference |
 | vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
 | qck | input | 1.8 V, 35 ns period | clock |
 | dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |

@@ -240,14 +240,16 @@ is steered to `outp` or `outn` by an NMOS pair whose complement comes from an in
 The units' gates, unit_gate, are driven from vdda by an NMOS follower (MF, 2/1) whose gate is the
 pin, with a 0.42/1 diode (MB) as its load. The loop forces the reference units to carry the pin's
 current, as a diode would, but the charge for about 360 um2 of gate comes from vdda, so the DAC
-settles in microseconds rather than the 21 to 26 us that the pin's 30 nA alone needs. A 5/5 MOS
+settles in microseconds rather than the 21 to 26 us that the pin's 30 nA alone needs
+(doc/notes/trim-reference-start.md). A 5/5 MOS
 capacitor on the pin (MC, about 75 fF once inverted) sets the loop's dominant pole. While the
 `precharge` input is high (rst_n low, through a level shifter in channel_core), a 1.2/4 mirror of
 the amplifier's `vbn` (MNB, about 0.3 uA) charges the pin through MPB1 and MPB2, and MPS holds the
-mirror's gate at vdda otherwise. The follower's load draws 0.14 to 0.36 uA from vdda, and the pin
-settles at 1.59 V (ff_hot) to 2.17 V (ss_cold). The DAC's own configuration judges the reference
-with 50 fF of wiring on the pin: trim_dac_start ramps vdda in 100 ns with vddd 0.5 us later and
-releases rst_n at 1.6 us, and trim_dac_loop reads the loop gain from an ac current into the pin.
+mirror's gate at vdda otherwise. The follower's load draws 0.14 to 0.36 uA from vdda (extracted,
+scratch decks of the DAC alone), and the pin settles at the voltages in the table below. The DAC's own configuration judges the reference
+with 50 fF of wiring on the pin and the outputs held 0.3 V under vdda, where the amplifier's
+folding nodes sit: trim_dac_start ramps vdda in 100 ns with vddd 0.5 us later and releases rst_n
+at 1.6 us, and trim_dac_loop reads the loop gain from an ac current into the pin.
 
 | Figure (extracted, 50 fF on the pin) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -256,7 +258,7 @@ releases rst_n at 1.6 us, and trim_dac_loop reads the loop gain from an ac curre
 | phase margin (deg) | 80.8 | 77.6 | 80.2 | 81.7 | 83.7 |
 | crossover (kHz) | 265 | 203 | 323 | 222 | 358 |
 | pin voltage (V) | 1.888 | 1.731 | 2.169 | 1.587 | 2.021 |
-| full scale, 31 units (nA) | 231.3 | 231.5 | 230.3 | 232.1 | 231.1 |
+| full scale, 31 units (nA) | 231.4 | 231.6 | 230.4 | 232.1 | 231.1 |
 
 These come from `signoff sim signoff/trim_dac.toml trim_dac_start trim_dac_loop` at each corner on
 the tree committed with this table. Without the 50 fF the phase margin at tt is 74.9 deg. The

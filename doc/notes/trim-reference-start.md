@@ -12,13 +12,13 @@ mirror off once rst_n rises. channel_ctrl then waits 2.0 us before the first ste
 
 The units' gates used to be the pin itself, a diode of four reference units, so the whole 360 um2
 charged from the 30 nA alone. With every node starting at 0 V and ibias_trim rising with vdda,
-patterns at tt (drawn core of commit ed3a86c, run outside CI with the benches of commit f04b424)
-found the gate 469 mV below its final 0.84 V at the first strobe of the search and still 0.4 mV
+patterns at tt (extracted core of commit ed3a86c, run by `signoff sim` outside CI with the benches
+of commit f04b424) found the gate 469 mV below its final 0.84 V at the first strobe of the search and still 0.4 mV
 below it at the fifteenth. The N pass saw no trim current, ended at code 0 and was repeated, so
 cal_done came at 27.79 us, after the first load, and the search held state 21 where a second
 calibration after a later reset held 32. The DAC alone, driven with the full 30 nA from 0 V,
-reaches 99% of its final current 20.7 to 26.0 us after the current starts (schematic and drawn,
-tt to ss_cold, scratch decks).
+reaches 99% of its final current 20.7 us (schematic, tt) to 26.0 us (extracted, ss_cold) after
+the current starts (scratch decks of the DAC alone, not kept).
 
 Every bench used to start from a DC operating point, in which the ideal 30 nA source already
 holds the gate at its final voltage, so none could see it charge. patterns and idle now start
@@ -27,25 +27,29 @@ from 0 V (`tran ... uic`) with ibias_trim drawn from vdda and rising with it.
 ## What was tried
 
 The follower alone, with 50 fF from the pin to vss for compensation and a clamp from vddd that
-lifted the pin at power-up, settled within 0.5% about 3.5 us after a 100 ns supply ramp on the
-schematic. A review of that change before it was drawn found the pin's own wiring to be the weak
-point. The pin is the loop's integrating node and charged from the 30 nA alone, to 1.6 to 2.2 V,
-so 15 fF of wiring at ss_cold already left the DAC 1.9% off its final current at the search's
-second strobe, 50 fF left it without current there, and with the 5 us ramp 200 fF left it 3.2%
-short at the tenth strobe.
+lifted the pin at power-up, settled within 0.5% about 3.5 us after a 100 ns supply ramp (schematic,
+scratch decks). A review of that change before it was drawn found the pin's own wiring to be the
+weak point. The pin is the loop's integrating node and charged from the 30 nA alone, to 1.6 to
+2.2 V, so 15 fF of wiring at ss_cold already left the DAC 1.9% off its final current at the
+search's second strobe, 50 fF left it without current there, and with the 5 us ramp 200 fF left
+it 3.2% short at the tenth strobe (the review's own decks, schematic DAC with six dummy gates and
+20 fF added on the gate line).
 
 A precharge from the amplifier's bias while rst_n is low takes the pin near its final voltage
 whatever its wiring. We first let the mirror's gate float when rst_n rose, and it drifted up for
-microseconds and leaked into the pin, a 0.2% tail 3.7 us after the release. MPS now pulls it to
-vdda. The precharge also drives the reference units to about ten times their current while rst_n
+microseconds and leaked into the pin, a 0.2% tail 3.7 us after the release (extracted DAC with the
+precharge devices added by hand, scratch deck). MPS now pulls it to vdda. The precharge also drives the reference units to about ten times their current while rst_n
 is low, and the summing stage then needs about 1.5 us to recover after the release. With the
 search's 1.0 us wait, the first strobe at tt saw the output 0.56 mV from where a later calibration
-saw it, and the power-up search held state 33 against 32. With a 2.0 us wait it holds 32, as the
-later calibration does, and cal_done comes 1.0 us later. A precharge of 0.1 uA left no such
-overdrive but charged 50 fF of wiring too slowly for a 100 ns supply ramp.
+saw it, and the power-up search held state 33 against 32 (patterns at tt, extracted core, work
+tree before commit 32cd613). With a 2.0 us wait it holds 32, as the later calibration does, and
+cal_done comes 1.0 us later (the same, and the CI run of commit 32cd613). A precharge of 0.1 uA
+left no such overdrive but charged 50 fF of wiring too slowly for a 100 ns supply ramp (2.3% short
+at the second strobe at ss_cold, extracted DAC, scratch deck).
 
 We first carried rst_n into the channel as an analog pin and into the logic through an
-analog-to-digital bridge. At ss_hot and ss_cold the bridge's crossing then fell inside a time step
+analog-to-digital bridge. At ss_hot and ss_cold (patterns, extracted core, work tree before commit
+32cd613) the bridge's crossing then fell inside a time step
 that the co-simulation had already passed, and ngspice printed a time-reversal error, which voids
 the run. rst_n now enters the logic as a digital node, as the die's other inputs do, and leaves it
 for the core through a bridge and a kit buffer, as the registered controls do.
@@ -53,15 +57,16 @@ for the core through a bridge and a kit buffer, as the registered controls do.
 ## Figures
 
 doc/blocks.md (section trim_dac) gives the reference's start and loop figures at every corner, from
-the DAC's own configuration with 50 fF of wiring on the pin. patterns, from every node at 0 V, now
-finds the units' gates within 0.12 mV of their final value at every strobe but the first, at every
-corner, and the static current at tt rose from 16.71 to 16.93 uA (idle); the CI run of this change
-gives the figures of record in the README.
+the DAC's own configuration with 50 fF of wiring on the pin. In the CI run of commit 32cd613
+(extracted core), patterns from every node at 0 V finds the units' gates within 0.12 mV of their
+final value at every strobe but the first, at every corner, and idle puts the static current at
+tt at 16.93 uA, against 16.71 uA in the CI run of commit 8a69c52.
 
 ## Limits
 
 The precharge charges the pin in the microsecond of reset, but the loop still settles through the
-pin. With trim_dac_start's wiring raised from 50 to 100 fF (a copy of its decks, run by hand),
+pin. With trim_dac_start's wiring raised from 50 to 100 fF (a copy of its extracted decks of
+commit 32cd613, run by hand),
 the current is 2.3% off at the second strobe at ss_hot and within 0.44% at the third. With 200 fF
 the precharge cannot charge the pin within the reset at ss_cold, and the DAC still has no current
 at the third strobe. The die's source must therefore sit at the channel, and it must drive the
@@ -69,10 +74,11 @@ pin to 1.59 V (ff_hot) to 2.17 V (ss_cold) from vdda, which leaves about 0.97 V 
 that voltage rather than at their gates, which lowers the full-scale current by 0.6 to 0.75%.
 
 A second calibration after a later reset, which patterns now runs, holds the same state as the
-search from power-up at four corners. At ss_cold it holds 31 against 33, with the reference
+search from power-up at four corners (CI run of commit 32cd613, extracted core). At ss_cold it holds 31 against 33, with the reference
 settled at every strobe. The amplifier is the cause: the P path carries no current from power-up
 until its forced pass begins, and that pass's first strobe sees the output 6.18 mV from where the
-later search sees it. A trial with 2 us of settling before the P pass as well took that to 0.01 mV
-and left 32 against 31, from the N pass's first strobe, 0.41 mV apart. Both first strobes test
+later search sees it. A trial with 2 us of settling before the P pass as well (a copy of the RTL,
+patterns at ss_cold and tt run by hand on the extracted core) took that to 0.01 mV and left 32
+against 31, from the N pass's first strobe, 0.41 mV apart. Both first strobes test
 mid-scale, where a channel without mismatch sits within a millivolt of the comparator's trip point.
 signoff/pending keeps the row at ss_cold.
