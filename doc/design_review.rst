@@ -317,6 +317,12 @@ Findings
      - serious
      - A vdda follower drives them, with a precharge during reset and a 2 us wait before the search.
      - Rows trim_reference_settle, trim_recalibration, reference_start, reference_margin.
+   * - R33
+     - The README gave 30 uW, the missed stretch figure, and the line-end figures without the ladder
+       load they assume.
+     - minor
+     - README and datasheet give 16.9 uA at 3.3 V and the 318 fF a channel.
+     - signoff/pending, bus_load.
 
 Runs for R2
 -----------

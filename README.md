@@ -1,9 +1,9 @@
 # camstair
 
 camstair is one channel of an AMOLED source driver on SKY130: an 8-bit column driver that trims
-its own amplifier offset at power-up and holds every output within 6 mV of its code at about
-30 uW. It repeats hundreds of times on a source-driver die, so it is built for small current and
-area.
+its own amplifier offset at power-up and holds every output within 6 mV of its code at 16.9 uA
+from the 3.3 V supply (about 56 uW at tt). It repeats hundreds of times on a source-driver die,
+so it is built for small current and area.
 
 The channel uses ramp-signal column driving with two-step interpolation. Two shared ramp buses,
 Vr(n) and Vr(n+1) one 37.5 mV step apart, climb 64 steps from 0.4 V to 2.8 V in each 3.5 us
@@ -99,6 +99,10 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 | cal_done_power_up (own row): cal_done before rst_n is released, share of vddd | at most 10% | 0.58% | ss_cold | extracted core with logic | met |
 | trim_reference_settle (own row): trim DAC gates against final at every strobe after the first, from power-up | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic | met |
 | trim_recalibration (own row): trim held from power-up against a second calibration after a reset | at most 0 half steps | 2 half steps | ss_cold | extracted core with logic | missed, pending |
+
+The line-end figures hold on the specification's ladder of 318 fF a channel. Each channel loads
+vrn with 997 fF while tracking (LSBs 00, tt), and with that load on every section a flat field
+fails the 6 mV limit at the outermost channel.
 
 The search runs each pass on one input path (doc/notes/split-path-calibration.md), and lands near
 midway between them at every corner. What is left at codes 32 and 224 is then about half of d,

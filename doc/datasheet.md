@@ -69,7 +69,7 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 | temperature | -40 to 100 C |
 | process | SKY130 tt, ss and ff, with high and low resistance and capacitance |
 | column load | 7 kohm and 30 pF, as three pi sections |
-| ramp buses | 37.5 mV steps at qck rising edge + 8 ns or later, settled within 27 ns |
+| ramp buses | 37.5 mV steps at qck rising edge + 8 ns or later, settled within 27 ns. The line-end figures hold on the specification's ladder of 318 fF a channel. Each channel loads vrn with 997 fF while tracking (LSBs 00, tt), and with that load on every section a flat field fails the 6 mV limit at the outermost channel. |
 | supply ramp | up to 5 us, rst_n released 1 us after both supplies are within 5% |
 | ibias_trim source | 30 nA held up to 2.2 V on the pin, placed at the channel with at most 50 fF of wiring on the pin |
 
