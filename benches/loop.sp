@@ -18,71 +18,75 @@ xdecision decision vss vss vddd vddd decision_r sky130_fd_sc_hd__buf_1
 xcol out far vss column_line
 .ends
 
-vl1 l1 0 0.4
-vl2 l2 0 1.6
-vl3 l3 0 2.8
-vg1 g1 0 0.7
-vg2 g2 0 1.6
-vg3 g3 0 2.5
-xl1 l1 out1 fb1 vdda vddd 0 broken_loop
-xl2 l2 out2 fb2 vdda vddd 0 broken_loop
-xl3 l3 out3 fb3 vdda vddd 0 broken_loop
-xg1 g1 outg1 fbg1 vdda vddd 0 broken_loop
-xg2 g2 outg2 fbg2 vdda vddd 0 broken_loop
-xg3 g3 outg3 fbg3 vdda vddd 0 broken_loop
+* One broken loop, its level stepped from run to run. Every ac analysis solves the operating
+* point again, which takes seconds for this copy alone and minutes with a closed copy beside it.
+vl l 0 0.4
+xl l out fb vdda vddd 0 broken_loop
 
-* Total gm: with the loop closed, 1 A of ac into trim_p moves the output by 1/gm.
-ig1 xg1.xcore.trim_p 0 dc 0 ac 0
-ig2 xg2.xcore.trim_p 0 dc 0 ac 0
-ig3 xg3.xcore.trim_p 0 dc 0 ac 0
+* Total gm: with the loop closed (no ac at the break), 1 A of ac into trim_p moves the output by
+* 1/gm.
+ig xl.xcore.trim_p 0 dc 0 ac 0
 
-* output stage probe: a copy of MON (W=14 L=0.5) on the 1.6 V amplifier's gate and output
-egate probe_g 0 xl2.xcore.xamp.gn 0 1
-edrain probe_d 0 out2 0 1
+* output stage probe: a copy of MON (W=14 L=0.5) on the broken loop's gate and output
+egate probe_g 0 xl.xcore.xamp.gn 0 1
+edrain probe_d 0 out 0 1
 xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58
 + ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0
 
 .control
-save out1 fb1 out2 fb2 out3 fb3 outg1 outg2 outg3
-* Every ac analysis solves the slow operating point again, so there is one: the gm copies are
-* closed and driven at trim_p in the same sweep as the broken loops, and the probe's quiescent
-* current is read from that operating point afterwards.
-alter @v.xg1.vinject[acmag] = 0
-alter @v.xg2.vinject[acmag] = 0
-alter @v.xg3.vinject[acmag] = 0
-alter @ig1[acmag] = 1
-alter @ig2[acmag] = 1
-alter @ig3[acmag] = 1
-ac dec 40 1 100meg
-let quiescent = abs(@m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
-set out_quiescent = "$&quiescent"
+save out fb
 
-let t1 = -v(out1)/v(fb1)
-let t2 = -v(out2)/v(fb2)
-let t3 = -v(out3)/v(fb3)
-let t1db = db(t1)
-let t2db = db(t2)
-let t3db = db(t3)
-let t1ph = 180/pi*cph(t1)
-let t2ph = 180/pi*cph(t2)
-let t3ph = 180/pi*cph(t3)
-meas ac fc1 when t1db=0 fall=1
-meas ac fc2 when t2db=0 fall=1
-meas ac fc3 when t3db=0 fall=1
-meas ac ph1 find t1ph at=fc1
-meas ac ph2 find t2ph at=fc2
-meas ac ph3 find t3ph at=fc3
-let pm_0v4_deg = 180 + ph1
-let pm_1v6_deg = 180 + ph2
-let pm_2v8_deg = 180 + ph3
-let phase_margin_deg = min(min(pm_0v4_deg, pm_1v6_deg), pm_2v8_deg)
-let crossover_mhz = fc2/1e6
-let gain1 = t1db[0]
-let gain2 = t2db[0]
-let gain3 = t3db[0]
-let loop_gain_db = min(min(gain1, gain2), gain3)
+* The margin at 0.4 and 2.8 V, and every 25 mV from 1.2 to 2.0 V. The least margin lies near
+* where the tail steering hands over between the N and P pairs, under vmid (1.57 to 1.73 V over
+* the supply range), and moves up when hot.
+let mid_margin_deg = 360
+let mid_level_v = 0
+foreach lv 400 1200 1225 1250 1275 1300 1325 1350 1375 1400 1425 1450 1475 1500 1525 1550 1575 1600 1625 1650 1675 1700 1725 1750 1775 1800 1825 1850 1875 1900 1925 1950 1975 2000 2800
+  let level_v = $lv/1000
+  alter vl dc = $&level_v
+  ac dec 40 1 100meg
+  let t = -v(out)/v(fb)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=1
+  meas ac ph find tph at=fc
+  let pm = 180 + ph
+  echo "pm_at_$lv = $&pm"
+  if $lv = 400
+    let pm_0v4_deg = pm
+    let gain_0v4 = tdb[0]
+    set p0v4 = $curplot
+  end
+  if $lv = 1600
+    let pm_1v6_deg = pm
+    let crossover_mhz = fc/1e6
+    let gain_1v6 = tdb[0]
+    let quiescent = abs(@m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+    set out_quiescent = "$&quiescent"
+    set p1v6 = $curplot
+  end
+  if $lv = 2800
+    let pm_2v8_deg = pm
+    let gain_2v8 = tdb[0]
+    set p2v8 = $curplot
+  end
+  if $lv > 1000 and $lv < 2500
+    if pm < mid_margin_deg
+      let mid_margin_deg = pm
+      let mid_level_v = level_v
+    end
+  end
+end
 
+let pm_0v4_deg = {$p0v4}.pm_0v4_deg
+let pm_1v6_deg = {$p1v6}.pm_1v6_deg
+let pm_2v8_deg = {$p2v8}.pm_2v8_deg
+let phase_margin_deg = min(min(pm_0v4_deg, mid_margin_deg), pm_2v8_deg)
+let crossover_mhz = {$p1v6}.crossover_mhz
+let loop_gain_db = min(min({$p0v4}.gain_0v4, {$p1v6}.gain_1v6), {$p2v8}.gain_2v8)
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "mid_margin_deg = $&mid_margin_deg"
+echo "mid_level_v = $&mid_level_v"
 echo "pm_0v4_deg = $&pm_0v4_deg"
 echo "pm_1v6_deg = $&pm_1v6_deg"
 echo "pm_2v8_deg = $&pm_2v8_deg"
@@ -90,16 +94,38 @@ echo "crossover_mhz = $&crossover_mhz"
 echo "loop_gain_db = $&loop_gain_db"
 echo "out_quiescent_ua = $out_quiescent"
 
-let gm_0v7_us = 1e6/abs(v(outg1)[0])
-let gm_1v6_us = 1e6/abs(v(outg2)[0])
-let gm_2v5_us = 1e6/abs(v(outg3)[0])
-echo "gm_0v7_us = $&gm_0v7_us"
-echo "gm_1v6_us = $&gm_1v6_us"
-echo "gm_2v5_us = $&gm_2v5_us"
-
-* loop gain and phase for the datasheet, in the run folder
+* loop gain and phase at 0.4, 1.6 and 2.8 V for the datasheet, in the run folder
+let t1db = {$p0v4}.tdb
+let t1ph = {$p0v4}.tph
+let t2db = {$p1v6}.tdb
+let t2ph = {$p1v6}.tph
+let t3db = {$p2v8}.tdb
+let t3ph = {$p2v8}.tph
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat t1db t1ph t2db t2ph t3db t3ph
+
+* total gm at 0.7, 1.6 and 2.5 V, the loop closed
+alter @v.xl.vinject[acmag] = 0
+alter @ig[acmag] = 1
+foreach lv 700 1600 2500
+  let level_v = $lv/1000
+  alter vl dc = $&level_v
+  ac lin 1 1 1
+  let gm = 1e6/abs(v(out))
+  echo "gm_at_$lv = $&gm"
+  if $lv = 700
+    set gm_0v7_us = "$&gm"
+  end
+  if $lv = 1600
+    set gm_1v6_us = "$&gm"
+  end
+  if $lv = 2500
+    set gm_2v5_us = "$&gm"
+  end
+end
+echo "gm_0v7_us = $gm_0v7_us"
+echo "gm_1v6_us = $gm_1v6_us"
+echo "gm_2v5_us = $gm_2v5_us"
 .endc
 .end

@@ -72,7 +72,7 @@ set fingers(MOP) 12
 set fingers(MON) 4
 
 # compensation (CC1, CC2) and midpoint capacitors
-set size(CC)   {w 15 l 15}
+set size(CC)   {w 16 l 16}
 set size(CV)   {w 7 l 7}
 
 # drawing grid and pitches

@@ -30,36 +30,44 @@ cw_out out vss 10f
 
 vdda vdda 0 {vdd}
 vss vss 0 0
-vl1 l1 0 0.4
-vl2 l2 0 1.6
-vl3 l3 0 2.8
-x1 l1 out1 fb1 vdda vss broken_amp
-x2 l2 out2 fb2 vdda vss broken_amp
-x3 l3 out3 fb3 vdda vss broken_amp
+vl l 0 0.4
+x1 l out fb vdda vss broken_amp
 
+* The margin at 0.4 and 2.8 V, and every 25 mV from 1.2 to 2.0 V, where the tail steering hands
+* over between the N and P pairs and the margin is least; one copy, its level stepped by alter.
 .control
-save out1 fb1 out2 fb2 out3 fb3
-op
-ac dec 40 1 100meg
-let t1 = -v(out1)/v(fb1)
-let t2 = -v(out2)/v(fb2)
-let t3 = -v(out3)/v(fb3)
-let t1db = db(t1)
-let t2db = db(t2)
-let t3db = db(t3)
-let t1ph = 180/pi*cph(t1)
-let t2ph = 180/pi*cph(t2)
-let t3ph = 180/pi*cph(t3)
-meas ac fc1 when t1db=0 fall=1
-meas ac fc2 when t2db=0 fall=1
-meas ac fc3 when t3db=0 fall=1
-meas ac ph1 find t1ph at=fc1
-meas ac ph2 find t2ph at=fc2
-meas ac ph3 find t3ph at=fc3
-let phase_margin_deg = min(min(180 + ph1, 180 + ph2), 180 + ph3)
-let crossover_low_mhz = min(min(fc1, fc2), fc3)/1e6
-let crossover_high_mhz = max(max(fc1, fc2), fc3)/1e6
-let loop_gain_db = min(min(t1db[0], t2db[0]), t3db[0])
+save out fb
+let phase_margin_deg = 360
+let crossover_low = 1e12
+let crossover_high = 0
+let loop_gain_db = 1000
+foreach lv 400 1200 1225 1250 1275 1300 1325 1350 1375 1400 1425 1450 1475 1500 1525 1550 1575 1600 1625 1650 1675 1700 1725 1750 1775 1800 1825 1850 1875 1900 1925 1950 1975 2000 2800
+  let level_v = $lv/1000
+  alter vl dc = $&level_v
+  ac dec 40 1 100meg
+  let t = -v(out)/v(fb)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=1
+  meas ac ph find tph at=fc
+  let pm = 180 + ph
+  let gain = tdb[0]
+  echo "pm_at_$lv = $&pm"
+  if pm < phase_margin_deg
+    let phase_margin_deg = pm
+  end
+  if fc < crossover_low
+    let crossover_low = fc
+  end
+  if fc > crossover_high
+    let crossover_high = fc
+  end
+  if gain < loop_gain_db
+    let loop_gain_db = gain
+  end
+end
+let crossover_low_mhz = crossover_low/1e6
+let crossover_high_mhz = crossover_high/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_low_mhz = $&crossover_low_mhz"
 echo "crossover_high_mhz = $&crossover_high_mhz"
