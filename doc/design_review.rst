@@ -323,6 +323,11 @@ Findings
      - minor
      - README and datasheet give 16.9 uA at 3.3 V and the 318 fF a channel.
      - signoff/pending, bus_load.
+   * - R34
+     - Phase margin 48.9 deg at ff, -40 C, vdda 3.135 V, 1.45 V, between the three levels read.
+     - moderate
+     - Compensation capacitors 0.51 pF; loop reads every 25 mV from 1.2 to 2.0 V.
+     - phase_margin, phase_margin_low_supply.
 
 Runs for R2
 -----------

@@ -61,8 +61,7 @@ current up to 2.2 V (doc/notes/trim-reference-start.md).
 
 ## Results
 
-Every figure below comes from the CI run of commit 32cd613, and the CI run of commit 75f77c0 gave
-the same (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 418b94a (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -71,34 +70,35 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
-| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.76 mV | tt | extracted core | met |
-| function: the same at every corner | at most 6 mV | 3.39 mV | ss_cold | extracted core | met |
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.77 mV | tt | extracted core | met |
+| function: the same at every corner | at most 6 mV | 2.91 mV | ss_cold | extracted core | met |
 | static_current: vdda with both bias currents, tt | at most 18 uA | 16.93 uA | tt | extracted core | met |
 | static_current_stretch | at most 9 uA | 16.93 uA | tt | extracted core | missed (stretch) |
-| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core | met |
-| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.26 mV | ff_hot | extracted core | met |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.96 mV | ss_cold | extracted core | met |
+| quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.28 mV | ff_hot | extracted core | met |
 | calibration_time: cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic | met |
-| phase_margin: with the column load, worst of 0.4, 1.6, 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core | met |
-| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 9.45 mV | ff_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
-| pretrim_error (stretch, printed) | | 25.90 mV | ff_cold, seed 7 | extracted blocks | printed |
-| inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks | met |
-| dnl: every code | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met |
-| dnl_stretch | at most 0.15 LSB | 0.0069 LSB | ss_cold | model on extracted blocks | met (stretch) |
-| model_agreement: line-end level at codes 32, 128, 224, trim state 32 | at most 1.5 mV | 0.76 mV | ff_cold | model against extracted core | met |
+| phase_margin: with the column load, worst of 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V | at least 50 deg | 54.2 deg | ff_cold | extracted core | met |
+| phase_margin_low_supply (own row): the same at ff, hot and cold, vdda 3.135 V | at least 50 deg | 52.6 deg | ff, -40 C, at 1.45 V | extracted core | met |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 7.20 mV | ss_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
+| pretrim_error (stretch, printed) | | 20.32 mV | ss_hot, seed 4 | extracted blocks | printed |
+| inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.177 LSB | ff_hot | model on extracted blocks | met |
+| dnl: every code | at most 0.3 LSB | 0.0153 LSB | ss_cold | model on extracted blocks | met |
+| dnl_stretch | at most 0.15 LSB | 0.0153 LSB | ss_cold | model on extracted blocks | met (stretch) |
+| model_agreement: line-end level at codes 32, 128, 224, trim state 32 | at most 1.5 mV | 0.77 mV | ff_cold | model against extracted core | met |
 | ctrl_bench: channel_ctrl's self-checking testbench on the model | 0 failures | 0 | | RTL and model | met |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
 | flow_routing: channel_ctrl routed by the stock flow, sky130hd | 0 violations | 0 | | routed netlist | met |
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.86 ns | slow | routed netlist | met |
 | flow_hold: worst hold slack, the same | at least 0 ns | 0.24 ns | fast | routed netlist | met |
-| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.26 mV | ff_hot | extracted core | missed, pending |
-| level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.57 mV | ff_hot | extracted core | missed, pending |
+| kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.27 mV | ff_hot | extracted core | missed, pending |
+| level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.51 mV | ff_hot | extracted core | missed, pending |
 | trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C | met |
-| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.90 mV | ss_cold, seed 7 | search on the model, error on the extracted blocks | missed, pending |
+| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.43 mV | ss_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
 | decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.2% | ss_cold | extracted core | met |
-| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 4.32 mV | ss_cold | extracted core with logic | met |
+| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 4.37 mV | ss_cold | extracted core with logic | met |
 | cal_done_power_up (own row): cal_done before rst_n is released, share of vddd | at most 10% | 0.58% | ss_cold | extracted core with logic | met |
 | trim_reference_settle (own row): trim DAC gates against final at every strobe after the first, from power-up | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic | met |
-| trim_recalibration (own row): trim held from power-up against a second calibration after a reset | at most 0 half steps | 2 half steps | ss_cold | extracted core with logic | missed, pending |
+| trim_recalibration (own row): trim held from power-up against a second calibration after a reset | at most 0 half steps | 0 half steps | every corner | extracted core with logic | met |
 
 The line-end figures hold on the specification's ladder of 318 fF a channel. Each channel loads
 vrn with 997 fF while tracking (LSBs 00, tt), and with that load on every section a flat field
@@ -106,38 +106,38 @@ fails the 6 mV limit at the outermost channel.
 
 The search runs each pass on one input path (doc/notes/split-path-calibration.md), and lands near
 midway between them at every corner. What is left at codes 32 and 224 is then about half of d,
-the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 5 of 20
-seeds over 6 mV at ss_hot (8.24 mV), 5 at ss_cold (8.79 mV), 4 at ff_hot (8.80 mV) and 5 at
-ff_cold (9.45 mV). In the CI runs of commits 673146a and 8a69c52, half of d was itself over 6 mV
-on 3 or 4 of those seeds a corner (up to 8.41 mV), so no trim code meets the row there and d must
-shrink (sigma 7.8 to 8.1 mV in those runs). trim_midway misses by up to 1.4 mV. The held mean of two whole pass codes can land up to
+the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 2 of 20
+seeds over 6 mV at ss_hot (6.38 mV), 1 at ss_cold (7.20 mV), 2 at ff_hot (6.31 mV) and 2 at
+ff_cold (6.77 mV). The redrawn amplifier extracts its devices in another order, so each seed
+draws other mismatch than in earlier runs: the worst error before trim, which no capacitor
+moves, is 20.32 mV against 25.90 mV. On the earlier draw 4 or 5 seeds a corner missed (up to
+9.45 mV, CI run of commit 32cd613), and in the CI runs of commits 673146a and 8a69c52 half of d
+was itself over 6 mV on 3 or 4 seeds a corner (up to 8.41 mV), so no trim code meets the row
+there and d must shrink (sigma 7.8 to 8.1 mV in those runs). trim_midway misses by up to
+0.93 mV. The held mean of two whole pass codes can land up to
 one state (0.61 to 0.76 mV) from midway, so a few seeds in each corner miss 0.5 mV on rounding
 alone, and the two paths' trim gains differ (path_gain_ratio 0.97 at ss_hot to 1.23 at ff_cold
-without mismatch, 0.91 to 1.35 with it), which adds most when cold. On seed 7 the P path's
-offset, 25 mV at 2.5 V before trim, is beyond the trim range, so its pass ends at code 0.
+without mismatch, 0.91 to 1.35 with it), which adds most when cold.
 kickback and level_span are met or nearly so on schematics (0.75 mV at ss_hot and 0.81 to
 1.44 mV). The drawn sampling network's held nodes follow the climbing buses by about 1 mV, and
 the drawn amplifier's follower sources add about 1.3 mV more (signoff/pending says what each
 needs).
 
 patterns runs from every node at 0 V. Its calibration from power-up holds trim state 32 (twice the
-code plus the half cell) at four corners and 33 at ss_cold, and a second calibration after a later
-reset holds the same at four corners and 31 at ss_cold. The trim DAC's gates are within 0.12 mV of
-their final value at every strobe after the first, at every corner, so the trim reference is not
-the cause. At ss_cold the P path has carried no current since power-up when its forced pass
-begins, and that pass's first strobe sees the output about 6 mV from where the later search sees
-it (signoff/pending, trim_recalibration). The model, run by linearity on the same corner's block
+code plus the half cell) at every corner, and so does a second calibration after a later reset.
+The trim DAC's gates are within 0.12 mV of their final value at every strobe after the first, at
+every corner. The model, run by linearity on the same corner's block
 figures, holds 32 at four corners and 34 at ff_hot, one code apart. There both of the model's
 passes end on decisions within 0.05 mV of the trip point, closer than the model's agreement with
 the transistors, and the case stands in signoff/pending (held_trim_agreement). vmid is 0.19 to
-4.32 mV from its final value at the release of rst_n and at cal_done, and moves by up to 9.3 mV
+4.37 mV from its final value at the release of rst_n and at cal_done, and moves by up to 9.3 mV
 during the search, which runs on a forced path and does not use it.
 
-The model's INL is a bow with its peak at code 127 (0.13 to 0.17 LSB), where the offset's change
+The model's INL is a bow with its peak at code 127 (0.13 to 0.18 LSB), where the offset's change
 with level and the pedestal's bow meet. The model's offset is straight between 0.7, 1.6 and
 2.5 V, so the peak sits on one of its corners (doc/model.md). Its DNL is small because the pairs
 are built from equal units, and no mismatch is drawn for linearity. At the worst of the three
-codes the model's line-end level is 0.45 to 0.76 mV from the transistors' across the corners
+codes the model's line-end level is 0.49 to 0.77 mV from the transistors' across the corners
 (doc/notes/model-agreement.md). The flow runs channel_ctrl at the kit's ss 1.60 V, 100 C and
 ff 1.95 V, -40 C Liberty, the nearest to vddd's range that the kit has (doc/notes/flow.md).
 
@@ -157,16 +157,17 @@ Five planted faults are each caught, every one a patch that the faults check app
 
 | Fault | Where | Caught by |
 |---|---|---|
-| the weight-2 selector driven by the LSB | spice/channel.spice | function_typical, the H-bar lines at tt on the extracted core (12.05 mV) |
+| the weight-2 selector driven by the LSB | spice/channel.spice | function_typical, the H-bar lines at tt on the extracted core (12.06 mV) |
 | the tails of the weight-1 N pairs at 1.5 units, in the schematic and the drawing alike | xschem/interpolating_amp.sch and layout/interpolating_amp.tcl | dnl of the model, every corner (0.38 to 0.50 LSB) |
 | an in_a unit of the N pairs gated by in_b's follower | layout/interpolating_amp.tcl | LVS of interpolating_amp |
 | a pair of the trim DAC's unit table typed b2 for b3 | layout/trim_dac.tcl | LVS of trim_dac |
 | the held trim state without its added half step | rtl/channel_ctrl.sv | ctrl_bench (438 failures) |
 
 Each block's shortest deck also ran once outside CI at eight crossed corners (`make crossed` on
-commit 6cdc562, doc/notes/crossed-corners.md), before the steering switches and the new vmid
-divider. Nothing stopped working. The amplifier misses its slew when cold, its loop gain at slow
-PMOS with a low analog supply, its gm spread and the kick case there, and each stands in
+commit 418b94a, doc/notes/crossed-corners.md), and the channel's loop bench at the twelve
+crossings of tt, ss and ff with vdda at 3.135 and 3.465 V and -40 and 100 C (least phase margin
+52.6 deg, at ff, -40 C and 3.135 V). Nothing stopped working. The amplifier misses its slew when
+cold, its loop gain with vdda low and hot, its gm spread and the kick case, and each stands in
 signoff/pending.
 
 The datasheet (doc/datasheet.md) has the pins, operating conditions and the main curves.

@@ -89,7 +89,7 @@ units per polarity (in_a two, in_b and in_c one each). A steering pair compares 
 half the supply from two PMOS diodes above threshold, and moves the tail current between the
 polarities. During the search, switches on the steering pair's drains and on the keep-warm
 sources force the whole tail into one polarity (doc/notes/split-path-calibration.md). The pairs fold into a
-cascode summing stage with a class-AB output, compensated by two 0.45 pF MIM capacitors. The trim
+cascode summing stage with a class-AB output, compensated by two 0.51 pF MIM capacitors. The trim
 currents enter at the folding nodes under the PMOS cascodes, about 3.0 V at tt.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Target |
@@ -109,14 +109,18 @@ mult, the feedback followers' with them), 1.9 uA more in all at tt (idle on the 
 sources before the hold (doc/notes/kick-lower-third.md, section Third attempt). The tables in
 this section predate it. Since commit 9cfb9e0 the NMOS followers' sinks are 0.5/4 instead of 2/16, the same current with a
 sixteenth of the drain charge, which cuts the held-node kick in the lower third
-(doc/notes/kick-lower-third.md). The table above was run before that change, and so was the next
-paragraph. The attempts at a new input stage are in doc/notes/input-stage-matching.md,
+(doc/notes/kick-lower-third.md). The table above was run before that change and with 0.45 pF
+compensation capacitors. The attempts at a new input stage are in doc/notes/input-stage-matching.md,
 doc/notes/amp-input-stage.md and doc/notes/calibration-split.md.
 
-The loop bench (`signoff sim` at each corner, schematic, commit cc8509d) gives phase margin 59.1, 62.5, 62.2, 55.6 and 51.8 degrees at
-tt, ss_hot, ss_cold, ff_hot and ff_cold, crossover at 1.6 V of 2.02, 1.90, 1.85, 2.04 and
-2.04 MHz, loop gain of 80.8 dB (ff_hot) to 96.5 dB, and output quiescent current of 1.87 uA
-(ff_cold) to 3.79 uA (ss_hot), 2.86 uA at tt. The offsets above are with the trim DAC's midscale
+The loop bench reads the margin at 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V on the
+extracted core (CI run of commit 418b94a). It gives 58.5, 60.3, 61.4, 55.0 and 54.2 degrees at tt,
+ss_hot, ss_cold, ff_hot and ff_cold, each least between 1.45 and 1.775 V, and 53.9 and 52.6
+degrees at ff hot and cold with vdda at 3.135 V. The crossover at 1.6 V is 1.75, 1.60, 1.57, 1.79
+and 1.86 MHz, the loop gain at 0.4, 1.6 and 2.8 V 77.3 dB (ff_hot) to 95.9 dB (ss_cold), and the
+output quiescent current at 1.6 V 2.35 uA (ff_cold) to 3.89 uA (ff_hot), 2.94 uA at tt. The
+quiescent current falls as the output rises, and the margin through mid-range with it
+(doc/notes/phase-margin-mid-range.md). The offsets above are with the trim DAC's midscale
 currents and no mismatch.
 
 ### Mismatch budget
@@ -370,13 +374,13 @@ falling no later than strobe rises.
 
 | Block | Target of the plan | Reached | Effect |
 |---|---|---|---|
-| interpolating_amp | slew at least 1.6 V/us | 1.21 V/us at ss_cold, 1.46 at ff_cold | none seen: settling met at every corner |
-| interpolating_amp | crossover near 1 MHz | 1.85 to 2.04 MHz | phase margin 51.8 deg at ff_cold, close to 50 |
+| interpolating_amp | slew at least 1.6 V/us | 1.00 V/us at ss_cold, 1.20 at ff_cold, 1.41 at tt (amp_slew, schematic, commit 418b94a; 1.11, 1.31 and 1.55 with 0.45 pF on commit 4002309) | none seen: settling met at every corner |
+| interpolating_amp | crossover near 1 MHz | 1.51 to 1.86 MHz at 1.6 V over the twelve crossings of tt, ss and ff with supply and temperature | phase margin 52.6 deg at ff, -40 C, vdda 3.135 V |
 | interpolating_amp | total gm within +-10% | +-10.1 to 13.9% | trim carries over less well to codes 32 and 224 |
 | interpolating_amp | kickback at most 0.5 mV | 0.99 at ss_hot, 1.54 at ff_hot | own row kickback pending |
 | interpolating_amp | N-to-P offset sigma at most 0.9 mV | about 7 mV, estimated from the kit's mismatch coefficients | trimmed_error at risk; pending |
 | interpolating_amp | static 14.7 uA | 13.97 uA at tt, 18.96 at ss_hot | only tt is a row |
-| interpolating_amp | output quiescent near 5 uA | 2.86 uA at tt, 1.87 at ff_cold | phase margin still met |
+| interpolating_amp | output quiescent near 5 uA | 2.94 uA at tt, 2.35 at ff_cold, at 1.6 V | falls with the output level; the margin through mid-range with it |
 | interpolating_amp | area 1800 um2 | 8551 um2 | the gates alone take 1237 um2 |
 | interpolating_amp | weight error at most 2% | 1.7 to 5.1% in 5 mismatch samples at tt | not a row yet; the drawn row is judged without mismatch |
 | trim_dac | area 300 um2 | 1270 um2 | the units' gates alone take 361 um2 |

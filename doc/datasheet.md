@@ -3,7 +3,7 @@
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
 trims its own amplifier offset at power-up. It draws 16.9 uA from the 3.3 V supply at tt (idle
-bench, extracted core, CI run of commit 32cd613) and nothing from the 1.8 V logic supply
+bench, extracted core, CI run of commit 418b94a) and nothing from the 1.8 V logic supply
 between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
@@ -97,7 +97,7 @@ from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit 32cd613 (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit 418b94a (`.ci/run` on a clean clone, which
 runs `signoff run` on every configuration in signoff/). The source column says what was
 simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
 level shifters, the comparator and the kit's logic cells as schematics. The model is
@@ -106,45 +106,45 @@ same corner and seed (doc/model.md).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.76 mV | tt | extracted core |
-| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 3.39 mV | ss_cold | extracted core |
+| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.77 mV | tt | extracted core |
+| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 2.91 mV | ss_cold | extracted core |
 | Static vdda current, both bias currents included, tt | at most 18 uA | 16.93 uA | tt | extracted core |
-| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.57 mV | ff_hot | extracted core |
-| Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.26 mV | ff_hot | extracted core |
+| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.96 mV | ss_cold | extracted core |
+| Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.28 mV | ff_hot | extracted core |
 | Calibration, cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic |
-| Phase margin with the column load, worst of 0.4, 1.6 and 2.8 V | at least 50 deg | 50.5 deg | ff_cold | extracted core |
-| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 9.45 mV (missed) | ff_cold, seed 17 | search on the model, error on the extracted blocks |
-| Error before trim, the same (printed) | | 25.90 mV | ff_cold, seed 7 | extracted blocks |
-| INL over all codes | at most 0.5 LSB | 0.175 LSB | ff_hot | model on extracted blocks |
-| DNL over all codes | at most 0.3 LSB | 0.0069 LSB | ss_cold | model on extracted blocks |
-| Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.76 mV | ff_cold | model and extracted core |
+| Phase margin with the column load, worst of 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V | at least 50 deg | 54.2 deg | ff_cold | extracted core |
+| The same at ff, hot and cold, with vdda at 3.135 V (own row) | at least 50 deg | 52.6 deg | ff, -40 C, 1.45 V | extracted core |
+| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 7.20 mV (missed) | ss_cold, seed 17 | search on the model, error on the extracted blocks |
+| Error before trim, the same (printed) | | 20.32 mV | ss_hot, seed 4 | extracted blocks |
+| INL over all codes | at most 0.5 LSB | 0.177 LSB | ff_hot | model on extracted blocks |
+| DNL over all codes | at most 0.3 LSB | 0.0153 LSB | ss_cold | model on extracted blocks |
+| Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.77 mV | ff_cold | model and extracted core |
 | Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C |
-| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.90 mV (missed) | ss_cold, seed 7 | search on the model, error on the extracted blocks |
-| Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.26 mV (missed) | ff_hot | extracted core |
-| Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.57 mV (missed) | ff_hot | extracted core |
+| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.43 mV (missed) | ss_cold, seed 17 | search on the model, error on the extracted blocks |
+| Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.27 mV (missed) | ff_hot | extracted core |
+| Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.51 mV (missed) | ff_hot | extracted core |
 | Comparator decision level into the logic (own row) | at most 103% of vddd | 100.2% | ss_cold | extracted core |
-| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 4.32 mV | ss_cold | extracted core with logic |
+| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 4.37 mV | ss_cold | extracted core with logic |
 | cal_done before rst_n is released, share of vddd (own row) | at most 10% | 0.58% | ss_cold | extracted core with logic |
 | Trim DAC gates against final at every strobe after the first, from power-up (own row) | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic |
-| Trim held from power-up against a second calibration after a reset (own row) | at most 0 half steps | 2 half steps (missed) | ss_cold | extracted core with logic |
+| Trim held from power-up against a second calibration after a reset (own row) | at most 0 half steps | 0 half steps | every corner | extracted core with logic |
 | channel_ctrl testbench failures, and unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
 | channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.86 ns, 0.24 ns | slow, fast | routed netlist |
 
-Five rows are not met. The error after trim is what the split-path search leaves at codes 32 and
-224, about half of the N-to-P offset difference d of each seed, which reached 8.4 mV in earlier
-runs (4 or 5 of 20 seeds over 6 mV at each corner). A panel design with this channel today must
-expect up to 9.5 mV of error at codes near 32 and 224. The search lands up to 1.9 mV off midway, because the
-two input paths' trim gains differ by up to a third when cold and one seed's offset on the P path
-is beyond the trim range. Kickback and level span are the held level's movement after a hold,
-about 2 to 3.6 mV on the extracted core against 0.5 and 2 mV. The line-end error of the patterns
-bench, which includes both, stays within 3.4 mV at every corner without mismatch. At ss_cold the
-search from power-up holds a trim two half steps (1.3 mV) from the one that a second calibration
-after a reset holds, because the amplifier's P path has carried no current since power-up when
-its pass begins. The trim DAC itself is settled at every strobe after the first, at every corner.
+Four rows are not met. The error after trim is what the split-path search leaves at codes 32 and
+224, about half of the N-to-P offset difference d of each seed: 1 or 2 of 20 seeds over 6 mV at
+each corner in this run, and 4 or 5 on the draw of earlier runs, where half of d reached 8.4 mV.
+A panel design with this channel today must expect up to 9.5 mV of error at codes near 32 and
+224, the worst of both draws. The search lands up to 1.4 mV off midway, because the two input paths' trim gains differ by
+up to a third when cold. Kickback and level span are the held level's movement after a hold,
+about 2 to 3.5 mV on the extracted core against 0.5 and 2 mV. The line-end error of the patterns
+bench, which includes both, stays within 2.9 mV at every corner without mismatch. The search
+from power-up and a second calibration after a reset hold the same trim at every corner, and the
+trim DAC is settled at every strobe after the first.
 
 ## Typical curves
 
-The curves below come from the CI run of commit 32cd613. The whole-channel benches
+The curves below come from the CI run of commit 418b94a. The whole-channel benches
 simulate the extracted core, which is the three drawn blocks (sampling_network,
 interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
 comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
@@ -157,8 +157,8 @@ in Icarus whose parameters are measured on the same blocks at the same corner.
 
 The linearity bench runs one line per code on the model and reads the output 1 us after the last
 hold. INL is taken against the straight line through codes 0 and 255, so the zero and gain
-errors are left out of it. The worst INL is 0.175 LSB at code 127 (ff_hot)
-and the worst DNL is 0.0069 LSB (ss_cold). Because the model carries no noise and no
+errors are left out of it. The worst INL is 0.177 LSB at code 127 (ff_hot)
+and the worst DNL is 0.0153 LSB (ss_cold). Because the model carries no noise and no
 mismatch, these curves show the systematic shape of the interpolation and the amplifier gain.
 The model's offset is straight between 0.7, 1.6 and 2.5 V and its pedestal between five levels,
 so the INL curve has corners at those levels, and the peak at code 128 is one of them.
@@ -170,9 +170,9 @@ so the INL curve has corners at those levels, and the peak at code 128 is one of
 The patterns bench drives codes 0, 255, 0 and 255 on the extracted core at tt, each line after
 the first lengthened so that the output can be seen to settle. The grey trace is the Vr(n) bus,
 which the output follows until its capacitors are held, and the crosses mark where each line is
-judged against its ideal level (dashed). The largest line-end error at tt is 2.76 mV,
-and the output moves 0.57 mV between the judging instant and the end of a long line at
-the worst corner (ff_hot).
+judged against its ideal level (dashed). The largest line-end error at tt is 2.77 mV,
+and the output moves 0.96 mV between the judging instant and the end of a long line at
+the worst corner (ss_cold).
 
 ### H-bar line ends
 
@@ -181,7 +181,7 @@ the worst corner (ff_hot).
 The same bench then runs codes 126 to 129, which cross the middle of the range in single LSB
 steps. Each panel shows the output less its ideal level from 1.2 us before the last hold to the
 end of the line, at every corner, with the panel height set to the 6 mV limit. The worst
-line-end error over all lines and corners is 3.39 mV at ss_cold.
+line-end error over all lines and corners is 2.91 mV at ss_cold.
 
 ### Calibration from power-up
 
@@ -212,8 +212,8 @@ The trim_mismatch bench draws 20 mismatch seeds at ss_hot, ss_cold, ff_hot and f
 seed it measures each forced path's offset and trim steps on the extracted blocks, runs
 channel_ctrl's search on the model, and then sets the held trim on the extracted blocks and reads
 the error at codes 32, 128 and 224. Each point is the worst of the three codes, before trim (open
-squares) and after (filled). 19 of the 80 seeds end above 6 mV, the worst at 9.45 mV (ff_cold,
-seed 17). Before trim the worst is 25.90 mV (ff_cold, seed 7).
+squares) and after (filled). 7 of the 80 seeds end above 6 mV, the worst at 7.20 mV (ss_cold,
+seed 17). Before trim the worst is 20.32 mV (ss_hot, seed 4).
 
 ### Loop gain and phase
 
@@ -221,9 +221,10 @@ seed 17). Before trim the worst is 25.90 mV (ff_cold, seed 7).
 
 The loop bench breaks the amplifier loop at fb on the extracted core with the column load
 (7 kohm, 30 pF) and the comparator off. Solid lines are tt and dashed lines are the corner with
-the least phase margin. The phase margin is 55.2 degrees at tt and 50.5
-degrees at ff_cold, the worst of the three input levels, with the loop crossing 0 dB at
-1.90 MHz at 1.6 V and tt.
+the least phase margin, each at 0.4, 1.6 and 2.8 V. The bench also reads the margin every 25 mV
+from 1.2 to 2.0 V, where it is least: 58.5 degrees at tt (1.65 V) and 54.2 degrees at ff_cold
+(1.625 V), with the loop crossing 0 dB at 1.75 MHz at 1.6 V and tt. With vdda at 3.135 V, ff
+gives 52.6 degrees at -40 C (1.45 V) and 53.9 degrees at 100 C.
 
 ### Output noise
 
@@ -237,16 +238,18 @@ capacitors are noiseless in the deck, to avoid counting that noise twice.
 
 | Corner | Amplifier (uV rms) | At level (V) | kT/C (uV rms) | Total (uV rms) |
 |---|---|---|---|---|
-| tt | 443 | 0.4 | 204 | 487 |
-| ss_hot | 514 | 0.4 | 227 | 562 |
-| ss_cold | 395 | 2.8 | 179 | 433 |
+| tt | 445 | 0.4 | 204 | 489 |
+| ss_hot | 516 | 0.4 | 227 | 564 |
+| ss_cold | 395 | 2.8 | 179 | 434 |
 | ff_hot | 487 | 0.4 | 227 | 537 |
-| ff_cold | 367 | 1.6 | 179 | 408 |
+| ff_cold | 368 | 1.6 | 179 | 410 |
 
 These come from `signoff sim benches/blocks/blocks.toml amp_noise` at each corner on commit
-1959ae8, before the steering switches and the two-diode vmid divider, which carry no signal. The worst total, 562 uV rms, is 0.06 LSB. At 1.6 V and tt the output noise density stays
-between 110 and 170 nV/rtHz from 10 kHz to about 5 MHz, so starting the integral at 100 Hz
-instead of 1 Hz lowers the tt figure by less than 1 uV (both checked on a copy of the deck).
+418b94a. The worst total, 564 uV rms, is 0.06 LSB. On commit 1959ae8, with 0.45 pF compensation
+capacitors, the figures were within 2 uV of these, and at 1.6 V and tt the output noise density
+stayed between 110 and 170 nV/rtHz from 10 kHz to about 5 MHz, so starting the integral at
+100 Hz instead of 1 Hz lowered the tt figure by less than 1 uV (both read on a copy of the deck
+on that commit).
 
 ### Layout
 

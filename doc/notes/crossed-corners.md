@@ -9,12 +9,12 @@ benches/blocks/crossed.toml, which does not include the locked limits because it
 not the locked ones. The drawn sampling network and trim DAC run as extracted, the other three
 blocks as schematics.
 
-The amplifier had no block deck for its loop, and the channel's loop bench takes about five
-minutes a corner. benches/blocks/amp_loop.sp breaks the loop at fb of three bare amplifiers
-(held at 0.4, 1.6 and 2.8 V) with the column load, and takes about 10 s. At the locked ff_cold it
-reads 52.5 degrees of phase margin against 52.0 from the loop bench in the CI run of commit
-573aba3, and at tt 59.6 degrees and 2.02 MHz at 1.6 V against the loop bench's 59.1 degrees and
-2.02 MHz in doc/blocks.md. It is also in `make blocks`.
+The amplifier had no block deck for its loop, and the channel's loop bench takes minutes a
+corner. benches/blocks/amp_loop.sp breaks the loop at fb of one bare amplifier with the column
+load and steps its inputs through 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V, in a few
+seconds. At the locked ff_cold on commit 418b94a it reads 55.6 degrees on the schematic against
+54.2 from the loop bench on the extracted core in the CI run of that commit. It is also in `make
+blocks`.
 
 ## Crossings
 
@@ -39,11 +39,18 @@ passives differ from it.
 ## Running it
 
 `make crossed` runs each bench's crossings one after another, two benches at a time, with one
-ngspice thread a run. The results below are from `make crossed` on the circuits of commit
-6cdc562. There the amplifier's follower sources and sinks are doubled, and the sampling network
-is the drawn T-switch, whose outer switch is opened by an inner delay from hold_b. The run took
-about 19 minutes on two cores, and build/crossed/ keeps one log for each bench. The make target
-fails if any simulation fails. None did.
+ngspice thread a run. The results below are from `make crossed` on commit 418b94a, with the
+compensation capacitors at 0.51 pF and the loop deck reading 0.4 V, 2.8 V and every 25 mV from
+1.2 to 2.0 V. The run took about 13.5 minutes on two cores beside a CI run, and build/crossed/
+keeps one log for each bench. The make target fails if any simulation fails. None did. The
+summary lines of amp_loop print only the first levels, so its figures below were read from the
+run folders of a second run of that deck alone at each crossing.
+
+The channel's own loop bench, on the extracted core, ran at the twelve crossings of tt, ss (res
+and cap high) and ff (res and cap low) with vdda at 3.135 and 3.465 V and -40 and 100 C
+(`signoff sim signoff/camstair.toml loop --corner tt,ss_hot,ff_cold --at vdd=3.135,3.465 --at
+temp=-40,100` on commit 418b94a). The least phase margin is 52.6 deg at ff, -40 C, 3.135 V and
+1.45 V, and the most 62.4 deg (doc/notes/phase-margin-mid-range.md).
 
 ## Results
 
@@ -60,32 +67,31 @@ times the sensitivity at 1.6 V, where the search runs.
 | sampling_network | pedestal | at most 1 mV | seven crossings | 0.54 to 0.93 mV (sf_cold_split) | yes |
 | sampling_network | pedestal change, 0.4 to 2.8 V | at most 0.8 mV | seven crossings | 0.24 to 0.69 mV (sf_cold_split) | yes |
 | sampling_network | droop over 1 us | at most 0.3 mV | seven crossings | 0.060 to 0.095 mV | yes |
-| interpolating_amp | slew | at least 1.6 V/us | ff_hot_split, fs_hot_split, sf_hot_split, ss_hot_rclow | 2.02, 2.04, 1.75, 2.09 V/us | yes |
-| interpolating_amp | slew | at least 1.6 V/us | ss_cold_split, fs_cold_split, sf_cold_split, ff_cold_rchigh | 1.16, 1.35, 1.08, 1.09 V/us | no |
-| interpolating_amp | crossover with the column load | near 1 MHz | all eight | 1.45 to 2.28 MHz | no, as at the locked corners |
-| interpolating_amp | phase margin | at least 50 deg | all eight | 56.9 (ff_hot_split) to 66.5 deg | yes |
-| interpolating_amp | output from each rail | within 0.3 V | all eight | within 2.2 mV | yes |
-| interpolating_amp | loop gain | at least 80 dB | seven crossings | 80.3 (ff_hot_split) to 99.0 dB | yes |
-| interpolating_amp | loop gain | at least 80 dB | sf_hot_split | 75.8 dB | no |
-| interpolating_amp | weight error | at most 2% | all eight | at most 0.085% | yes |
-| interpolating_amp | kickback on a held capacitor | at most 0.5 mV | ss_hot_rclow, ff_hot_split | 0.29, 0.43 mV | yes |
-| interpolating_amp | kickback on a held capacitor | at most 0.5 mV | sf_hot_split, sf_cold_split, ff_cold_rchigh, fs_cold_split, ss_cold_split, fs_hot_split | 0.51, 0.80, 0.80, 0.81, 0.81, 1.22 mV | no |
+| interpolating_amp | slew | at least 1.6 V/us | ff_hot_split, fs_hot_split, ss_hot_rclow | 1.83, 1.85, 1.90 V/us | yes |
+| interpolating_amp | slew | at least 1.6 V/us | sf_hot_split, ss_cold_split, fs_cold_split, sf_cold_split, ff_cold_rchigh | 1.59, 1.05, 1.22, 0.98, 0.98 V/us | no |
+| interpolating_amp | crossover with the column load | near 1 MHz | all eight | 1.23 to 2.04 MHz | no, as at the locked corners |
+| interpolating_amp | phase margin, least over the levels read | at least 50 deg | all eight | 56.1 (ff_hot_split, 1.65 V) to 67.0 deg | yes |
+| interpolating_amp | output from each rail | within 0.3 V | all eight | within 2.4 mV | yes |
+| interpolating_amp | loop gain, least over the levels read | at least 80 dB | six crossings | 84.4 (fs_hot_split) to 98.1 dB | yes |
+| interpolating_amp | loop gain, least over the levels read | at least 80 dB | sf_hot_split, ff_hot_split | 71.7, 76.4 dB | no |
+| interpolating_amp | weight error | at most 2% | all eight | at most 0.087% | yes |
+| interpolating_amp | kickback on a held capacitor | at most 0.5 mV | ff_hot_split, ss_hot_rclow | 0.43, 0.45 mV | yes |
+| interpolating_amp | kickback on a held capacitor | at most 0.5 mV | sf_hot_split, fs_cold_split, ff_cold_rchigh, sf_cold_split, ss_cold_split, fs_hot_split | 0.52, 0.81, 0.81, 0.81, 0.82, 1.21 mV | no |
 | trim_dac | step | at most 1.6 mV, hot | the four hot crossings | 1.34 to 1.41 mV | yes |
-| trim_dac | range | at least +-15 mV, cold | the four cold crossings | +-17.0 to +-19.1 mV | yes |
+| trim_dac | range | at least +-15 mV, cold | the four cold crossings | +-16.8 to +-19.0 mV | yes |
 | trim_dac | monotonic over 64 states | yes | all eight | yes, DNL at most 0.008 LSB | yes |
 | comparator | every decision right at 0.2 mV, within one 35 ns strobe | yes | all eight | yes, 2.0 to 3.9 ns | yes |
 | comparator | off current | under 10 nA | all eight | 0.07 to 3.16 nA (sf_hot_split) | yes |
 
-Against the run on commit 650dacb, three targets went from missed to met and none the other way.
-Both pedestal targets of the sampling network were missed at six crossings there and are now met at
-all seven that run the deck. The amplifier's kickback was missed at all eight and is now met at
-ss_hot_rclow and ff_hot_split.
-
-The phase margin now stays above the 55 degrees kept for the extracted amplifier's wiring at
-every crossing, where 650dacb read 53.9 at ff_hot_split and 55.0 at sf_cold_split. The doubled
-follower currents cost about 2 to 5% of the slew at every crossing and left the loop gain as it
-was. The total gm spread is +-11.1 to 14.1% (fs_hot_split) against the plan's +-10%, which the
-locked corners already miss (doc/blocks.md).
+Against the run on commit 6cdc562, two targets went from met to missed and none the other way.
+The slew at sf_hot_split fell from 1.75 to 1.59 V/us, because the compensation capacitors grew
+by 14% (doc/notes/phase-margin-mid-range.md), which costs about a tenth of the slew everywhere.
+The loop gain at ff_hot_split reads 76.4 dB against 80.3 dB, because the deck now reads 35
+levels where it read three; the capacitors do not set the gain. Both loop-gain misses lie in
+mid-range, where the earlier deck did not look. The phase margin stays above 56 deg at every
+crossing on the schematic, where the extracted core reads about 2 deg less at the locked
+corners. The total gm spread is +-11.0 to 14.0% (fs_hot_split) against the plan's +-10%, which
+the locked corners already miss (doc/blocks.md).
 
 The pedestal of the earlier sampling network was a bowl over level, worst near 1.2 V (1.67 mV at
 the locked ff_hot on 650dacb), and no switch, dummy or level shifter width flattened it. The
@@ -95,15 +101,14 @@ crossings, so a bowl there would not show in the table above.
 
 ## Misses
 
-### Amplifier loop gain at sf_hot_split
+### Amplifier loop gain with vdda low and hot
 
-This run reads 75.8 dB at sf_hot_split, as 650dacb did. The deck prints only the lowest copy, so
-the per-copy gains were not in this run, and the figures below are from the investigation on
-650dacb. The loop gain is lowest for the 2.8 V copy. At sf_hot_split it was 86.1, 80.1 and
-75.8 dB at 0.4, 1.6 and 2.8 V, against 86.6, 89.9 and 80.8 dB at the locked ff_hot, which passes
-by 0.8 dB. The ac gain from fb to each node at 1 Hz shows where the 5 dB goes at 2.8 V. gp reads
-50.2 dB against 54.2 at ff_hot, and the output stage gives about 26 dB from gp at both (MOP,
-42/0.5, with 0.34 V across it at sf_hot_split). The folding sources MP1 and MP2 sit 0.32 V under
+This run reads 71.7 dB at sf_hot_split and 76.4 dB at ff_hot_split, the least over the 35
+levels, and the deck prints only that least. On commit 650dacb, reading 0.4, 1.6 and 2.8 V, the
+loop gain at sf_hot_split was 86.1, 80.1 and 75.8 dB, and at the locked ff_hot 86.6, 89.9 and
+80.8 dB. The ac gain from fb to each node at 1 Hz showed where the 5 dB went at 2.8 V. gp read
+50.2 dB against 54.2 at ff_hot, and the output stage gave about 26 dB from gp at both (MOP,
+42/0.5, with 0.34 V across it at sf_hot_split). The folding sources MP1 and MP2 sat 0.32 V under
 vdda at both corners, so their headroom is not what differs.
 
 | Trial on the amplifier (schematic copy, commit 650dacb) | loop gain at sf_hot_split (dB) | at ff_hot (dB) | phase margin at ff_cold (deg) |
@@ -116,35 +121,33 @@ vdda at both corners, so their headroom is not what differs.
 | MOP 84/1, MON 28/1 | 84.2 | 94.6 | 24.2 |
 
 Longer output devices buy the gain and lose the phase margin, because the output pole moves
-down with their gate capacitance. Longer cascodes buy too little. No size alone meets 80 dB at
-sf_hot_split and 50 degrees at ff_cold, so we propose none. The miss is 4.2 dB at one crossing,
-and the amplifier's redesign should carry sf_hot_split in its loop runs.
+down with their gate capacitance. Longer cascodes buy too little. No size alone met 80 dB at
+sf_hot_split and 50 degrees at ff_cold, so we propose none. Where in mid-range the gain is least
+was not read in this run.
 
 ### Amplifier slew when cold
 
-Every cold crossing misses 1.6 V/us, and so did the locked cold corners on commit 650dacb
-(1.15 V/us at ss_cold and 1.36 at ff_cold, `signoff sim benches/blocks/blocks.toml amp_slew
---corner CORNER`). The locked corners were not in this run. The bias is PTAT, 22% under its
-27 C value at -40 C, and no hot crossing misses. ff_cold_rchigh (1.09 V/us) differs from ff_cold
-only in its passives, and the amplifier's only passives are its MIM capacitors, so the larger
-compensation capacitors cost slew there (18% on 650dacb, 1.11 against 1.36 V/us). Its settling
-to 1 mV (2.34 us up, 1.97 us down) is the longest of the set. No mending was tried here. The
-amplifier is being redesigned, and the slew target was already open.
+Every cold crossing misses 1.6 V/us, and so do the locked cold corners (1.00 V/us at ss_cold and
+1.20 at ff_cold, `signoff sim benches/blocks/blocks.toml amp_slew` on commit 418b94a), and
+sf_hot_split now misses by 0.01 V/us. The bias is PTAT, 22% under its 27 C value at -40 C.
+ff_cold_rchigh (0.98 V/us) differs from ff_cold only in its passives, and the amplifier's only
+passives are its MIM capacitors, so the larger compensation capacitors cost slew there. Its
+settling to 1 mV (2.63 us up, 2.03 us down) is the longest of the set. No mending was tried here:
+the slew is a target of the plan, not a row, and settling is met at every locked corner.
 
 ### Amplifier kickback
 
-amp_kick read 0.78 mV at the locked tt on commit 650dacb (`signoff sim
-benches/blocks/blocks.toml amp_kick --corner tt`), and the locked corners were not in this run.
-The doubled follower currents brought ss_hot_rclow from 0.92 to 0.28 mV at 1.6 V, but every cold
-crossing still reads 0.80 or 0.81 mV there. The worst is fs_hot_split, 1.22 mV at 2.5 V against
-1.11 before. The row kickback of the channel is pending for the same cause
+The doubled follower currents of commit 6cdc562 brought ss_hot_rclow under 0.5 mV, and it
+stays there (0.45 mV), but every cold crossing reads 0.81 or 0.82 mV at 1.6 V. The worst is
+fs_hot_split, 1.21 mV at 2.5 V. The row kickback of the channel is pending for the same cause
 (doc/notes/kick-lower-third.md). No mending was tried here.
 
 ## Not run
 
 - The sampling network at ff_cold_rchigh. Its larger capacitor only lowers the pedestal and the
   droop of the locked ff_cold, and the deck costs about three minutes a run.
-- The channel's loop bench. amp_loop.sp stands in for it at the crossings.
+- The channel's loop bench at the skewed processes and the passive crossings. amp_loop.sp stands
+  in for it there.
 - amp_match, amp_stair, comparator_offset and the sampling network's climb and span decks. They
   are longer, need mismatch samples, or cover a block being redrawn.
 - Mismatch at any crossing, tt with split supplies, the skewed processes with res and cap moved,
@@ -157,8 +160,8 @@ crossing still reads 0.80 or 0.81 mV there. The worst is fs_hot_split, 1.22 mV a
 
 | Block | Target | Worst figure | Crossing |
 |---|---|---|---|
-| interpolating_amp | slew at least 1.6 V/us | 1.08 V/us | sf_cold_split |
-| interpolating_amp | crossover near 1 MHz | 2.28 MHz | ss_hot_rclow |
-| interpolating_amp | loop gain at least 80 dB | 75.8 dB | sf_hot_split |
-| interpolating_amp | kickback at most 0.5 mV | 1.22 mV | fs_hot_split |
-| interpolating_amp | total gm spread within +-10% | +-14.1% | fs_hot_split |
+| interpolating_amp | slew at least 1.6 V/us | 0.98 V/us | sf_cold_split, ff_cold_rchigh |
+| interpolating_amp | crossover near 1 MHz | 2.04 MHz | fs_cold_split |
+| interpolating_amp | loop gain at least 80 dB | 71.7 dB | sf_hot_split |
+| interpolating_amp | kickback at most 0.5 mV | 1.21 mV | fs_hot_split |
+| interpolating_amp | total gm spread within +-10% | +-14.0% | fs_hot_split |

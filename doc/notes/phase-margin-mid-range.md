@@ -62,8 +62,17 @@ signoff/camstair.toml loop --corner tt,ss_hot,ff_cold --at vdd=3.135,3.465 --at 
 The crossover at 1.6 V is 1.51 to 1.86 MHz over the twelve, about 8% lower than before at tt
 and ff_cold (1.75 against 1.90 MHz, 1.86 against 2.02). At ff_hot the least
 margin lies at 1.775 V, above the 1.7 V top of the first fine grid, so the grid reaches 2.0 V.
-The same tree at ff_hot: kickback 2.273 mV (2.26 before), level_span 3.506 mV (3.57 before).
-The row phase_margin_low_supply keeps ff hot and cold at vdda 3.135 V in CI.
+The CI run of commit 418b94a gives the same margins at the locked corners and
+phase_margin_low_supply, and against the CI run of commit 32cd613: kickback 2.27 mV at ff_hot
+(2.26), level_span 3.51 mV (3.57), function 2.91 mV (3.39), settling 0.96 mV at ss_cold (0.57 at
+ff_hot), static current 16.93 uA (16.93). trim_recalibration is now met at every corner (32 from
+power-up and after the reset at ss_cold, where it was 33 against 31). trimmed_error reads 7.20 mV
+and trim_midway 1.43 mV, but on another mismatch draw: the redrawn amplifier extracts its devices
+in another order, and the worst error before trim, which no capacitor moves, went from 25.90 to
+20.32 mV. The cost is slew: amp_slew on the schematic gives 1.41, 1.00 and 1.20 V/us rising at
+tt, ss_cold and ff_cold against 1.55, 1.11 and 1.31 on commit 4002309, and settling to 1 mV at
+ss_cold 2.52 us against 2.24 us. The row phase_margin_low_supply keeps ff hot and cold at vdda
+3.135 V in CI.
 
 The lasting cure is an output quiescent current that does not fall with the output level, which
 needs the replicas drawn as fingers of the output devices (signoff/pending, amp_replica_drawing).

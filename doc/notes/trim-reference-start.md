@@ -81,4 +81,6 @@ later search sees it. A trial with 2 us of settling before the P pass as well (a
 patterns at ss_cold and tt run by hand on the extracted core) took that to 0.01 mV and left 32
 against 31, from the N pass's first strobe, 0.41 mV apart. Both first strobes test
 mid-scale, where a channel without mismatch sits within a millivolt of the comparator's trip point.
-signoff/pending keeps the row at ss_cold.
+With the compensation capacitors at 0.51 pF (doc/notes/phase-margin-mid-range.md) both searches
+hold 32 at every corner, ss_cold included (CI run of commit 418b94a), and trim_recalibration is
+met. The first strobes of that run were not read, so how the change moved them is not known.
