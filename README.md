@@ -61,7 +61,8 @@ current up to 2.2 V (doc/notes/trim-reference-start.md).
 
 ## Results
 
-Every figure below comes from the CI run of commit 418b94a (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 418b94a, and the CI run of commit 83c1d42 gave
+the same (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -174,32 +175,32 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 ### Run time
 
-The CI run of commit 75f77c0 (a clean clone, HOME an empty folder) took 17 min 4 s on 8 cores and
-104 CPU-minutes (6,173 s user and 66 s system time of `time bash .ci/run`), with up to eight
-simulations at once. The wall times of each run (one ngspice thread each, so CPU time is close to
-wall time), read from the run folders' file times:
+The CI run of commit 83c1d42 (a clean clone, HOME an empty folder) took 16 min 52 s on 8 cores and
+106 CPU-minutes (6,300 s user and 56 s system time of `time bash .ci/run`), with up to eight
+simulations at once. Its figures equal those of the CI run of commit 418b94a in every row. The
+wall times of each run (one ngspice thread each, so CPU time is close to wall time), read from
+the run folders' file times:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 302 s | 292 s | 311 s | 312 s | 313 s | 25.5 |
-| idle | 124 s | | | | | 2.1 |
-| loop | 64 s | 60 s | 75 s | 64 s | 75 s | 5.6 |
-| levels | 114 s | 113 s | 103 s | 100 s | 110 s | 9.0 |
-| span | 119 s | 108 s | 97 s | 91 s | 96 s | 8.5 |
-| agreement | 111 s | 110 s | 107 s | 105 s | 112 s | 9.1 |
-| linearity | 53 s | 50 s | 55 s | 57 s | 63 s | 4.6 |
-| trim_temperature | 28 s | 26 s | | 21 s | | 1.3 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 18.2 s each on average | | | | 24.3 |
+| patterns | 302 s | 288 s | 305 s | 300 s | 303 s | 25.0 |
+| idle | 108 s | | | | | 1.8 |
+| loop | 135 s | 116 s | 135 s | 108 s, and 77 s at 3.135 V | 123 s, and 93 s at 3.135 V | 13.1 |
+| levels | 89 s | 86 s | 103 s | 96 s | 104 s | 8.0 |
+| span | 100 s | 101 s | 107 s | 99 s | 105 s | 8.5 |
+| agreement | 81 s | 78 s | 84 s | 74 s | 87 s | 6.7 |
+| linearity | 68 s | 58 s | 68 s | 54 s | 56 s | 5.1 |
+| trim_temperature | 24 s | 27 s | | 23 s | | 1.2 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 19.1 s each on average | | | | 25.5 |
 | ctrl | 2 s | | | | | 0.0 |
-| flow (up to 3 threads) | 122 s | | | | | about 2.5 |
+| flow (up to 3 threads) | 102 s | | | | | about 2 |
 
-The planted faults reran patterns at tt, linearity at every corner and ctrl, in 248 s of wall
-time. The host was faster than the one of the CI run of commit 8a69c52 (179 CPU-minutes): decks
-that did not change ran in about two thirds of the time or less (a trim_mismatch sample 18.2 s
-against 43.5 s, loop at tt 64 s against 117 s). patterns now runs 74.7 us instead of 56.2 us,
-because it starts from 0 V and calibrates a second time after a reset, and took 292 to 313 s
-against 307 to 325 s. At the earlier host's speed the run would come to about 175 CPU-minutes,
-about 90 minutes on a 2-core machine, inside CI's 120.
+The planted faults reran patterns at tt, linearity at every corner and ctrl, in 209 s of wall
+time. loop steps one copy through 35 levels (doc/notes/phase-margin-mid-range.md) and runs twice
+more for phase_margin_low_supply, so it costs 13.1 CPU-minutes where it cost 5.6 in the CI run
+of commit 75f77c0. This host is faster than the one of the CI run of commit 8a69c52
+(179 CPU-minutes), on which unchanged decks took about 1.5 times as long. At that speed the run
+would come to about 180 CPU-minutes, about 90 minutes on a 2-core machine, inside CI's 120.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.
