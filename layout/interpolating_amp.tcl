@@ -72,7 +72,7 @@ set fingers(MOP) 12
 set fingers(MON) 4
 
 # compensation (CC1, CC2) and midpoint capacitors
-set size(CC)   {w 16 l 16}
+set size(CC)   {w 16 l 16} ;# 0.51 pF each: 50 deg through mid-range with vdda low (doc/notes/phase-margin-mid-range.md)
 set size(CV)   {w 7 l 7}
 
 # drawing grid and pitches

@@ -165,11 +165,11 @@ Five planted faults are each caught, every one a patch that the faults check app
 | the held trim state without its added half step | rtl/channel_ctrl.sv | ctrl_bench (438 failures) |
 
 Each block's shortest deck also ran once outside CI at eight crossed corners (`make crossed` on
-commit 418b94a, doc/notes/crossed-corners.md), and the channel's loop bench at the twelve
-crossings of tt, ss and ff with vdda at 3.135 and 3.465 V and -40 and 100 C (least phase margin
-52.6 deg, at ff, -40 C and 3.135 V). Nothing stopped working. The amplifier misses its slew when
-cold, its loop gain with vdda low and hot, its gm spread and the kick case, and each stands in
-signoff/pending.
+commit 418b94a, doc/notes/crossed-corners.md), and the channel's loop bench on the extracted
+core at the twelve crossings of tt, ss and ff with vdda at 3.135 and 3.465 V and -40 and 100 C
+(least phase margin 52.6 deg, at ff, -40 C and 3.135 V). Nothing stopped working. The amplifier
+misses its slew when cold, its loop gain with vdda low and hot, its gm spread and the kick case,
+and each stands in signoff/pending.
 
 The datasheet (doc/datasheet.md) has the pins, operating conditions and the main curves.
 

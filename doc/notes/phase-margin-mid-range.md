@@ -13,8 +13,8 @@ ss_hot 57.09, ss_cold 57.91.
 ## Cause
 
 The dip lies where the tail steering hands over between the N and P pairs, but the hand-over
-itself costs little. On copies of the extracted netlist at the same crossing (scratch decks, one
-broken loop, not kept):
+itself costs little. On copies of the extracted netlist of that run at the same crossing
+(scratch decks, one broken loop, not kept):
 
 | Case | 0.4 V | 1.35 V | 1.45 V | 1.55 V | 2.8 V |
 |---|---|---|---|---|---|
@@ -34,8 +34,8 @@ under vmid, and lowest when vdda is low.
 
 ## Attempts
 
-1. More quiescent current (the feed mirrors MQS and MQK shorter, scratch copies of the extracted
-   netlist). At 1/1.125 of their lengths the margin at 1.45 V rose to 51.53 deg, and the loop
+1. More quiescent current (the feed mirrors MQS and MQK shorter, scratch copies of that run's
+   extracted netlist). At 1/1.125 of their lengths the margin at 1.45 V rose to 51.53 deg, and the loop
    deck's vdda current at tt, which equals the static row within 0.02 uA there, rose from 16.91
    to 17.84 uA, 0.16 uA under the 18 uA row before any change of extraction. At 1/1.5 it gave
    56.74 deg and 19.17 uA. Not kept.
