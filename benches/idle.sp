@@ -14,7 +14,7 @@ save i(vdda) v(cal_done) v(vddd) v(xch.xcore.cal_en_h)
 set wr_singlescale
 set wr_vecnames
 * every node starts at 0 V, as at power-up
-tran 5n 26.7u uic
+tran 5n 28.8u uic
 wrdata idle.dat i(vdda) v(cal_done) v(vddd) v(xch.xcore.cal_en_h)
 .endc
 .end

@@ -9,9 +9,9 @@ PERIOD_NS = 35.0
 ARM_EDGES = 6
 RAMP_DELAY_NS = 8.0
 CAL_INDEX = 32
-RESET_RELEASE_NS = 6000.0
+RESET_RELEASE_NS = 5750.0
 RESET_LOW_NS = 1000.0
-RECALIBRATION_NS = 16600.0
+RECALIBRATION_NS = 19500.0
 LINE_CYCLES = 100
 EXTRA_CYCLES = 57
 
@@ -70,7 +70,7 @@ class Schedule:
         self.events.setdefault(round(time_ns, 3), {})[name] = int(value)
 
 
-def build(program, first_load_cycle=660, qck_skew_ns=0.0, stop_ns=None, recalibrate=False):
+def build(program, first_load_cycle=720, qck_skew_ns=0.0, stop_ns=None, recalibrate=False):
     """Lines of (code, extended) from a qck rising edge onwards; qck_skew_ns moves qck alone.
 
     With recalibrate, rst_n falls a quarter period after the last line and rises again

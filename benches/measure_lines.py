@@ -295,6 +295,67 @@ def power_up_figures(waves, sched):
     return figures
 
 
+FORCE_LINES = {"n": "v(xch.force_n_q)", "p": "v(xch.force_p_q)"}
+MIDSCALE_STATE = 32
+FIT_SPAN_STATES = 16
+FIT_STATES = 2
+
+
+def strobe_records(waves, start_s, stop_s, vddd_name="v(vddd)", out_name="v(out)", bus_name="v(vrn)"):
+    """(forced path, trim state, out - vrn in volts) at each strobe between start_s and stop_s."""
+    vddd_end = wave(waves, vddd_name)[-1]
+    records = []
+    for moment in strobe_times_s(waves, start_s, stop_s):
+        forced = [path for path, name in FORCE_LINES.items() if value_at(waves, name, moment) > 0.5 * vddd_end]
+        if len(forced) != 1:
+            raise MeasureError(f"{len(forced)} paths forced at the strobe at {moment * 1e6:.3f} us")
+        error = value_at(waves, out_name, moment) - value_at(waves, bus_name, moment)
+        records.append((forced[0], trim_code_at(waves, moment, vddd_name=vddd_name), error))
+    return records
+
+
+def first_strobe_errors_v(records):
+    """For each run of strobes on one forced path, the first strobe's out - vrn against the line
+    through the run's later strobes within FIT_SPAN_STATES of mid-scale, at the first strobe's state.
+
+    The first strobe of a pass tests mid-scale right after the path is forced; the later ones
+    come after a pass has run on that path for at least one step."""
+    runs = []
+    for record in records:
+        if runs and runs[-1][0][0] == record[0]:
+            runs[-1].append(record)
+        else:
+            runs.append([record])
+    errors = []
+    for run in runs:
+        path, state, first = run[0]
+        if state != MIDSCALE_STATE:
+            raise MeasureError(f"the {path} pass starts at state {state}, not mid-scale")
+        near = [(s, e) for _, s, e in run[1:] if abs(s - state) <= FIT_SPAN_STATES]
+        if len({s for s, _ in near}) < FIT_STATES:
+            raise MeasureError(f"the {path} pass has fewer than {FIT_STATES} states near mid-scale after its first strobe")
+        slope, offset = np.polyfit([s for s, _ in near], [e for _, e in near], 1)
+        errors.append((path, first - (offset + slope * state)))
+    return errors
+
+
+def first_strobe_figures(waves, sched):
+    """first_strobe_error_mv, the largest distance of a pass's first strobe from its settled
+    value over every calibration of the run, and each pass's signed figure."""
+    figures = {}
+    worst = None
+    for index, (_, release_s) in enumerate(reset_edges_s(sched)):
+        done_s = calibration_end_s(waves, release_s)
+        errors = first_strobe_errors_v(strobe_records(waves, release_s, done_s))
+        if [path for path, _ in errors] != ["n", "p"]:
+            raise MeasureError(f"calibration {index + 1} ran the passes {[path for path, _ in errors]}, not n then p")
+        for path, error in errors:
+            figures[f"first_strobe_{index + 1}{path}_mv"] = error * 1e3
+            worst = abs(error) if worst is None else max(worst, abs(error))
+    figures["first_strobe_error_mv"] = worst * 1e3
+    return figures
+
+
 def idle_figures(waves, line, current_name="i(vdda)", done_name="v(cal_done)", enable_name="v(xch.xcore.cal_en_h)",
                  vddd_name="v(vddd)"):
     """Mean analog supply current between the last hold and the judging instant."""
@@ -390,6 +451,7 @@ def main(argv=None):
             figures = line_figures(waves, sched.lines)
             figures.update(trim_figures(waves))
             figures.update(power_up_figures(waves, sched))
+            figures.update(first_strobe_figures(waves, sched))
         else:
             figures = idle_figures(waves, sched.lines[0])
     except MeasureError as error:

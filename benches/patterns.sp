@@ -12,13 +12,13 @@
 .control
 save v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q) v(xch.trim2_q)
 + v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid) v(xch.strobe_q) v(ibias_trim)
-+ v(xch.xcore.xtrim.unit_gate)
++ v(xch.xcore.xtrim.unit_gate) v(xch.force_n_q) v(xch.force_p_q)
 set wr_singlescale
 set wr_vecnames
 * every node starts at 0 V, as at power-up, so slow bias nodes show
-tran 5n 74.7u uic
+tran 5n 79.7u uic
 wrdata patterns.dat v(out) v(cal_done) v(vddd) v(xch.decision) v(xch.trim4_q) v(xch.trim3_q)
 + v(xch.trim2_q) v(xch.trim1_q) v(xch.trim0_q) v(xch.half_q) v(vrn) v(xch.xcore.xamp.vmid)
-+ v(xch.strobe_q) v(ibias_trim) v(xch.xcore.xtrim.unit_gate)
++ v(xch.strobe_q) v(ibias_trim) v(xch.xcore.xtrim.unit_gate) v(xch.force_n_q) v(xch.force_p_q)
 .endc
 .end

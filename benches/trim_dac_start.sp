@@ -39,10 +39,10 @@ tran 10n 20u uic
 let cells = -i(voutp)
 meas tran final find cells at=19.5u
 let share = cells / final
-* the first strobe comes 2.3 us after the release and tests mid-scale; the second 3.7 us after
-meas tran first_strobe find share at=3.9u
-meas tran second_strobe find share at=5.3u
-meas tran third_strobe find share at=6.7u
+* the first strobe comes 4.8 us after the release and tests mid-scale; the second 6.2 us after
+meas tran first_strobe find share at=6.4u
+meas tran second_strobe find share at=7.8u
+meas tran third_strobe find share at=9.2u
 let second_pct = 100 * abs(second_strobe - 1)
 let third_pct = 100 * abs(third_strobe - 1)
 let current_error_pct = max(second_pct, third_pct)

@@ -55,6 +55,8 @@ device trim_boost_n $nfet {w 1.2 l 4 guard 0 topc 1 botc 1}
 device trim_boost_switch $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
 device trim_boost_hold $pfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
 device trim_boost_p $pfet {w 1 l 2 guard 0 topc 1 botc 1}
+device trim_sink_switch $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 0}
+device trim_sink $nfet {w 1.68 l 2 guard 0 topc 0 botc 1}
 
 load trim_dac_cells -silent
 box values 0 0 0 0
@@ -356,6 +358,42 @@ sky130::draw_contact 0 1.6 0.12 0.08 0.17 mvnsd mvnsc li vert
 rect mcon [expr {$ntap_row_x - 0.085}] [expr {$row_y - 0.7}] [expr {$ntap_row_x + 0.085}] [expr {$row_y + 0.7}]
 rect m1 [expr {$ntap_row_x - 0.115}] [expr {$row_y - 0.76}] [expr {$ntap_row_x + 0.115}] [expr {$row_y + 0.76}]
 
+# Precharge sink to the right of the precharge row: MKS from ibias_trim, MK onto vss with its
+# gate on unit_gate. ibias_trim comes on metal2 from the boost output's via stack, precharge on
+# metal3 above the row from between MNS and MPS, vss on metal2 to the slice bus.
+set sink_y 33.95
+set ks_x 10.5
+set k_x 13.1
+place trim_sink_switch $ks_x $sink_y
+place trim_sink $k_x $sink_y
+# sink: MKS's source to MK's drain
+rect m1 [expr {$ks_x + 0.51}] [expr {$sink_y - 0.3}] [expr {$k_x - 1.03}] [expr {$sink_y}]
+# ibias_trim: MKS's drain to the boost output
+set ks_drain_x [expr {$ks_x - 0.395}]
+via1 $ks_drain_x [expr {$sink_y - 0.08}]
+rect m2 [expr {$boost_out_x - 0.15}] [expr {$sink_y - 0.23}] [expr {$ks_drain_x + 0.145}] [expr {$sink_y + 0.07}]
+# precharge: from the MNS-MPS line up to metal3, along the top and down onto MKS's gate contact
+set pre_x -2.0
+set pre_y [expr {$row_y + 0.5075}]
+set pre_top 34.7
+set ks_gate_y [expr {$sink_y + 0.33}]
+set ks_gate_x [expr {$ks_x + 0.75}]
+rect m1 [expr {$ks_x - 0.23}] [expr {$ks_gate_y - 0.115}] [expr {$ks_gate_x + 0.145}] [expr {$ks_gate_y + 0.115}]
+foreach {x y} [list $pre_x $pre_y $ks_gate_x $ks_gate_y] {
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$pre_top + 0.165}]
+}
+rect m3 [expr {$pre_x - 0.205}] [expr {$pre_top - 0.165}] [expr {$ks_gate_x + 0.205}] [expr {$pre_top + 0.165}]
+# unit_gate: MK's lower gate contact down to the gate strip
+rect m1 [expr {$k_x - 0.115}] [expr {$gate_y - 0.115}] [expr {$k_x + 0.115}] [expr {$sink_y - 0.845}]
+# vss: MK's source on metal2 to the slice bus
+set k_source_x [expr {$k_x + 1.145}]
+set vss_top [expr {$sink_y + 0.75}]
+via1 $k_source_x $vss_top
+rect m2 [expr {$k_source_x - 0.145}] [expr {$vss_top - 0.15}] [expr {$vss_x + 0.15}] [expr {$vss_top + 0.15}]
+rect m2 [expr {$vss_x - 0.15}] $slice_top [expr {$vss_x + 0.15}] [expr {$vss_top + 0.15}]
+
 # ports, in the schematic's order
 set bits {trim4 b4 trim3 b3 trim2 b2 trim1 b1 trim0 b0 half mh1}
 foreach {pin name} $bits {
@@ -382,5 +420,5 @@ puts [format "trim_dac drawn area: %.2f x %.2f um = %.0f um2" $width $height [ex
 gds write $outdir/trim_dac.gds
 save $outdir/trim_dac
 foreach name {trim_unit trim_switch trim_inv_n trim_inv_p trim_driver trim_load trim_comp trim_boost_n \
-    trim_boost_switch trim_boost_hold trim_boost_p} {file delete $outdir/$name.mag}
+    trim_boost_switch trim_boost_hold trim_boost_p trim_sink_switch trim_sink} {file delete $outdir/$name.mag}
 quit -noprompt

@@ -5,14 +5,17 @@
 // a successive-approximation search over the trim code runs twice, and the mean of the two codes
 // is held before cal_done rises. The first pass forces the amplifier's tail into its N pairs and
 // the second, with the comparator inputs exchanged, into its P pairs, so the mean lands midway
-// between the two input paths' offsets.
+// between the two input paths' offsets. Each pass waits in SETTLE with its path forced and the
+// trim at mid-scale before its first step.
 
 `timescale 1ns / 1ps
 
 module channel_ctrl #(
-    // 2.0 us at 35 ns. The trim reference's precharge ends with rst_n and leaves the summing
-    // stage overdriven for about 1.5 us, and the first strobe must see it settled.
-    parameter int SETTLE_CYCLES = 58,
+    // 3.5 us at 35 ns before the N pass. After the supply ramp the amplifier's PMOS bias
+    // takes about 3 us to reach its operating point at the cold corners.
+    parameter int SETTLE_CYCLES = 100,
+    // 1.4 us before the P pass, whose path has carried no current through the N pass
+    parameter int PASS_SETTLE_CYCLES = 40,
     parameter int TRACK_CYCLES  = 9,   // 0.3 us
     parameter int WAIT_CYCLES   = 29,  // hold to strobe, the instant a line is judged
     parameter int ARM_EDGES     = 6    // T1: rising edges after the load before the match is armed
@@ -47,7 +50,7 @@ module channel_ctrl #(
     } state_t;
 
     state_t      state;
-    logic [5:0]  timer;
+    logic [6:0]  timer;
     logic [2:0]  bit_index;
     logic [4:0]  code;
     logic [4:0]  first_code;
@@ -91,9 +94,11 @@ module channel_ctrl #(
             case (state)
                 SETTLE: begin
                     cal_en  <= 1'b1;
-                    force_n <= 1'b1;
-                    timer  <= timer + 6'd1;
-                    if (timer == SETTLE_CYCLES - 1) begin
+                    trim    <= code;
+                    if (!second_pass)
+                        force_n <= 1'b1;
+                    timer  <= timer + 7'd1;
+                    if (timer == (second_pass ? PASS_SETTLE_CYCLES : SETTLE_CYCLES) - 1) begin
                         timer <= '0;
                         state <= TRACK;
                     end
@@ -102,7 +107,7 @@ module channel_ctrl #(
                 TRACK: begin
                     hold  <= 1'b0;
                     trim  <= code;
-                    timer <= timer + 6'd1;
+                    timer <= timer + 7'd1;
                     if (timer == TRACK_CYCLES - 1) begin
                         timer <= '0;
                         hold  <= 1'b1;
@@ -111,7 +116,7 @@ module channel_ctrl #(
                 end
 
                 WAIT: begin
-                    timer <= timer + 6'd1;
+                    timer <= timer + 7'd1;
                     if (timer == WAIT_CYCLES - 1) begin
                         timer  <= '0;
                         strobe <= 1'b1;
@@ -147,6 +152,7 @@ module channel_ctrl #(
                         repeated    <= 1'b0;
                         bit_index   <= 3'd4;
                         code        <= 5'b10000;
+                        state       <= SETTLE;
                     end else begin
                         trim  <= mean_sum[5:1];
                         half  <= mean_sum[0];

@@ -10,7 +10,12 @@ module channel_ctrl_tb;
     localparam real PERIOD_NS = 35.0;
     localparam real RAMP_DELAY_NS = 8.0;
     localparam real JUDGE_NS = 1000.0;
-    localparam real SETTLE_NS = 2000.0;
+    // SETTLE's 100 periods before the N pass count from the first edge after the release, which
+    // may come at once, so 99 whole periods; its 40 before the P pass count from an edge
+    localparam real SETTLE_NS = 3465.0;
+    localparam real PASS_SETTLE_NS = 1400.0;
+    // 40 us from the start of the supply ramp, less the earliest release the datasheet allows
+    localparam real CAL_LIMIT_NS = 34250.0;
     localparam real TRACK_NS = 300.0;
     localparam real WAIT_NS = 1000.0;
     localparam int ARM_EDGES = 6;
@@ -141,10 +146,10 @@ module channel_ctrl_tb;
     task automatic calibrate(input int stop_cycle);
         int cycles, step, trial, weight, first_code, expected_code, passes, held_state, steps, short_tracks;
         int enable_low, selector_high, half_high, bad_strobes, path_wrong;
-        bit second, repeated, done, above, was_hold, was_strobe, on_p, expect_n, expect_p;
+        bit second, repeated, done, above, was_hold, was_strobe, on_p, expect_n, expect_p, p_first;
         string first_path_wrong;
         int strobes_in_step;
-        real release_ns, edge_ns, fall_ns, rise_ns, shortest_ns, error_mv;
+        real release_ns, edge_ns, fall_ns, rise_ns, shortest_ns, error_mv, p_start_ns;
         logic [4:0] held_trim;
 
         vrn = bus_v(CAL_INDEX);
@@ -180,6 +185,8 @@ module channel_ctrl_tb;
         repeated = 1'b0;
         done = 1'b0;
         on_p = 1'b0;
+        p_first = 1'b0;
+        p_start_ns = 0.0;
         was_hold = 1'b0;
         was_strobe = 1'b0;
         held_trim = trim;
@@ -210,6 +217,11 @@ module channel_ctrl_tb;
                     if (edge_ns - release_ns < SETTLE_NS + TRACK_NS)
                         fail($sformatf("first hold %.0f ns after rst_n rose, under %.0f ns", edge_ns - release_ns,
                                        SETTLE_NS + TRACK_NS));
+                end else if (p_first) begin
+                    p_first = 1'b0;
+                    if (edge_ns - p_start_ns < PASS_SETTLE_NS + TRACK_NS)
+                        fail($sformatf("first hold of the P pass %.0f ns after its path was forced, under %.0f ns",
+                                       edge_ns - p_start_ns, PASS_SETTLE_NS + TRACK_NS));
                 end else if (edge_ns - fall_ns < TRACK_NS) begin
                     short_tracks++;
                     if (edge_ns - fall_ns < shortest_ns)
@@ -228,6 +240,10 @@ module channel_ctrl_tb;
             if (hold === 1'b0 && was_hold) begin
                 fall_ns = edge_ns;
                 bad_strobes += strobes_in_step != 1;
+                if (second && !on_p) begin
+                    p_first = 1'b1;
+                    p_start_ns = edge_ns;
+                end
                 on_p = second;
             end
 
@@ -309,6 +325,8 @@ module channel_ctrl_tb;
         end
 
         // cal_done
+        if ($realtime - release_ns > CAL_LIMIT_NS)
+            fail($sformatf("cal_done %.0f ns after rst_n rose, over %.0f ns", $realtime - release_ns, CAL_LIMIT_NS));
         if (short_tracks > 0)
             miss("track_time", $sformatf("%0d of %0d search steps tracked %.0f ns, under %.0f ns",
                                          short_tracks, steps, shortest_ns, TRACK_NS));

@@ -448,3 +448,87 @@ def test_recalibration_that_never_ends_fails(tmp_path):
     waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
     with pytest.raises(ml.MeasureError):
         ml.power_up_figures(waves, sched)
+
+
+N_STATES = (32, 16, 24, 28, 30)
+P_STATES = (32, 48, 40, 36, 34)
+
+
+def search_waves(first_errors_v=(0.0007, -0.0003), release_s=6e-6, done_s=23e-6, vddd=1.8, passes="np",
+                 states=(N_STATES, P_STATES), far_error_v=0.0):
+    """One calibration: each pass strobes five times, 1.4 us apart, on its forced path. The
+    settled out - vrn lies on a line in the trim state, 0.6 mV a state on N and 0.7 on P, and each
+    pass's first strobe sits first_errors_v off it. A later strobe more than 16 states from
+    mid-scale reads far_error_v off the line."""
+    time = np.arange(0.0, 30e-6 + 1e-12, 5e-9)
+    columns = {"time": time, "v(vddd)": np.minimum(time / 5e-6, 1.0) * vddd,
+               "v(vrn)": np.full(time.shape, 1.6), "v(out)": np.full(time.shape, 1.2),
+               "v(xch.strobe_q)": np.zeros(time.shape), "v(cal_done)": np.where(time >= done_s, vddd, 0.0)}
+    for name in list(ml.FORCE_LINES.values()) + list(ml.TRIM_LINES):
+        columns[name] = np.zeros(time.shape)
+    starts = (8.0e-6, 16.0e-6)
+    lines = {"n": (0.0004, 0.0006), "p": (-0.0002, 0.0007)}
+    for index, path in enumerate(passes):
+        start = starts[index]
+        inside = (time >= start - 1.5e-6) & (time < start + 6.4e-6)
+        columns[ml.FORCE_LINES[path]][inside] = vddd
+        offset, slope = lines[path]
+        for step, state in enumerate(states[index]):
+            strobe_s = start + step * 1.4e-6
+            window = (time >= strobe_s - 1.0e-6) & (time < strobe_s + 0.3e-6)
+            error = offset + slope * (state - 32)
+            if step == 0:
+                error += first_errors_v[index]
+            elif abs(state - 32) > 16:
+                error += far_error_v
+            columns["v(out)"][window] = 1.6 + error
+            for bit, name in enumerate(ml.TRIM_LINES):
+                columns[name][window] = ((state >> (5 - bit)) & 1) * vddd
+            columns["v(xch.strobe_q)"][(time >= strobe_s) & (time < strobe_s + 35e-9)] = vddd
+    return columns
+
+
+def one_release(release_ns=6000.0):
+    return line_vectors.Schedule(0, events={0.0: {"rst_n": 0}, release_ns: {"rst_n": 1}})
+
+
+@pytest.mark.parametrize("errors, worst", [((0.0007, -0.0003), 0.7), ((-0.0003, 0.0007), 0.7),
+                                           ((0.0003, -0.0007), 0.7), ((0.00005, 0.0), 0.05)])
+def test_first_strobe_against_the_settled_line(tmp_path, errors, worst):
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", search_waves(errors)))
+    figures = ml.first_strobe_figures(waves, one_release())
+    assert figures["first_strobe_error_mv"] == pytest.approx(worst, abs=1e-6)
+    assert figures["first_strobe_1n_mv"] == pytest.approx(errors[0] * 1e3, abs=1e-6)
+    assert figures["first_strobe_1p_mv"] == pytest.approx(errors[1] * 1e3, abs=1e-6)
+
+
+def test_first_strobe_fit_ignores_states_far_from_mid_scale(tmp_path):
+    states = ((32, 16, 2, 24, 30), P_STATES)
+    columns = search_waves((0.0002, 0.0001), states=states, far_error_v=0.05)
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    errors = ml.first_strobe_errors_v(ml.strobe_records(waves, 6e-6, 23e-6))
+    assert [path for path, _ in errors] == ["n", "p"]
+    assert errors[0][1] == pytest.approx(0.0002, abs=1e-9)
+    assert errors[1][1] == pytest.approx(0.0001, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", ["no_force_line", "both_forced", "one_state", "off_mid_scale", "p_first",
+                                    "no_vrn"])
+def test_first_strobe_refuses_a_bad_record(tmp_path, change):
+    states, passes = (N_STATES, P_STATES), "np"
+    if change == "one_state":
+        states = ((32, 30, 30, 30, 30), P_STATES)
+    elif change == "off_mid_scale":
+        states = ((30, 16, 24, 28, 30), P_STATES)
+    elif change == "p_first":
+        passes = "pn"
+    columns = search_waves(states=states, passes=passes)
+    if change == "no_force_line":
+        del columns[ml.FORCE_LINES["p"]]
+    elif change == "both_forced":
+        columns[ml.FORCE_LINES["n"]][:] = 1.8
+    elif change == "no_vrn":
+        del columns["v(vrn)"]
+    waves = ml.read_waves(write_waves(tmp_path / "w.dat", columns))
+    with pytest.raises(ml.MeasureError):
+        ml.first_strobe_figures(waves, one_release())

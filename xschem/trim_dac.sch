@@ -482,3 +482,20 @@ T {Holds the mirror off. Left to itself its gate
 drifts up for microseconds and leaks into the
 pin. Minimum, it only pulls a gate to vdda.} 1540 3350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 1 {name=l297 lab=ibias_trim}
+C {lab_pin.sym} -20 3600 0 0 {name=l298 lab=precharge}
+C {lab_pin.sym} 20 3630 0 1 {name=l299 lab=sink}
+C {lab_pin.sym} 20 3600 0 1 {name=l300 lab=vss}
+T {switch, minimum: it passes the precharge's
+0.3 uA from the pin while rst_n is low} -60 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3600 0 0 {name=MKS W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 3570 0 1 {name=l301 lab=sink}
+C {lab_pin.sym} 380 3600 0 0 {name=l302 lab=unit_gate}
+C {lab_pin.sym} 420 3630 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 420 3600 0 1 {name=l304 lab=vss}
+T {precharge sink, W/L of 40 units: with the
+four reference units it takes the precharge's
+0.3 uA at a gate 26 mV under (ss_cold) to 34 mV
+over (ff_hot) its final value, where the
+reference units alone ran ten times their current} 340 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3600 0 0 {name=MK W=1.68 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
