@@ -310,12 +310,12 @@ Findings
        forced states at 1.6 V, and the model has force_n and force_p inputs. patterns prints the
        trim it held (held_trim_code) and linearity the trim the model holds on the same corner's
        figures (held_state).
-     - patterns and linearity at every corner: both hold 32 at four corners, and at ff_hot the
-       model holds 34 (signoff/pending, held_trim_agreement).
+     - patterns and linearity at every corner: the transistors hold 31 or 32 and the model 32, or
+       34 at ff_hot (signoff/pending, held_trim_agreement).
    * - R32
      - The DAC's gates charged from 30 nA alone, so the power-up search saw no trim current.
      - serious
-     - A vdda follower drives them, with a precharge during reset and a 2 us wait before the search.
+     - A vdda follower drives them, with a precharge during reset and a wait before the search (R35).
      - Rows trim_reference_settle, trim_recalibration, reference_start, reference_margin.
    * - R33
      - The README gave 30 uW, the missed stretch figure, and the line-end figures without the ladder
@@ -328,6 +328,12 @@ Findings
      - moderate
      - Compensation capacitors 0.51 pF; loop reads every 25 mV from 1.2 to 2.0 V.
      - phase_margin, phase_margin_low_supply.
+   * - R35
+     - Released at 5.75 us, each pass's first strobe at ss_cold read 7 mV off: precharge
+       overdrive, slow PMOS bias start, idle P path.
+     - serious
+     - Precharge sink; waits of 3.5 us and 1.4 us.
+     - first_strobe; ctrl.
 
 Runs for R2
 -----------

@@ -43,14 +43,14 @@ two input paths, which serve the bottom and the top of the range.
 | vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
 | vddd | supply | 1.8 V +-5% | logic supply |
 | ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
-| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V (extracted, trim_dac_start in the CI run of commit 32cd613) | trim DAC reference |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V (extracted, trim_dac_start in the CI run of commit 83dfe62) | trim DAC reference |
 | vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
 | qck | input | 1.8 V, 35 ns period | clock |
 | dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |
 | di[7:0], load | input | 1.8 V | code, latched when load is seen on a qck rising edge |
 | rst_n | input | 1.8 V | released 1 us after both supplies are good, which starts calibration; the trim reference is precharged while it is low |
 | out | output | 0.4 to 2.8 V | column output |
-| cal_done | output | 1.8 V | high once the trim code is final, about 16 us after rst_n |
+| cal_done | output | 1.8 V | high once the trim code is final, 18.9 us after rst_n, or 32.9 us if both passes of the search are repeated |
 
 ibias_trim is separate from ibias because the offset being trimmed is a threshold mismatch,
 constant over temperature, and the amplifier's gm is held constant by its PTAT bias. A
@@ -61,8 +61,7 @@ current up to 2.2 V (doc/notes/trim-reference-start.md).
 
 ## Results
 
-Every figure below comes from the CI run of commit 418b94a, and the CI run of commit 83c1d42 gave
-the same (`.ci/run` on a clean clone, which runs
+Every figure below comes from the CI run of commit 83dfe62 (`.ci/run` on a clean clone, which runs
 `signoff run` on each configuration in signoff/). Source names what was simulated. The extracted
 core is the three drawn blocks (sampling_network, interpolating_amp and trim_dac) as extracted
 with their wiring capacitance, with the level shifters, the comparator and the kit's logic cells
@@ -71,17 +70,17 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 
 | Row | Limit | Figure | Worst at | Source | Verdict |
 |---|---|---|---|---|---|
-| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.77 mV | tt | extracted core | met |
-| function: the same at every corner | at most 6 mV | 2.91 mV | ss_cold | extracted core | met |
-| static_current: vdda with both bias currents, tt | at most 18 uA | 16.93 uA | tt | extracted core | met |
-| static_current_stretch | at most 9 uA | 16.93 uA | tt | extracted core | missed (stretch) |
-| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.96 mV | ss_cold | extracted core | met |
+| function_typical: H-stripe and H-bar line-end error, tt | at most 6 mV | 2.19 mV | tt | extracted core | met |
+| function: the same at every corner | at most 6 mV | 2.81 mV | ff_hot | extracted core | met |
+| static_current: vdda with both bias currents, tt | at most 18 uA | 16.92 uA | tt | extracted core | met |
+| static_current_stretch | at most 9 uA | 16.92 uA | tt | extracted core | missed (stretch) |
+| settling: 1.0 us after the last hold against final, 0 to 255 and back | at most 4.7 mV | 0.97 mV | ss_cold | extracted core | met |
 | quarter_steps: levels 01, 10, 11 against ideal quarter steps | at most 1.4 mV | 0.28 mV | ff_hot | extracted core | met |
-| calibration_time: cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic | met |
+| calibration_time: cal_done after the start of the supply ramp, rst_n released at 5.75 us | at most 40 us | 24.68 us | every corner | extracted core with logic | met |
 | phase_margin: with the column load, worst of 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V | at least 50 deg | 54.2 deg | ff_cold | extracted core | met |
 | phase_margin_low_supply (own row): the same at ff, hot and cold, vdda 3.135 V | at least 50 deg | 52.6 deg | ff, -40 C, at 1.45 V | extracted core | met |
-| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 7.20 mV | ss_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
-| pretrim_error (stretch, printed) | | 20.32 mV | ss_hot, seed 4 | extracted blocks | printed |
+| trimmed_error: codes 32, 128, 224 after trim, 20 seeds at four corners | at most 6 mV | 7.27 mV | ff_cold, seed 4 | search on the model, error on the extracted blocks | missed, pending |
+| pretrim_error (stretch, printed) | | 20.47 mV | ss_hot, seed 4 | extracted blocks | printed |
 | inl: every code, against the line through codes 0 and 255 | at most 0.5 LSB | 0.177 LSB | ff_hot | model on extracted blocks | met |
 | dnl: every code | at most 0.3 LSB | 0.0153 LSB | ss_cold | model on extracted blocks | met |
 | dnl_stretch | at most 0.15 LSB | 0.0153 LSB | ss_cold | model on extracted blocks | met (stretch) |
@@ -89,17 +88,18 @@ on the extracted blocks at the same corner and seed (doc/model.md). The worst co
 | ctrl_bench: channel_ctrl's self-checking testbench on the model | 0 failures | 0 | | RTL and model | met |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
 | flow_routing: channel_ctrl routed by the stock flow, sky130hd | 0 violations | 0 | | routed netlist | met |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.86 ns | slow | routed netlist | met |
-| flow_hold: worst hold slack, the same | at least 0 ns | 0.24 ns | fast | routed netlist | met |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 15.90 ns | slow | routed netlist | met |
+| flow_hold: worst hold slack, the same | at least 0 ns | 0.23 ns | fast | routed netlist | met |
 | kickback (own row): code 128 after a climbing ramp against still buses | at most 0.5 mV | 2.27 mV | ff_hot | extracted core | missed, pending |
 | level_span (own row): one line in every eighth after a distant code, against code 128 | at most 2 mV | 3.51 mV | ff_hot | extracted core | missed, pending |
 | trim_temperature (own row): trim found at -40 C, error at 100 C, codes 32, 128, 224 | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C | met |
-| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.43 mV | ss_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
-| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.2% | ss_cold | extracted core | met |
-| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 4.37 mV | ss_cold | extracted core with logic | met |
+| trim_midway (own row): trimmed error less half the N-to-P difference d | at most 0.5 mV | 1.44 mV | ff_cold, seed 17 | search on the model, error on the extracted blocks | missed, pending |
+| decision_level (own row): decision held for 2 ns, share of vddd | at most 103% | 100.1% | ss_cold | extracted core | met |
+| vmid_settle (own row): vmid against its final value at the release of rst_n and at cal_done | at most 5 mV | 3.55 mV | ss_hot | extracted core with logic | met |
 | cal_done_power_up (own row): cal_done before rst_n is released, share of vddd | at most 10% | 0.58% | ss_cold | extracted core with logic | met |
-| trim_reference_settle (own row): trim DAC gates against final at every strobe after the first, from power-up | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic | met |
+| trim_reference_settle (own row): trim DAC gates against final at every strobe after the first, from power-up | at most 0.4 mV | 0.09 mV | ss_hot | extracted core with logic | met |
 | trim_recalibration (own row): trim held from power-up against a second calibration after a reset | at most 0 half steps | 0 half steps | every corner | extracted core with logic | met |
+| first_strobe (own row): output at each pass's first strobe against its settled value, from power-up and after a reset | at most 0.5 mV | 0.16 mV | tt | extracted core with logic | met |
 
 The line-end figures hold on the specification's ladder of 318 fF a channel. Each channel loads
 vrn with 997 fF while tracking (LSBs 00, tt), and with that load on every section a flat field
@@ -107,31 +107,34 @@ fails the 6 mV limit at the outermost channel.
 
 The search runs each pass on one input path (doc/notes/split-path-calibration.md), and lands near
 midway between them at every corner. What is left at codes 32 and 224 is then about half of d,
-the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 2 of 20
-seeds over 6 mV at ss_hot (6.38 mV), 1 at ss_cold (7.20 mV), 2 at ff_hot (6.31 mV) and 2 at
-ff_cold (6.77 mV). The redrawn amplifier extracts its devices in another order, so each seed
-draws other mismatch than in earlier runs: the worst error before trim, which no capacitor
-moves, is 20.32 mV against 25.90 mV. On the earlier draw 4 or 5 seeds a corner missed (up to
+the N-to-P offset difference of each seed. trimmed_error misses at every corner it names: 1 of 20
+seeds over 6 mV at ss_hot (6.14 mV), 2 at ss_cold (6.41 mV), 1 at ff_hot (6.11 mV) and 2 at
+ff_cold (7.27 mV). The redrawn amplifier extracts its devices in another order, so each seed
+draws other mismatch than in the runs before commit 418b94a: the worst error before trim, which
+no capacitor moves, is 20.47 mV against 25.90 mV. On the earlier draw 4 or 5 seeds a corner missed (up to
 9.45 mV, CI run of commit 32cd613), and in the CI runs of commits 673146a and 8a69c52 half of d
 was itself over 6 mV on 3 or 4 seeds a corner (up to 8.41 mV), so no trim code meets the row
 there and d must shrink (sigma 7.8 to 8.1 mV in those runs). trim_midway misses by up to
-0.93 mV. The held mean of two whole pass codes can land up to
+0.94 mV. The held mean of two whole pass codes can land up to
 one state (0.61 to 0.76 mV) from midway, so a few seeds in each corner miss 0.5 mV on rounding
 alone, and the two paths' trim gains differ (path_gain_ratio 0.97 at ss_hot to 1.23 at ff_cold
-without mismatch, 0.91 to 1.35 with it), which adds most when cold.
+without mismatch, 0.91 to 1.36 with it), which adds most when cold.
 kickback and level_span are met or nearly so on schematics (0.75 mV at ss_hot and 0.81 to
 1.44 mV). The drawn sampling network's held nodes follow the climbing buses by about 1 mV, and
 the drawn amplifier's follower sources add about 1.3 mV more (signoff/pending says what each
 needs).
 
-patterns runs from every node at 0 V. Its calibration from power-up holds trim state 32 (twice the
-code plus the half cell) at every corner, and so does a second calibration after a later reset.
-The trim DAC's gates are within 0.12 mV of their final value at every strobe after the first, at
-every corner. The model, run by linearity on the same corner's block
-figures, holds 32 at four corners and 34 at ff_hot, one code apart. There both of the model's
-passes end on decisions within 0.05 mV of the trip point, closer than the model's agreement with
-the transistors, and the case stands in signoff/pending (held_trim_agreement). vmid is 0.19 to
-4.37 mV from its final value at the release of rst_n and at cal_done, and moves by up to 9.3 mV
+patterns runs from every node at 0 V and releases rst_n at 5.75 us, 1 us after the supplies are
+within 5%. Its calibration from power-up holds trim state 31 (twice the code plus the half cell)
+at tt, ss_cold and ff_cold and 32 at ss_hot and ff_hot, and a second calibration after a later
+reset holds the same at every corner. At the first strobe of each pass the output is within
+0.16 mV of where that pass's later strobes put it, and the trim DAC's gates are within 0.09 mV
+of their final value at every strobe after the first, at every corner. The model, run by
+linearity on the same corner's block figures, holds 32 at four corners and 34 at ff_hot: the
+same state as the transistors at ss_hot, one state away at tt, ss_cold and ff_cold, and two at
+ff_hot. It agrees with the transistors to 0.49 to 0.77 mV at 1.6 V against a state near 0.7 mV,
+so agreement to the state needs a closer model (signoff/pending, held_trim_agreement). vmid is 0.85 to
+3.55 mV from its final value at the release of rst_n and at cal_done, and moves by up to 7.0 mV
 during the search, which runs on a forced path and does not use it.
 
 The model's INL is a bow with its peak at code 127 (0.13 to 0.18 LSB), where the offset's change
@@ -175,32 +178,33 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 ### Run time
 
-The CI run of commit 83c1d42 (a clean clone, HOME an empty folder) took 16 min 52 s on 8 cores and
-106 CPU-minutes (6,300 s user and 56 s system time of `time bash .ci/run`), with up to eight
-simulations at once. Its figures equal those of the CI run of commit 418b94a in every row. The
-wall times of each run (one ngspice thread each, so CPU time is close to wall time), read from
-the run folders' file times:
+The CI run of commit 83dfe62 (a clean clone, HOME an empty folder) took 41 min 37 s on 8 cores and
+256 CPU-minutes (15,217 s user and 145 s system time of `time bash .ci/run`), with up to eight
+simulations at once. The wall times of each run (one ngspice thread each, so CPU time is close
+to wall time), read from the run folders' file times:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
-| patterns | 302 s | 288 s | 305 s | 300 s | 303 s | 25.0 |
-| idle | 108 s | | | | | 1.8 |
-| loop | 135 s | 116 s | 135 s | 108 s, and 77 s at 3.135 V | 123 s, and 93 s at 3.135 V | 13.1 |
-| levels | 89 s | 86 s | 103 s | 96 s | 104 s | 8.0 |
-| span | 100 s | 101 s | 107 s | 99 s | 105 s | 8.5 |
-| agreement | 81 s | 78 s | 84 s | 74 s | 87 s | 6.7 |
-| linearity | 68 s | 58 s | 68 s | 54 s | 56 s | 5.1 |
-| trim_temperature | 24 s | 27 s | | 23 s | | 1.2 |
-| trim_mismatch, 20 samples a corner | | 80 samples, 19.1 s each on average | | | | 25.5 |
-| ctrl | 2 s | | | | | 0.0 |
-| flow (up to 3 threads) | 102 s | | | | | about 2 |
+| patterns | 712 s | 703 s | 711 s | 704 s | 724 s | 59.2 |
+| idle | 323 s | | | | | 5.4 |
+| loop | 240 s | 214 s | 252 s | 182 s, and 273 s at 3.135 V | 232 s, and 370 s at 3.135 V | 29.4 |
+| levels | 247 s | 232 s | 255 s | 228 s | 243 s | 20.1 |
+| span | 271 s | 232 s | 231 s | 212 s | 214 s | 19.3 |
+| agreement | 264 s | 270 s | 287 s | 262 s | 293 s | 22.9 |
+| linearity | 95 s | 91 s | 99 s | 118 s | 124 s | 8.8 |
+| trim_temperature | 80 s | 81 s | | 50 s | | 3.5 |
+| trim_mismatch, 20 samples a corner | | 80 samples, 48.2 s each on average | | | | 64.3 |
+| ctrl | 7 s | | | | | 0.1 |
+| flow (up to 3 threads) | 318 s | | | | | about 6 |
 
-The planted faults reran patterns at tt, linearity at every corner and ctrl, in 209 s of wall
-time. loop steps one copy through 35 levels (doc/notes/phase-margin-mid-range.md) and runs twice
-more for phase_margin_low_supply, so it costs 13.1 CPU-minutes where it cost 5.6 in the CI run
-of commit 75f77c0. This host is faster than the one of the CI run of commit 8a69c52
-(179 CPU-minutes), on which unchanged decks took about 1.5 times as long. At that speed the run
-would come to about 180 CPU-minutes, about 90 minutes on a 2-core machine, inside CI's 120.
+The planted faults reran patterns at tt, linearity at every corner and ctrl, in 570 s of wall
+time. This host is slower than the one of the CI run of commit 83c1d42 (106 CPU-minutes):
+levels and span, whose decks did not change, took 2.0 to 2.8 times as long, and levels at tt
+took 150 s with nothing else running against 247 s in the run, so eight simulations at once
+slow each by about 1.6 times here. patterns and idle simulate 5.0 and 2.1 us more than before,
+about 7% of each. Over the about 200 CPU-minutes that a 2-core CI machine allows, the run stands
+in signoff/pending (ci_run_time); with two simulations at once on this host it would come to
+about 160 CPU-minutes, an estimate from the 1.6 above that was not run.
 
 Block figures from the block decks in benches/blocks (schematic, run while designing each block)
 are in doc/blocks.md, with the design targets that the blocks do not reach yet.

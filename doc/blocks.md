@@ -249,7 +249,10 @@ settles in microseconds rather than the 21 to 26 us that the pin's 30 nA alone n
 capacitor on the pin (MC, about 75 fF once inverted) sets the loop's dominant pole. While the
 `precharge` input is high (rst_n low, through a level shifter in channel_core), a 1.2/4 mirror of
 the amplifier's `vbn` (MNB, about 0.3 uA) charges the pin through MPB1 and MPB2, and MPS holds the
-mirror's gate at vdda otherwise. The follower's load draws 0.14 to 0.36 uA from vdda (extracted,
+mirror's gate at vdda otherwise. In the same state MKS (0.42/0.5) connects MK (1.68/2, the W/L
+of 40 units, gate on unit_gate) to the pin, so the precharge flows through MK and the reference
+units together and unit_gate sits near its final value rather than ten times the units' current
+(doc/notes/first-strobe-power-up.md). The follower's load draws 0.14 to 0.36 uA from vdda (extracted,
 scratch decks of the DAC alone), and the pin settles at the voltages in the table below. The DAC's own configuration judges the reference
 with 50 fF of wiring on the pin and the outputs held 0.3 V under vdda, where the amplifier's
 folding nodes sit: trim_dac_start ramps vdda in 100 ns with vddd 0.5 us later and releases rst_n
@@ -257,15 +260,15 @@ at 1.6 us, and trim_dac_loop reads the loop gain from an ac current into the pin
 
 | Figure (extracted, 50 fF on the pin) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| current error at the second and third strobes (%) | 0.06 | 0.16 | 0.01 | 0.27 | 0.01 |
-| share of final current at the first strobe | 1.013 | 1.027 | 1.004 | 1.031 | 1.004 |
-| phase margin (deg) | 80.8 | 77.6 | 80.2 | 81.7 | 83.7 |
-| crossover (kHz) | 265 | 203 | 323 | 222 | 358 |
-| pin voltage (V) | 1.888 | 1.731 | 2.169 | 1.587 | 2.021 |
-| full scale, 31 units (nA) | 231.4 | 231.6 | 230.4 | 232.1 | 231.1 |
+| current error at the second and third strobes (%) | 0.00002 | 0.0002 | 0.00001 | 0.0012 | 0.00003 |
+| share of final current at the first strobe | 1.00000 | 1.00004 | 0.99999 | 1.00013 | 1.00000 |
+| phase margin (deg) | 80.8 | 77.5 | 80.2 | 81.6 | 83.7 |
+| crossover (kHz) | 262 | 201 | 321 | 219 | 355 |
+| pin voltage (V) | 1.888 | 1.730 | 2.169 | 1.586 | 2.021 |
+| full scale, 31 units (nA) | 231.3 | 231.4 | 230.3 | 230.6 | 231.1 |
 
-These come from `signoff sim signoff/trim_dac.toml trim_dac_start trim_dac_loop` at each corner on
-the tree committed with this table. Without the 50 fF the phase margin at tt is 74.9 deg. The
+These come from `signoff run signoff/trim_dac.toml` on commit 83dfe62, whose strobes come 4.8,
+6.2 and 7.6 us after the release. Without the 50 fF the phase margin at tt is 74.9 deg. The
 first strobe tests mid-scale, where the DAC's two sides differ by half a unit, so its current's
 scale does not move that decision (doc/notes/trim-reference-start.md).
 
@@ -313,7 +316,10 @@ The follower, its load and the compensation device sit above the top slice, wher
 strip on metal1 reaches the load and the pin reaches both lower gate contacts on metal3. The
 precharge row runs above the array: its two nfets beside the array's substrate tap, which runs on
 up to them, and its three pfets in an nwell of their own tapped to vdda, whose metal2 line joins
-the follower's drain. precharge and vbn are labelled on metal1 at their gate contacts.
+the follower's drain. MKS and MK stand to the right of that nwell, inside the block's outline:
+the pin reaches MKS on metal2 from the mirror's output, precharge on metal3 from between MNS and
+MPS, MK's gate drops to the units' gate strip on metal1, and its source joins the vss bus on
+metal2. precharge and vbn are labelled on metal1 at their gate contacts.
 
 The block measures 34.0 by 36.8 um, 1270 um2 as sign-off counts it (trim_dac.area_um2; 1139 um2
 before the reference driver and precharge), against a target of 300 um2. The units' gates alone take 361 um2 (43 of 0.42 by 20 um), and the 20 um
@@ -321,20 +327,19 @@ length is what keeps the 7.5 nA unit in weak inversion, so the target cannot hol
 The drain columns and the switch slices add 11.7 um to the 21.5 um width of the unit column.
 Extraction finds 130 fF of wiring capacitance in all.
 
-`signoff run signoff/trim_dac.toml` on the tree committed with the reference driver passes DRC
-(KLayout deck and Magic's full rules), LVS (54 devices once netgen merges parallel units, 14
-ports) and its three rows on the extracted netlist: monotonic over the 64 states, reference_start
+`signoff run signoff/trim_dac.toml` on commit 83dfe62 passes DRC (KLayout deck and Magic's full
+rules), LVS (71 devices and 14 ports match) and its three rows on the extracted netlist: monotonic over the 64 states, reference_start
 and reference_margin, at every corner. Its bench holds outp and outn 0.3 V under the analog supply, where the
 amplifier's folding nodes sit (3.0 V at tt), so the hold follows each corner's vdd.
 
 | Figure (extracted, outputs at vdd - 0.3 V) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| unit (nA) | 3.756 | 3.758 | 3.740 | 3.768 | 3.753 |
-| code step, differential (nA) | 7.51 | 7.52 | 7.48 | 7.54 | 7.51 |
-| DNL of the code step (LSB) | 0.008 | 0.010 | 0.008 | 0.009 | 0.006 |
-| smallest step between states (nA) | 3.66 | 3.69 | 3.52 | 3.71 | 3.52 |
+| unit (nA) | 7.455 | 7.458 | 7.420 | 7.435 | 7.443 |
+| code step, differential (nA) | 14.91 | 14.92 | 14.84 | 14.87 | 14.89 |
+| DNL of the code step (LSB) | 0.006 | 0.008 | 0.006 | 0.006 | 0.004 |
+| smallest step between states (nA) | 7.02 | 7.21 | 6.81 | 7.15 | 6.77 |
 | monotonic over all 64 states | yes | yes | yes | yes | yes |
-| total (nA) | 118.3 | 118.4 | 117.9 | 118.7 | 118.3 |
+| total (nA) | 234.9 | 235.0 | 233.8 | 234.2 | 234.5 |
 
 With mismatch the block is not monotonic at every seed. In 30 seeds at tt on the extracted
 netlist, one reversed the step from state 31 to state 32 by 0.24 nA

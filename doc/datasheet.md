@@ -3,7 +3,7 @@
 camstair is one channel of an AMOLED source driver, built to repeat hundreds of times on a die.
 It drives one column line from an 8-bit code with 9.375 mV steps from 0.4 V to 2.79 V, and
 trims its own amplifier offset at power-up. It draws 16.9 uA from the 3.3 V supply at tt (idle
-bench, extracted core, CI run of commit 418b94a) and nothing from the 1.8 V logic supply
+bench, extracted core, CI run of commit 83dfe62) and nothing from the 1.8 V logic supply
 between lines.
 
 The channel uses ramp-signal driving with two-step interpolation. Two ramp buses shared by every
@@ -51,7 +51,7 @@ with the comparator inputs exchanged, cancels the amplifier's offset at the code
 | vdda, vss | supply | 3.3 V +-5%, 0 | analog supply and ground |
 | vddd | supply | 1.8 V +-5% | logic supply |
 | ibias | input | 1 uA at 27 C, PTAT, into the pin | amplifier and comparator bias |
-| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V (extracted, trim_dac_start in the CI run of commit 32cd613) | trim DAC reference |
+| ibias_trim | input | 30 nA, temperature-independent, into the pin, which sits at 1.59 to 2.17 V (extracted, trim_dac_start in the CI run of commit 83dfe62) | trim DAC reference |
 | vrn, vrp | input | 0.4 to 2.8 V | ramp buses Vr(n) and Vr(n+1) |
 | qck | input | 1.8 V, 35 ns period | clock |
 | dco[5:0] | input | 1.8 V | broadcast count, moves on qck falling edges |
@@ -82,22 +82,24 @@ edge after the count equals di[7:2], when every bus has settled for 27 ns and no
 yet. The last possible hold is 2.45 us into the line, and the output is valid 1 us later.
 
 While rst_n is low, a mirror of the amplifier's bias charges the ibias_trim pin, through which the
-trim DAC's reference settles, so the reference is near its final value when rst_n rises. The die
-then holds the buses at the code-128 level. channel_ctrl enables the comparator, waits 2.0 us for
-the amplifier to settle from that precharge, and runs five successive-approximation steps, each
-tracking for 315 ns, holding,
-waiting 1.0 us and strobing the comparator once, so each decision sees the pedestal and droop of
-a line at its judging instant. The amplifier's tail is forced into its N input pairs, which serve
-the bottom of the range, for this first pass. A second pass runs with the comparator inputs
-exchanged and the tail forced into the P pairs, which serve the top, and the mean of the two
-codes is held, the half-step cell carrying its half, so the trim lands near midway between the
-two input paths' offsets. A pass that ends at either end of the range is repeated once on the
-same path. cal_done then rises, 22.05 us after the supplies start to ramp, and loads are taken
-from then on.
+trim DAC's reference settles, so the reference is near its final value when rst_n rises; a
+switched sink beside the reference units takes that current, so the units stay near their own.
+The die then holds the buses at the code-128 level. channel_ctrl enables the comparator, forces
+the amplifier's tail into its N input pairs, which serve the bottom of the range, and waits
+3.5 us, in which the amplifier's bias finishes its start after the supply ramp. It then runs
+five successive-approximation steps, each tracking for 315 ns, holding, waiting 1.0 us and
+strobing the comparator once, so each decision sees the pedestal and droop of a line at its
+judging instant. A second pass runs with the comparator inputs exchanged and the tail forced
+into the P pairs, which serve the top, after 1.4 us in which that path, idle through the first
+pass, settles. The mean of the two codes is held, the half-step cell carrying its half, so the
+trim lands near midway between the two input paths' offsets. A pass that ends at either end of
+the range is repeated once on the same path. cal_done then rises, 24.68 us after the supplies
+start to ramp with rst_n released at 5.75 us, or 38.7 us if both passes are repeated, and loads
+are taken from then on.
 
 ## Results
 
-Every figure below comes from the CI run of commit 418b94a (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit 83dfe62 (`.ci/run` on a clean clone, which
 runs `signoff run` on every configuration in signoff/). The source column says what was
 simulated. The extracted core is the three drawn blocks with their wiring capacitance, with the
 level shifters, the comparator and the kit's logic cells as schematics. The model is
@@ -106,45 +108,48 @@ same corner and seed (doc/model.md).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.77 mV | tt | extracted core |
-| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 2.91 mV | ss_cold | extracted core |
-| Static vdda current, both bias currents included, tt | at most 18 uA | 16.93 uA | tt | extracted core |
-| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.96 mV | ss_cold | extracted core |
+| Line-end error, H-stripe and H-bar, tt | at most 6 mV | 2.19 mV | tt | extracted core |
+| Line-end error, H-stripe and H-bar, every corner | at most 6 mV | 2.81 mV | ff_hot | extracted core |
+| Static vdda current, both bias currents included, tt | at most 18 uA | 16.92 uA | tt | extracted core |
+| Settling, 1.0 us after the last hold against final, code 0 to 255 and back | at most 4.7 mV | 0.97 mV | ss_cold | extracted core |
 | Quarter steps, levels 01, 10 and 11 against ideal | at most 1.4 mV | 0.28 mV | ff_hot | extracted core |
-| Calibration, cal_done after the start of the supply ramp | at most 40 us | 22.05 us | every corner | extracted core with logic |
+| Calibration, cal_done after the start of the supply ramp, rst_n released at 5.75 us | at most 40 us | 24.68 us | every corner | extracted core with logic |
 | Phase margin with the column load, worst of 0.4 V, 2.8 V and every 25 mV from 1.2 to 2.0 V | at least 50 deg | 54.2 deg | ff_cold | extracted core |
 | The same at ff, hot and cold, with vdda at 3.135 V (own row) | at least 50 deg | 52.6 deg | ff, -40 C, 1.45 V | extracted core |
-| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 7.20 mV (missed) | ss_cold, seed 17 | search on the model, error on the extracted blocks |
-| Error before trim, the same (printed) | | 20.32 mV | ss_hot, seed 4 | extracted blocks |
+| Error after trim, codes 32, 128, 224, 20 seeds at four corners | at most 6 mV | 7.27 mV (missed) | ff_cold, seed 4 | search on the model, error on the extracted blocks |
+| Error before trim, the same (printed) | | 20.47 mV | ss_hot, seed 4 | extracted blocks |
 | INL over all codes | at most 0.5 LSB | 0.177 LSB | ff_hot | model on extracted blocks |
 | DNL over all codes | at most 0.3 LSB | 0.0153 LSB | ss_cold | model on extracted blocks |
 | Model against transistors, line-end level at codes 32, 128, 224 | at most 1.5 mV | 0.77 mV | ff_cold | model and extracted core |
 | Trim found at -40 C, error at 100 C (own row) | at most 6 mV | 1.40 mV | tt | search on the model at -40 C, error on the extracted blocks at 100 C |
-| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.43 mV (missed) | ss_cold, seed 17 | search on the model, error on the extracted blocks |
+| Error after trim less half the N-to-P offset difference (own row) | at most 0.5 mV | 1.44 mV (missed) | ff_cold, seed 17 | search on the model, error on the extracted blocks |
 | Kickback, code 128 after a climbing ramp against still buses (own row) | at most 0.5 mV | 2.27 mV (missed) | ff_hot | extracted core |
 | Level span, a line in every eighth after a distant code (own row) | at most 2 mV | 3.51 mV (missed) | ff_hot | extracted core |
-| Comparator decision level into the logic (own row) | at most 103% of vddd | 100.2% | ss_cold | extracted core |
-| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 4.37 mV | ss_cold | extracted core with logic |
+| Comparator decision level into the logic (own row) | at most 103% of vddd | 100.1% | ss_cold | extracted core |
+| vmid at the release of rst_n and at cal_done, against final (own row) | at most 5 mV | 3.55 mV | ss_hot | extracted core with logic |
 | cal_done before rst_n is released, share of vddd (own row) | at most 10% | 0.58% | ss_cold | extracted core with logic |
-| Trim DAC gates against final at every strobe after the first, from power-up (own row) | at most 0.4 mV | 0.12 mV | ff_hot | extracted core with logic |
+| Trim DAC gates against final at every strobe after the first, from power-up (own row) | at most 0.4 mV | 0.09 mV | ss_hot | extracted core with logic |
 | Trim held from power-up against a second calibration after a reset (own row) | at most 0 half steps | 0 half steps | every corner | extracted core with logic |
+| Output at each pass's first strobe against its settled value, from power-up and after a reset (own row) | at most 0.5 mV | 0.16 mV | tt | extracted core with logic |
 | channel_ctrl testbench failures, and unknown outputs after reset | 0 | 0 and 0 | | RTL on the model |
-| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.86 ns, 0.24 ns | slow, fast | routed netlist |
+| channel_ctrl routed on sky130hd: violations, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 15.90 ns, 0.23 ns | slow, fast | routed netlist |
 
 Four rows are not met. The error after trim is what the split-path search leaves at codes 32 and
 224, about half of the N-to-P offset difference d of each seed: 1 or 2 of 20 seeds over 6 mV at
-each corner in this run, and 4 or 5 on the draw of earlier runs, where half of d reached 8.4 mV.
+each corner in this run, and 4 or 5 on the draw of runs before commit 418b94a, where half of d
+reached 8.4 mV.
 A panel design with this channel today must expect up to 9.5 mV of error at codes near 32 and
 224, the worst of both draws. The search lands up to 1.4 mV off midway, because the two input paths' trim gains differ by
 up to a third when cold. Kickback and level span are the held level's movement after a hold,
 about 2 to 3.5 mV on the extracted core against 0.5 and 2 mV. The line-end error of the patterns
 bench, which includes both, stays within 2.9 mV at every corner without mismatch. The search
-from power-up and a second calibration after a reset hold the same trim at every corner, and the
-trim DAC is settled at every strobe after the first.
+from power-up and a second calibration after a reset hold the same trim at every corner, each
+pass's first strobe sees the output within 0.16 mV of its settled value, and the trim DAC is
+settled at every strobe after the first.
 
 ## Typical curves
 
-The curves below come from the CI run of commit 418b94a. The whole-channel benches
+The curves below come from the CI run of commit 83dfe62. The whole-channel benches
 simulate the extracted core, which is the three drawn blocks (sampling_network,
 interpolating_amp and trim_dac) with their wiring capacitance, and the level shifters, the
 comparator and the kit's logic cells as schematics, with channel_ctrl's RTL driving them as
@@ -170,8 +175,8 @@ so the INL curve has corners at those levels, and the peak at code 128 is one of
 The patterns bench drives codes 0, 255, 0 and 255 on the extracted core at tt, each line after
 the first lengthened so that the output can be seen to settle. The grey trace is the Vr(n) bus,
 which the output follows until its capacitors are held, and the crosses mark where each line is
-judged against its ideal level (dashed). The largest line-end error at tt is 2.77 mV,
-and the output moves 0.96 mV between the judging instant and the end of a long line at
+judged against its ideal level (dashed). The largest line-end error at tt is 2.19 mV,
+and the output moves 0.97 mV between the judging instant and the end of a long line at
 the worst corner (ss_cold).
 
 ### H-bar line ends
@@ -181,24 +186,27 @@ the worst corner (ss_cold).
 The same bench then runs codes 126 to 129, which cross the middle of the range in single LSB
 steps. Each panel shows the output less its ideal level from 1.2 us before the last hold to the
 end of the line, at every corner, with the panel height set to the 6 mV limit. The worst
-line-end error over all lines and corners is 2.91 mV at ss_cold.
+line-end error over all lines and corners is 2.81 mV at ff_hot.
 
 ### Calibration from power-up
 
 ![Supply, output, cal_done and trim state after power-up at tt](plots/calibration.png)
 
 The bench starts every node at 0 V. vdda and vddd ramp over the first 5 us, with ibias_trim
-rising with vdda, and rst_n is released at 6 us. Until then the precharge lifts the ibias_trim pin
-to 2.3 V and the trim DAC's gates to 1.07 V, about ten times their final current. Both fall back
-to 1.89 V and 0.84 V after the release, the gates within 5 mV after 1.5 us, and the amplifier's
-output swings while the summing stage recovers from the precharge's current, which is why the
-search waits 2 us before its first step. A successive-approximation search then sets the five trim bits one at a time on the
-N path, runs again on the P path with the comparator inputs exchanged, and holds the mean of the
-two codes, with the half bit carrying its half step. The lower panel shows the trim state as
-2 x code + half, read from the trim registers of the extracted core at tt. cal_done rises at
-22.05 us with the trim at 32 half steps, and the first line starts at 23.1 us. The search's
-first strobe comes at 9.35 us, and the gates are within 0.12 mV of their final value at every
-strobe after it, at every corner.
+rising with vdda, and rst_n is released at 5.75 us, 1 us after both supplies are within 5%.
+Until then the precharge lifts the ibias_trim pin to 1.89 V, and the sink beside the reference
+units holds the trim DAC's gates 2 mV above their final 0.839 V (26 mV under at ss_cold, 34 mV
+over at ff_hot). The amplifier's output sits below the bus until its PMOS bias has come down
+after the ramp, which takes about 3 us at the cold corners, so the search waits 3.5 us before
+its first step. A successive-approximation search then sets the five trim bits one at a time on
+the N path, waits 1.4 us and runs again on the P path with the comparator inputs exchanged, and
+holds the mean of the two codes, with the half bit carrying its half step. The lower panel shows
+the trim state as 2 x code + half, read from the trim registers of the extracted core at tt.
+The first strobes of the two passes come at 10.57 and 18.97 us, cal_done rises at 24.68 us with
+the trim at 31 half steps, and the first line starts at 25.2 us. At each pass's first strobe the
+output is within 0.16 mV of where the pass's later strobes put it, at every corner and in the
+second calibration after a reset (row first_strobe, doc/notes/first-strobe-power-up.md), and
+the trim DAC's gates are within 0.09 mV of their final value at every strobe after the first.
 
 cal_done stays below 0.6% of vddd until the search ends, at every corner. Its kit buffer cannot
 hold the pin low while vddd is below the NMOS threshold, so a 50 fF MIM capacitor on the pin does
@@ -212,8 +220,8 @@ The trim_mismatch bench draws 20 mismatch seeds at ss_hot, ss_cold, ff_hot and f
 seed it measures each forced path's offset and trim steps on the extracted blocks, runs
 channel_ctrl's search on the model, and then sets the held trim on the extracted blocks and reads
 the error at codes 32, 128 and 224. Each point is the worst of the three codes, before trim (open
-squares) and after (filled). 7 of the 80 seeds end above 6 mV, the worst at 7.20 mV (ss_cold,
-seed 17). Before trim the worst is 20.32 mV (ss_hot, seed 4).
+squares) and after (filled). 6 of the 80 seeds end above 6 mV, the worst at 7.27 mV (ff_cold,
+seed 4). Before trim the worst is 20.47 mV (ss_hot, seed 4).
 
 ### Loop gain and phase
 

@@ -5,8 +5,10 @@ enters only the drains of the four reference units, and an NMOS follower from vd
 drives unit_gate from the pin, with a diode (MB, 0.42/1) as its load. The loop forces the
 reference units to carry the pin's 30 nA, as the diode did, but the gate charge comes from vdda.
 A 5/5 MOS capacitor on the pin (MC) compensates the loop. While rst_n is low, a mirror of the
-amplifier's bias (MNB, 0.3 of its 1 uA) charges the pin through MPB1 and MPB2, and MPS holds that
-mirror off once rst_n rises. channel_ctrl then waits 2.0 us before the first step of its search.
+amplifier's bias (MNB, 0.3 of its 1 uA) charges the pin through MPB1 and MPB2, a switched sink
+(MKS, MK) takes that current beside the reference units, and MPS holds the mirror off once rst_n
+rises. channel_ctrl then waits 3.5 us before the first step of its search
+(doc/notes/first-strobe-power-up.md).
 
 ## The fault
 
@@ -38,8 +40,9 @@ it 3.2% short at the tenth strobe (the review's own decks, schematic DAC with si
 A precharge from the amplifier's bias while rst_n is low takes the pin near its final voltage
 whatever its wiring. We first let the mirror's gate float when rst_n rose, and it drifted up for
 microseconds and leaked into the pin, a 0.2% tail 3.7 us after the release (extracted DAC with the
-precharge devices added by hand, scratch deck). MPS now pulls it to vdda. The precharge also drives the reference units to about ten times their current while rst_n
-is low, and the summing stage then needs about 1.5 us to recover after the release. With the
+precharge devices added by hand, scratch deck). MPS now pulls it to vdda. The precharge also
+drove the reference units to about ten times their current while rst_n was low, and the summing
+stage then needed about 1.5 us to recover after the release, until the sink took that current. With the
 search's 1.0 us wait, the first strobe at tt saw the output 0.56 mV from where a later calibration
 saw it, and the power-up search held state 33 against 32 (patterns at tt, extracted core, work
 tree before commit 32cd613). With a 2.0 us wait it holds 32, as the later calibration does, and
@@ -82,5 +85,6 @@ patterns at ss_cold and tt run by hand on the extracted core) took that to 0.01 
 against 31, from the N pass's first strobe, 0.41 mV apart. Both first strobes test
 mid-scale, where a channel without mismatch sits within a millivolt of the comparator's trip point.
 With the compensation capacitors at 0.51 pF (doc/notes/phase-margin-mid-range.md) both searches
-hold 32 at every corner, ss_cold included (CI run of commit 418b94a), and trim_recalibration is
-met. The first strobes of that run were not read, so how the change moved them is not known.
+held 32 at every corner, ss_cold included (CI run of commit 418b94a). The first strobes were not
+read then; read later with rst_n at 5.75 us, the P pass's was still 6.82 mV off at ss_cold, and
+the waits of doc/notes/first-strobe-power-up.md now settle both passes.
