@@ -196,9 +196,11 @@ The bench starts every node at 0 V. vdda and vddd ramp over the first 5 us, with
 rising with vdda, and rst_n is released at 5.75 us, 1 us after both supplies are within 5%.
 Until then the precharge lifts the ibias_trim pin to 1.89 V, and the sink beside the reference
 units holds the trim DAC's gates 2 mV above their final 0.839 V (26 mV under at ss_cold, 34 mV
-over at ff_hot). The amplifier's output sits below the bus until its PMOS bias has come down
-after the ramp, which takes about 3 us at the cold corners, so the search waits 3.5 us before
-its first step. A successive-approximation search then sets the five trim bits one at a time on
+over at ff_hot), within 5 mV of it by 1.13 us after the release at every corner. The
+amplifier's output sits below the bus until its PMOS bias has come down after the ramp, which
+takes about 3 us at the cold corners, so the search waits 3.5 us before its first step: tracking
+the bus, the output comes within 0.2 mV of its value at the first hold 2.15 us after the release
+at tt and 1.66 to 3.43 us over the corners, the latest at ss_cold, against that hold at 3.82 us. A successive-approximation search then sets the five trim bits one at a time on
 the N path, waits 1.4 us and runs again on the P path with the comparator inputs exchanged, and
 holds the mean of the two codes, with the half bit carrying its half step. The lower panel shows
 the trim state as 2 x code + half, read from the trim registers of the extracted core at tt.
