@@ -55,7 +55,10 @@ device trim_boost_n $nfet {w 1.2 l 4 guard 0 topc 1 botc 1}
 device trim_boost_switch $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
 device trim_boost_hold $pfet {w 0.42 l 0.5 guard 0 topc 1 botc 1}
 device trim_boost_p $pfet {w 1 l 2 guard 0 topc 1 botc 1}
+# MKS, minimum: it passes the precharge's 0.3 uA and sees no precision
 device trim_sink_switch $nfet {w 0.42 l 0.5 guard 0 topc 1 botc 0}
+# MK, the W/L of 40 units at L 2: with the four reference units it takes the precharge near the
+# units' final gate voltage, and fits beside the precharge row
 device trim_sink $nfet {w 1.68 l 2 guard 0 topc 0 botc 1}
 
 load trim_dac_cells -silent

@@ -180,8 +180,10 @@ The datasheet (doc/datasheet.md) has the pins, operating conditions and the main
 
 The CI run of commit 83dfe62 (a clean clone, HOME an empty folder) took 41 min 37 s on 8 cores and
 256 CPU-minutes (15,217 s user and 145 s system time of `time bash .ci/run`), with up to eight
-simulations at once. The wall times of each run (one ngspice thread each, so CPU time is close
-to wall time), read from the run folders' file times:
+simulations at once. The CI run of commit b6a95bc, which changed documents only and gave the same
+figure in every row, took 39 min 15 s and 237 CPU-minutes (14,100 s user and 134 s system). The
+wall times of each run of commit 83dfe62 (one ngspice thread each, so CPU time is close to wall
+time), read from the run folders' file times:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|---|---|
@@ -200,7 +202,8 @@ to wall time), read from the run folders' file times:
 The planted faults reran patterns at tt, linearity at every corner and ctrl, in 570 s of wall
 time. This host is slower than the one of the CI run of commit 83c1d42 (106 CPU-minutes):
 levels and span, whose decks did not change, took 2.0 to 2.8 times as long, and levels at tt
-took 150 s with nothing else running against 247 s in the run, so eight simulations at once
+took 150 s with nothing else running (`signoff sim signoff/camstair.toml levels --corner tt` in
+that run's clone, extracted core, outside CI) against 247 s in the run, so eight simulations at once
 slow each by about 1.6 times here. patterns and idle simulate 5.0 and 2.1 us more than before,
 about 7% of each. Over the about 200 CPU-minutes that a 2-core CI machine allows, the run stands
 in signoff/pending (ci_run_time); with two simulations at once on this host it would come to

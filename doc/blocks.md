@@ -268,7 +268,7 @@ at 1.6 us, and trim_dac_loop reads the loop gain from an ac current into the pin
 | full scale, 31 units (nA) | 231.3 | 231.4 | 230.3 | 230.6 | 231.1 |
 
 These come from `signoff run signoff/trim_dac.toml` on commit 83dfe62, whose strobes come 4.8,
-6.2 and 7.6 us after the release. Without the 50 fF the phase margin at tt is 74.9 deg. The
+6.2 and 7.6 us after the release. Without the 50 fF the phase margin at tt was 74.9 deg on commit 32cd613, before the sink (not rerun). The
 first strobe tests mid-scale, where the DAC's two sides differ by half a unit, so its current's
 scale does not move that decision (doc/notes/trim-reference-start.md).
 
